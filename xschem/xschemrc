@@ -1,0 +1,3 @@
+# Project xschemrc: the kit's settings plus this folder for the leaf cells
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
