@@ -1,0 +1,54 @@
+* Jamtic random jitter: an estimate from .noise of the ramp core's leaf cells
+* ngspice has no periodic noise analysis, so each source of jitter is taken from a .noise
+* run in the state that matters for it and turned into time by the post script: the ramp
+* current integrated over the longest ramp, the kT/C left on the ramp when the share switch
+* opens, and the comparator preamp's noise at its trip point.
+
+* supplies and bias sources, ideal in this bench, with the macro's own bias mirror
+Vdd VDD 0 {vdd}
+Vddt VDDT 0 {vdd - 0.03}
+Ven en 0 {vdd}
+Venb enb 0 0
+Vramp_on ramp_on 0 {vdd - 0.03}
+Vth vth 0 0.9
+Ibias 0 IBIAS {ibias}
+Xbias 0 IBIAS enb ib_ramp VDD ib_cmp bias
+
+* ramp phase: current steered to the ramp, ramp held at mid-range through a current probe
+Xsource VDD 0 en enb vbn ib_cmp ib_ramp vdda g_ramp g_dump vcas ramp ramp_source
+Xsteer VDD VDDT 0 vcas ramp_on g_ramp g_dump ramp_steer_drv
+Vprobe ramp ramp_hold 0
+Vhold ramp_hold 0 0.55
+Hcurrent current_out 0 Vprobe 1
+
+* comparator at its trip point, its ramp input from a source
+Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp_in vth vbn cmp ramp_comparator
+Vramp_in ramp_in 0 dc 0.9 ac 1
+
+* share switch closed, ramp node free against a reservoir source
+Xshare VDD 0 share_on share_off ramp_shared vres_node ramp_share
+Vshare share_on 0 {vdd - 0.03}
+Vshare_b share_off 0 0
+Vres vres_node 0 0.55
+
+.control
+set num_threads=1
+
+op
+let ramp_current = i(Vprobe)
+wrdata jitter_dc.txt ramp_current
+
+noise v(current_out) Vramp_in dec 20 1k 100G
+setplot noise1
+wrdata jitter_current.txt onoise_spectrum
+
+noise v(Xcmp.d2, Xcmp.d1) Vramp_in dec 20 1k 100G
+setplot noise3
+wrdata jitter_comparator.txt onoise_spectrum inoise_spectrum
+
+noise v(ramp_shared) Vramp_in dec 20 1k 1T
+setplot noise5
+wrdata jitter_ktc.txt onoise_spectrum
+.endc
+
+.end

@@ -1,0 +1,213 @@
+"""Post-processing of the whole-circuit benches: ``python3 -m jamtic_meas.post BENCH``.
+
+Each bench writes its waveforms with wrdata (vectors: CLK, OUT, OUT_DIV2, code schedule,
+EN) into its run folder, $SIGNOFF_DIR; this prints the bench's figures as ``name = value``.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .cycles import analyse, count_errors, settled_delays
+from .inl import endpoint_fit, inl_codes, worst
+from .waveform import WaveformError, crossings, read_wrdata
+
+VECTORS = ("clk", "out", "div2", "code", "en")
+
+# cycles left out after the operating point while the logic states resolve
+START_CYCLES = 3
+
+
+def load(path, vdd, skip=START_CYCLES):
+    time, wave = read_wrdata(path, VECTORS)
+    cycles = analyse(time, wave["clk"], wave["out"], wave["div2"], wave["code"], vdd,
+                     enable=wave["en"])
+    if len(cycles) <= skip:
+        raise WaveformError(f"{path}: only {len(cycles)} enabled clock cycles")
+    return cycles[skip:], time, wave
+
+
+SUPPLY_VECTORS = ("vdd", "idd", "vref", "iref", "vbias")
+IBIAS = 10e-6
+
+
+def average_power(path, start, end):
+    """Mean power into the macro from VDD, VREF and IBIAS between two times, in W.
+
+    Source currents are ngspice branch currents, negative while the source delivers."""
+    time, wave = read_wrdata(path, SUPPLY_VECTORS)
+    if start < time[0] or end > time[-1] or end <= start:
+        raise WaveformError(f"{path}: the window {start:g} to {end:g} s is outside the run")
+    grid = np.linspace(start, end, 20001)
+    power = (-np.interp(grid, time, wave["vdd"] * wave["idd"])
+             - np.interp(grid, time, wave["vref"] * wave["iref"])
+             + IBIAS * np.interp(grid, time, wave["vbias"]))
+    return float(np.mean(power))
+
+
+def power_window(cycles, code=128, count=4):
+    """Start and end of the last ``count`` cycles at ``code``."""
+    run = [c for c in cycles if c.code == code]
+    if len(run) < count + 1:
+        raise WaveformError(f"fewer than {count + 1} cycles at code {code} for the power window")
+    return run[-count - 1].start, run[-1].start
+
+
+def transfer(cycles):
+    settled = settled_delays(cycles)
+    by_code = dict(settled)
+    if 0 not in by_code or 255 not in by_code:
+        raise WaveformError("transfer: codes 0 and 255 must both be run")
+    span = by_code[255] - by_code[0]
+    return {
+        "errors": count_errors(cycles, settled),
+        "span_ns": span * 1e9,
+        "lsb_ps": span / 255 * 1e12,
+    }
+
+
+def inl(cycles):
+    settled = dict(settled_delays(cycles))
+    codes = inl_codes()
+    missing = [code for code in codes if code not in settled]
+    if missing:
+        raise WaveformError(f"inl: codes {missing} were not run")
+    values, lsb = endpoint_fit(codes, [settled[code] for code in codes])
+    return {"inl_lsb": abs(worst(values)), "inl_signed_lsb": worst(values),
+            "lsb_ps": lsb * 1e12}
+
+
+def ripple(cycles, skip_ns=40.0):
+    delays = np.array([c.delay for c in cycles
+                       if c.start - cycles[0].start >= skip_ns * 1e-9])
+    if delays.size < 10 or not np.all(np.isfinite(delays)):
+        raise WaveformError("ripple: too few cycles or a cycle without an edge")
+    return {"delay_pp_ps": float(np.ptp(delays)) * 1e12}
+
+
+def settle_time(cycles, en_rise, lsb, final_cycles=3, tolerance_lsb=1.0):
+    """Time from EN rise to the end of the last cycle whose delay is missing or further
+    than ``tolerance_lsb`` from the final value (the mean of the last cycles)."""
+    final = np.mean([c.delay for c in cycles[-final_cycles:]])
+    if not np.isfinite(final):
+        raise WaveformError("wakeup: the last cycles have no OUT edge")
+    bad = [c.start for c in cycles
+           if not np.isfinite(c.delay) or abs(c.delay - final) > tolerance_lsb * lsb]
+    period = cycles[1].start - cycles[0].start
+    if not bad:
+        return cycles[0].start - en_rise
+    if max(bad) >= cycles[-final_cycles].start:
+        raise WaveformError("wakeup: the delay had not settled by the end of the run")
+    return max(bad) + period - en_rise
+
+
+def wakeup(runs, vdd):
+    """``runs`` maps code (0 and 255) to a waveform file, each a wake-up from power-down."""
+    loaded = {}
+    for code, path in runs.items():
+        cycles, time, wave = load(path, vdd, skip=0)
+        en_rise = crossings(time, wave["en"], vdd / 2, "rise")
+        if len(en_rise) != 1:
+            raise WaveformError(f"{path}: EN must rise exactly once")
+        loaded[code] = (cycles, en_rise[0])
+    finals = {code: np.mean([c.delay for c in cycles[-3:]]) for code, (cycles, _) in loaded.items()}
+    lsb = (finals[255] - finals[0]) / 255
+    if not lsb > 0:
+        raise WaveformError("wakeup: code 255 is not slower than code 0")
+    settle = {code: settle_time(cycles, en_rise, lsb) * 1e9
+              for code, (cycles, en_rise) in loaded.items()}
+    return {"settle_ns": max(settle.values()), "settle_code0_ns": settle[0],
+            "settle_code255_ns": settle[255]}
+
+
+BOLTZMANN = 1.380649e-23
+RAMP_SWING = 0.7   # V, code 255 starts about 0.20 V and ends at vth = 0.90 V
+
+
+def spectrum(path, columns):
+    """Frequency and one or more noise densities (V/sqrt(Hz)) from a wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"unreadable noise file {path}: {error}") from error
+    if data.shape[1] != 2 * columns or data.shape[0] < 20 or not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: not {columns} noise spectra")
+    if np.any(data[:, 1::2] < 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: negative noise or frequencies not rising")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def integrate(frequency, power_density):
+    return float(np.trapezoid(power_density, frequency))
+
+
+def jitter(run_dir, temperature_c):
+    """Random jitter estimate from three .noise runs, each turned into time at the ramp slope.
+
+    kT/C on the ramp gives the ramp capacitance, and with the ramp current the slope; the
+    current noise is integrated over the longest ramp (a window of length T has
+    |H(f)|^2 = sin^2(pi f T) / (pi f)^2); the comparator noise is its output noise referred
+    to the input by the low-frequency gain."""
+    kelvin = temperature_c + 273.15
+    current = float(np.loadtxt(Path(run_dir) / "jitter_dc.txt", ndmin=2)[0, 1])
+    if not current > 0:
+        raise WaveformError("jitter: no ramp current")
+
+    frequency, (ktc_density,) = spectrum(Path(run_dir) / "jitter_ktc.txt", 1)
+    ktc_variance = integrate(frequency, ktc_density ** 2)
+    capacitance = BOLTZMANN * kelvin / ktc_variance
+    slope = current / capacitance
+    ramp_time = RAMP_SWING / slope
+
+    frequency, (current_density,) = spectrum(Path(run_dir) / "jitter_current.txt", 1)
+    window = np.sin(np.pi * frequency * ramp_time) ** 2 / (np.pi * frequency) ** 2
+    charge_sigma = np.sqrt(integrate(frequency, current_density ** 2 * window))
+    current_jitter = charge_sigma / current
+
+    frequency, (output_density, input_density) = spectrum(Path(run_dir) / "jitter_comparator.txt", 2)
+    gain = output_density[0] / input_density[0]
+    comparator_sigma = np.sqrt(integrate(frequency, output_density ** 2)) / gain
+    comparator_jitter = comparator_sigma / slope
+
+    ktc_jitter = np.sqrt(ktc_variance) / slope
+    total = np.sqrt(current_jitter ** 2 + ktc_jitter ** 2 + comparator_jitter ** 2)
+    return {"jitter_ps": total * 1e12, "current_ps": current_jitter * 1e12,
+            "ktc_ps": ktc_jitter * 1e12, "comparator_ps": comparator_jitter * 1e12,
+            "ramp_ff": capacitance * 1e15}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m jamtic_meas.post BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        if bench == "wakeup":
+            figures = wakeup({0: run_dir / "wakeup_code0.txt",
+                              255: run_dir / "wakeup_code255.txt"}, vdd)
+        elif bench == "jitter":
+            figures = jitter(run_dir, float(os.environ.get("SIGNOFF_TEMP", "27")))
+        elif bench in ("transfer", "inl", "ripple"):
+            cycles, _, _ = load(run_dir / f"{bench}.txt", vdd)
+            figures = {"transfer": transfer, "inl": inl, "ripple": ripple}[bench](cycles)
+            if bench == "transfer":
+                start, end = power_window(cycles)
+                power = average_power(run_dir / "transfer_supply.txt", start, end)
+                figures["power_mw"] = power * 1e3
+        else:
+            print(f"post: no post-processing for bench {bench}", file=sys.stderr)
+            return 2
+    except (WaveformError, ValueError) as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

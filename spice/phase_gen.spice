@@ -1,0 +1,69 @@
+* Jamtic phase generator
+* The enable input is named ENABLE here because SPICE folds case, and EN would join the en output.
+.subckt phase_gen VDD VDDT VSS CLK ENABLE cmp ramp_on share share_b en enb clk_code OUT OUT_DIV2 CLK_SEQ
+
+* enable buffers, about 100 fF each across the macro
+xen_in ENABLE en_n VDD VSS pg_inv1_svt
+xen_drv en_n en VDD VSS pg_inv8_svt
+xenb_pre en_n en_p VDD VSS pg_inv2_svt
+xenb_drv en_p enb VDD VSS pg_inv8_svt
+xheader_drv en_p header_gate VDD VSS pg_inv4_svt
+
+* timing rail switch
+* The timing gates are low-Vt and their PMOS leak about 0.65 uA/um at ff and 105 C, so their rail
+* vddt_gated is switched off in power-down. 200 um of standard-Vt PMOS is about 50 Ohm at ss and
+* leaks under 1 nA at ff. With the local decoupling it is a second pole after the VDDT filter.
+xheader vddt_gated header_gate VDDT VDDT sky130_fd_pr__pfet_01v8 L=0.35 W=200 nf=10 ad=58.0 as=58.0 pd=405.8 ps=405.8
+
+* local decoupling, 4 x 300 um2, about 9.5 pF
+xdecap0 VSS vddt_gated VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdecap1 VSS vddt_gated VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdecap2 VSS vddt_gated VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdecap3 VSS vddt_gated VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* power-down clamps
+* Every node that leaves the switched rail is held at VSS while enb is high, so no VDD gate or
+* ramp core input sees a floating level. Minimum size, they only hold a level.
+xclamp_clkb_gated clkb_gated enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_share share enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_share_b share_b enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_ramp_on ramp_on enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_out OUT enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* clock gate
+* A static NAND takes the clock, so nothing behind it toggles while en is low.
+xgate CLK en clkb_gated vddt_gated VSS pg_nand2x4
+
+* share delay d
+* Standard-Vt stages on VDD: d must grow at ss to keep OUT high for the divider, and only the
+* share start depends on it.
+xdelay1 clkb_gated delay1 VDD VSS pg_dly
+xdelay_drv delay1 clk_delayed VDD VSS pg_inv2_svt
+xdelay_b_drv clk_delayed clkb_delayed VDD VSS pg_inv2_svt
+
+* share window, CLK fall + d to CLK rise
+* share comes straight from CLK, so the switch opens before ramp_on rises.
+xshare CLK clk_delayed enb share vddt_gated VSS pg_nor3
+xshare_b_drv share share_b vddt_gated VSS pg_inv4
+
+* fired latch, set by cmp and cleared by share
+xfired_set cmp fired fired_b vddt_gated VSS pg_nor2
+xfired_clear share fired_b fired vddt_gated VSS pg_nor2
+
+* ramp steering, NOT share AND NOT fired in one gate
+xramp clkb_gated clkb_delayed fired ramp_on vddt_gated VSS pg_aoi21
+
+* output driver
+xout_pre cmp cmp_n vddt_gated VSS pg_invfall
+xout_drv cmp_n OUT vddt_gated VSS pg_invrise
+
+* divide by two, held in reset while en is low
+xdivider OUT divider_qn enb divider_q divider_qn VDD VSS pg_dffr
+xdivider_drv divider_qn OUT_DIV2 VDD VSS pg_inv4_svt
+
+* sequencer and code register clocks
+xclk_tap clkb_gated clk_tap VDD VSS pg_inv1_svt
+xclk_code clk_tap clk_code VDD VSS pg_inv2_svt
+xclk_seq_pre clk_tap clk_seq_n VDD VSS pg_inv2_svt
+xclk_seq_drv clk_seq_n CLK_SEQ VDD VSS pg_inv4_svt
+.ends

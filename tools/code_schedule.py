@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Print the code-schedule sources of a bench deck: ``tools/code_schedule.py CODE:CYCLES ...``.
+
+The schedule starts at t = 0 with the first code, and each later code takes over 0.5 ns after
+a CLK rise (CLK rises at 1 ns + 4 ns k). It writes one PWL source for the schedule as a
+number (read back by the post script) and one for each code bit, with 50 ps edges, for the
+bench's kit buffers.
+"""
+
+import sys
+import textwrap
+
+PERIOD = 4e-9
+FIRST_CHANGE = 1.5e-9
+EDGE = 50e-12
+
+
+def schedule(segments):
+    changes = []
+    time = FIRST_CHANGE
+    for index, (code, cycles) in enumerate(segments):
+        if index:
+            changes.append((time, code))
+        time += cycles * PERIOD
+    return changes, time
+
+
+def pwl_line(name, node, points):
+    text = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in points)
+    body = textwrap.wrap(f"{name} {node} 0 pwl({text})", 95)
+    return "\n+ ".join(body)
+
+
+def main(argv):
+    segments = [tuple(int(x) for x in arg.split(":")) for arg in argv[1:]]
+    if not segments:
+        print(__doc__, file=sys.stderr)
+        return 2
+    changes, end = schedule(segments)
+    first = segments[0][0]
+
+    points = [(0.0, first)]
+    for time, code in changes:
+        points += [(time, points[-1][1]), (time + 1e-12, code)]
+    print(pwl_line("Vcode", "code_sched", points))
+
+    for bit in range(8):
+        level = lambda code: "{vdd}" if (code >> bit) & 1 else "0"
+        points = [(0.0, level(first))]
+        previous = first
+        for time, code in changes:
+            if (code >> bit) & 1 != (previous >> bit) & 1:
+                points += [(time, level(previous)), (time + EDGE, level(code))]
+            previous = code
+        print(pwl_line(f"Vbit{bit}", f"code_in{bit}", points))
+    print(f"* schedule ends at {end * 1e9:.1f} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

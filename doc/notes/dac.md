@@ -1,0 +1,167 @@
+# DAC path: string, tree and buffer
+
+The DAC turns the registered Gray code into the start voltage of the ramp. A resistor string
+makes 256 taps between about 0.20 V and 0.77 V, a tree of transmission-gate muxes picks one
+tap, and a two-stage opamp in unity gain copies it onto a 4 pF reservoir through an isolation
+resistor. The ramp is shared with the reservoir once a cycle, so the reservoir node `vres`
+is what the ramp core sees.
+
+## String (`dac_string`)
+
+The string is 447 identical `dac_unit` cells in series from VREF to an enable switch at the
+bottom. Each unit is one res_high_po, W = 6.5 um and L = 0.5 um, about 89 Ohm. The unit is wide
+and short because the head resistance (about 346 Ohm um over W + 0.16 um) is more than half of
+it, and a wide head keeps its mismatch small. The segments above and below the code taps are
+built from the same unit, so every tap is a fixed ratio of VREF at every corner and temperature.
+No unit uses `m`, so each one takes its own mismatch draw.
+
+| Segment | Units | Bottom node |
+|---|---|---|
+| top | 45 | `vth` |
+| margin | 57 | unit above `t0` |
+| code taps | 256 | `t0` to `t255`, one unit each |
+| bottom | 89 | enable switch |
+
+The enable switch is an nfet_01v8, W = 20 um, L = 0.3 um, about 58 Ohm when on. With `en` low
+the string draws 5 nA from VREF at ff and 105 C.
+
+Operating point with VREF = 1.0 V through 50 Ohm (scratch runs of `dac_string` alone):
+
+| Figure | tt, 27 C | ss, -40 C, 1.62 V |
+|---|---|---|
+| string current | 24.99 uA | 25.34 uA |
+| `vth` | 0.8984 V | 0.8983 V |
+| `t0` | 0.7689 V | 0.7689 V |
+| `t255` | 0.2000 V | 0.1999 V |
+| LSB | 2.231 mV | 2.231 mV |
+| enable switch | 58 Ohm | 50 Ohm |
+
+The Thevenin resistance is largest at mid-string, about 10 kOhm at `t128`.
+
+## Tree (`dac_tree`, leaf `tg_mux2`)
+
+The tree is a binary tree of 255 `tg_mux2` cells in 8 levels, leaves first. Level i is steered
+by `g[i]`. The leaves are permuted so that the mux address `g` reaches tap `t[k]` with
+gray(k) = g, so a one-code step toggles exactly one level, and every node of the tree moves by
+at most one tap.
+
+Each mux is two transmission gates, an nfet_01v8_lvt of W = 2 um, L = 0.15 um and a pfet_01v8_lvt
+of W = 1 um, L = 0.35 um (the shortest the low-Vt PMOS model allows). Note that the NMOS carries
+the signal almost alone. At 0.77 V a 1 um NMOS measures 2.1 kOhm at tt and 15.4 kOhm at ss,
+-40 C, 1.62 V, while a 1 um PMOS with its well on VDD measures 26 kOhm and 88 kOhm (scratch
+operating points).
+
+Each level has its own select driver. `s` is two inverters from `g`, and `sb` is an always-on
+pass gate followed by one inverter, so both edges arrive through two stages and the gate
+feedthrough of the two halves of a mux is meant to cancel. The last stages scale with the number of muxes
+on the level (NMOS 32 um for the 128 leaf muxes down to 0.42 um at the root). PMOS in the
+drivers are 0.35 um long because pfet_01v8 at 0.15 um leaks about 0.1 uA per um at ff and
+105 C.
+
+## Buffer (`dac_buffer`, leaves `dac_opamp` and `dac_load`)
+
+`dac_opamp` is a folded cascode with a low-Vt PMOS input pair in its own well (W = 20 um,
+L = 0.5 um, 20 uA each), NMOS folding sinks of 40 uA with low-Vt cascodes, and a low-voltage
+cascoded PMOS mirror as the load. The second stage is a low-Vt NMOS common source of
+W = 80 um, L = 0.3 um with a 120 uA PMOS source. The Miller capacitor is 0.3 pF of MIM with a
+6 kOhm nulling resistor in series. Every bias comes from the 10 uA that the bias block sinks out
+of `ib_buf`, through a PMOS diode. The NMOS cascode bias is a low-Vt diode, so the folding nodes
+sit near 0.2 V at every corner and the cascodes keep their saturation with the first-stage
+output at one NMOS gate voltage.
+
+`dac_load` is the isolation resistor (res_high_po, W = 1.41 um, L = 3.14 um, about 1 kOhm) and
+the 4 pF reservoir (cap_mim_m3_1, 44.5 um square). `dac_buffer` closes the loop at the opamp
+output, ahead of the isolation resistor.
+
+In power-down (`en` low, `enb` high) the PMOS bias lines and the mirror gate are pulled to VDD
+and the NMOS bias lines and the first-stage output to VSS, so every branch is off.
+
+| Port | Direction | Notes |
+|---|---|---|
+| `ib_buf` | in | 10 uA sunk by the bias block |
+| `vdac` | in | tree output |
+| `vres` | inout | reservoir, shared with the ramp every cycle |
+| `en`, `enb` | in | VDD-level power-down controls |
+
+## Benches
+
+`buffer_loop` and `headroom` break the loop with a 1 TH inductor and inject through a 1 TF
+capacitor at the inverting input of `dac_opamp`. The share load is a 22.2 kOhm resistor to
+1.10 V, the average conductance of a 180 fF ramp shared at 250 MHz, so the output stage carries
+its real average current (14 uA at code 0, 40 uA at code 255). `buffer_loop` adds the share
+switch (nfet_01v8_lvt, W = 4 um, L = 0.15 um) with a 150 fF MIM ramp, open and closed, at codes
+0 and 255, and prints the worst phase margin and the lowest unity-gain frequency. It also prints
+the input capacitance and the supply current of a closed-loop `dac_buffer` at code 0.
+`headroom` prints the lower DC loop gain of codes 0 and 255.
+
+`toggle` runs the string, the tree and the buffer with the Gray code from sources through kit
+buffers, changing at CLK fall. A kit NMOS shares a 150 fF ramp with `vres` from 2.65 ns to the
+end of each 4 ns cycle, and an ideal bench switch resets the ramp to 1.05 V in the ramp phase.
+Each pair (k = 0, 32, 63, 64, 96, 127, 128, 160, 192, 224, 254 with k + 1) toggles every 10
+clocks for 36 clocks. The post-processing (`python3 -m jamtic_meas.toggle`) samples `vres` at
+the end of every share window and takes the first harmonic over the last 20 clocks of each pair,
+relative to the static step between the ends of its two halves. It prints the in-phase and
+magnitude gains of every pair and their spreads, and `spread_pct` is the larger spread.
+
+## Results
+
+From `signoff sim`, schematic:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `buffer_loop.phase_margin_deg` | 77.3 | 78.0 | 67.4 | at least 60 |
+| `buffer_loop.ugb_mhz` | 89.7 | 113.6 | 67.7 | at least 50 |
+| `buffer_loop.cin_ff` | 1.9 | 2.6 | 2.3 | at most 20 |
+| `buffer_loop.idd_ua` | 234 | 233 | 235 | about 250 at tt |
+| `headroom.loop_gain_db` | 82.3 | 84.2 | 75.9 | at least 70 |
+
+The toggle bench has not yet finished inside the 30-minute limit of `signoff sim` (at tt it
+was stopped at 30 minutes). The figures below come from the same deck cut down to three pairs
+(k = 0, 127, 254), run with ngspice directly on the sign-off header of each corner and
+post-processed by `jamtic_meas.toggle`. Each of these runs took about 400 s of CPU.
+
+| Figure, pairs 0, 127, 254 only | tt | ss | ff |
+|---|---|---|---|
+| in-phase gain, k = 0 / 127 / 254 | 0.816 / 0.871 / 0.816 | 0.718 / 0.887 / 0.859 | 0.836 / 0.853 / 0.774 |
+| magnitude, k = 0 / 127 / 254 | 0.936 / 0.962 / 0.984 | 0.993 / 0.966 / 0.938 | 0.925 / 0.960 / 1.011 |
+| `spread_pct` | 6.6 | 20.7 | 9.7 |
+
+The limit is 0.1 %, so this row is far from met.
+
+At the fast and hot corner with the low supply (ff, 105 C, 1.62 V, `--at vdd=1.62`) the loop
+gain is 75.7 dB and the phase margin 65.9 degrees at 66.7 MHz.
+
+Power-down at ff, 105 C, 1.98 V with `en` low and the code at 0 (scratch operating point): the
+string draws 5 nA from VREF, the tree 5 nA and the buffer 0.7 nA from VDD.
+
+## Design failures met
+
+- The toggle spread on three pairs is 6.6 % at tt, 20.7 % at ss and 9.7 % at ff against 0.1 %. The in-phase part is
+  sensitive to any code-dependent delay in the path, because the reservoir already lags by
+  about 17 degrees at 12.5 MHz, and by our estimate 40 ps of delay difference moves it by 0.1 %. Two scratch
+  step runs of the tree at tt (code 0 to 1 and back, 20 fF on `vdac`) point at the string.
+  On ideal taps the tree output settled to the microvolt within 20 ns. On the real string the
+  code 1 level was still moving by 53 uV between 20 and 60 ns after the step, which is 2 % of
+  the step. The string is a distributed RC line of 447 units with their poly-to-substrate
+  capacitance and the leaf switch junctions on every tap, and the charge that the tree nodes
+  draw at a code step comes back through it slowly. The first moment of the step response also
+  differed with direction on ideal taps (0.33 ns up, 0.88 ns down), so the select edges still
+  inject charge. At the top of the range at ss the 2 um leaf NMOS is about 7.7 kOhm, so the
+  eight switches in series are about 60 kOhm, and by estimate the 0.3 ns path time constant
+  is not met there either. The fix is open.
+- The toggle deck is slow. The tree alone is over 1,000 BSIM4 devices, and one time point costs
+  about 20 ms. The share and reset edges need about 70 points a cycle, so 396 cycles do not fit
+  in 5 CPU-minutes, and the full deck ran past 30 minutes at tt.
+- The first tree drivers used pfet_01v8 at L = 0.15 um. At ff and 105 C in power-down they drew
+  11.3 uA, because short PMOS leak about 0.1 uA per um there. The driver PMOS are now 0.35 um
+  long, and the tree draws 5 nA.
+- pfet_01v8_lvt has no model below L = 0.35 um, so a tree leaf drawn at 0.15 um did not
+  simulate. The leaf PMOS are 0.35 um long.
+- With a standard-Vt diode for the NMOS cascode bias, the folding nodes sat at 0.30 V at ff and
+  105 C and the cascodes left saturation with the first-stage output at 0.56 V. The first-stage
+  gain fell to 41 dB and the loop gain to 62 dB at code 255. A low-Vt diode tracks the cascodes
+  and gives 76 dB there.
+- With a 0.5 pF Miller capacitor the unity-gain frequency at ff was 33 MHz. The second stage
+  drives about 1 kOhm at those frequencies, so its gain there is small and the loop follows
+  gm1 / Cc only once gm2 is well above 1 mS. The output device was widened to 80 um and the
+  capacitor cut to 0.3 pF, and the nulling resistor raised from 2.5 to 6 kOhm for phase margin.

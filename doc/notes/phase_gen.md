@@ -1,0 +1,179 @@
+# Phase generator, timing supply and code register
+
+`phase_gen` turns CLK into the three timing signals of the ramp core (`share`, `share_b`,
+`ramp_on`), buffers the comparator output onto OUT and divides it by two. It also makes the
+enables `en` and `enb` for the whole macro, the sequencer clock CLK_SEQ and the code register
+clock `clk_code`. `vddt_filter` makes the quiet timing supply VDDT, and `code_reg` registers the
+Gray code for the DAC tree.
+
+## How a cycle runs
+
+A static NAND takes CLK and `en` (`xgate`, on the switched timing rail), so with `en` low its
+output sits still and nothing behind it toggles. Its output `clkb_gated` is the inverted clock.
+The share delay runs from `clkb_gated` and gives `clk_delayed` and `clkb_delayed`, the clock
+delayed by about d.
+
+- `ramp_on` comes from one AOI21 gate, `NOT((clkb_gated AND clkb_delayed) OR fired)`. It rises
+  two gates after CLK rise and falls when `fired` is set.
+- `share` is `NOR(CLK, clk_delayed, enb)`, one gate with 4.2 um NMOS straight off the CLK pin, so
+  it rises at CLK fall plus d and falls at the next CLK rise, 30 to 60 ps before `ramp_on` rises
+  (70 and 112 ps after CLK rise at tt). `share_b` is `share` inverted by an x4 inverter, so the
+  dummy closes just after the main switch opens. The NOR3 is also a static gate with the enable
+  on one input, so CLK moves no node behind it in power-down.
+- The `fired` latch is two NOR gates, set by `cmp` and cleared by `share`. If `cmp` is still
+  high while `share` is high (the reservoir above `vth` at wake-up), `fired` is set as soon as
+  `share` falls and no ramp is started.
+- OUT is `cmp` through two skewed inverters: a light one with a strong NMOS (`pg_invfall`),
+  then one with a 12.6 um PMOS (`pg_invrise`). Only the rising edge of OUT is the product.
+- OUT_DIV2 is a transmission-gate flop (`pg_dffr`) clocked by OUT with its QN fed back, reset
+  by `enb`.
+- `clk_code` is `clkb_gated` buffered, so it rises at CLK fall and the tree switches during the
+  hold and share phases. CLK_SEQ is CLK in phase, gated by `en`.
+
+The share delay d is one `pg_dly` cell (two standard-Vt inverters, L = 0.35 um) and an x2
+standard-Vt inverter on VDD, plus the slow rise of the NOR3 through its three series PMOS.
+Standard-Vt devices were chosen on purpose: their delay grows about 1.4 to 1.6 times from tt to
+ss, which is what the divider needs, while low-Vt gates move only about 10 %. Only the start of
+the share window depends on d, so its supply sensitivity does not reach the delay.
+
+## Leaf cells
+
+Low-Vt cells use nfet_01v8_lvt at L = 0.15 um and pfet_01v8_lvt at L = 0.35 um (the kit's
+shortest low-Vt PMOS). The `_svt` cells and `pg_dly` use standard-Vt devices with a 0.35 um
+PMOS, and `pg_dffr` is standard-Vt throughout.
+
+| Cell | Use | NMOS W (um) | PMOS W (um) |
+|---|---|---|---|
+| `pg_nand2x4` | clock gate | 3.36 in series | 5.04 |
+| `pg_nor3` | `share` | 4.2 | 10.08 in series |
+| `pg_aoi21` | `ramp_on` | 0.84 in series, 0.42 | 5.04 |
+| `pg_nor2` | `fired` latch | 0.42 | 2.52 in series |
+| `pg_inv4` | `share_b` | 1.68 | 5.04 |
+| `pg_invfall`, `pg_invrise` | OUT driver | 1.68, 1.68 | 1.26, 12.6 |
+| `pg_dly` | share delay, two stages, L = 0.35 um | 0.42 | 0.84 |
+| `pg_inv1_svt` to `pg_inv8_svt` | enables, clocks, delay buffers | 0.42 to 3.36 | 1.26 to 10.08 |
+| `pg_dffr` | divide by two | 0.42 to 0.84 | 0.42 to 2.52 |
+
+## Supplies and power-down
+
+The gates between CLK and `ramp_on`, the `share` drivers, the `fired` latch and the OUT driver
+are low-Vt gates on the rail `vddt_gated`. A 200 um standard-Vt PMOS (`xheader`, gate driven by
+the inverse of EN) joins that rail to VDDT, and 9.5 pF of MOS capacitance decouples it. The
+switch is needed because a low-Vt PMOS of L = 0.35 um leaks about 0.65 uA per um at ff and
+105 C, and the timing gates have about 40 um of it turned off in power-down. Five small NMOS clamps,
+gated by `enb`, hold `clkb_gated`, `share`, `share_b`, `ramp_on` and OUT at VSS in power-down,
+so neither the VDD gates nor the ramp core see a floating input. In power-down `clk_code` is
+low, CLK_SEQ is high, `en` is low and `enb` is high (block testbench, tt).
+
+Everything that stays powered in power-down (enable buffers, delay, clock taps, divider) uses
+standard-Vt devices with a 0.35 um PMOS, which leaks a few pA per um at ff and 105 C.
+
+`vddt_filter` is a res_high_po (W = 1.41 um, L = 2.3 um, about 0.81 kOhm) from VDD, 17 NMOS
+capacitors of 30 um by 10 um (about 40 pF) and five 30 um by 30 um MIM capacitors (about 9 pF).
+The resistor is below the 1 kOhm of the plan because the timing gates draw about 125 uA at
+250 MHz with the ramp core's 24 um share switch, so VDDT sits 85 to 130 mV below VDD. The capacitors
+are raised to keep the corner under 5 MHz at ff.
+
+| Figure (scratch run of `vddt_filter` alone, 100 uA load) | tt | ss | ff |
+|---|---|---|---|
+| resistance | 808 Ohm | 891 Ohm | 722 Ohm |
+| corner | 4.01 MHz | 3.55 MHz | 4.58 MHz |
+| attenuation at 10 MHz | 8.6 dB | 9.5 dB | 7.6 dB |
+
+## Code register
+
+`code_reg` forms the Gray code with seven kit XOR gates (g7 is b7, g_i is b_(i+1) xor b_i) and
+registers it in eight kit reset flops on the rising edge of `clk_code`. A kit inverter turns
+`enb` into the active-low reset, so the register holds code 0 while `enb` is high.
+
+## Ports
+
+| Pin | Dir | Level | Load assumed |
+|---|---|---|---|
+| CLK, ENABLE (the top's EN) | in | VDD | |
+| `cmp` | in | VDDT | about 6 fF presented |
+| `ramp_on` | out | VDDT | 5 fF |
+| `share`, `share_b` | out | VDDT | 40 fF, 20 fF (24 um switch, 12 um dummy) |
+| `en`, `enb` | out | VDD | 100 fF each |
+| `clk_code` | out | VDD | `code_reg` |
+| OUT, OUT_DIV2 | out | VDDT, VDD | kit buf_2 and 20 fF each |
+| CLK_SEQ | out | VDD | 30 fF |
+
+The fifth pin is called ENABLE inside `phase_gen` because ngspice folds case, and a pin called
+EN would be the same node as the `en` output.
+
+## Measured figures
+
+Block testbench in build/work/phase (scratch, not a sign-off bench): CLK, EN and the code bits
+through kit buf_2 cells, `cmp` from an ideal ramp stand-in through a kit buf_2 (0.42 V/ns while
+`ramp_on` is high, pulled to its start voltage through 200 Ohm while `share` is high), the
+loads in the table above, `reltol=1e-4`, gear integration. EN rises at 31 ns and figures are
+taken over the last 40 ns of a 231 ns run, after VDDT has settled.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| share delay d (CLK fall to `share` rise) | 0.649 ns | 0.882 ns | 0.550 ns |
+| share window | 1.53 ns | 1.40 ns | 1.63 ns |
+| CLK rise to `share` fall | 70 ps | 102 ps | 48 ps |
+| CLK rise to `ramp_on` rise | 112 ps | 160 ps | 80 ps |
+| `cmp` rise to OUT rise | 81 ps | 103 ps | 71 ps |
+| gate delay CLK to OUT (sum of the two above) | 193 ps | 262 ps | 151 ps |
+| CLK rise to `cmp` rise in the run | 1.90 ns | 2.31 ns | 1.86 ns |
+| OUT high time | 1.04 ns | 0.92 ns | 0.92 ns |
+| OUT_DIV2 edges with exactly one OUT rise between them | 47 of 47 | 47 of 47 | 47 of 47 |
+| VDD current, active, with `code_reg` | 231 uA | 183 uA | 300 uA |
+| VDDT below VDD | 103 mV | 86 mV | 127 mV |
+| VDDT ripple at 250 MHz, peak to peak | 5.6 mV | 4.6 mV | 6.1 mV |
+| Gray code registered correctly | yes | yes | yes |
+
+The tt run takes 186 s of CPU time.
+
+Power-down leakage of `phase_gen`, `vddt_filter` and `code_reg` together at ff, 105 C,
+1.98 V, from an operating point with EN low (scratch run): 12.5 nA from VDD and 0.35 nA
+through VDDT, the same with CLK high or low.
+
+Supply sensitivity at ss (block testbench, the previous version with a 2.52 um NOR3 and `share`
+loaded by 10 fF and 5 fF, VDD raised by 10 mV): VDDT rose by 9.7 mV once settled and the CLK to OUT gate delay moved by 0.02 ps. A
+10 MHz sine of 20 mV peak to peak on VDD moved the gate delay by 0.17 ps peak to peak in an
+earlier run of the same testbench, before the rail switch was added. Note that CLK and the
+stand-in `cmp` come from clean kit buffers, and the input thresholds of the VDDT gates move
+with VDDT against those fixed edges, which cancels most of the gate speed-up. In the macro
+`cmp` comes from an inverter on VDDT, so the whole-circuit `ripple` bench is the figure that
+counts.
+
+## Design failures met
+
+- The first share path used a NAND x1 for `share_n` and two more gates before `ramp_on`.
+  CLK to `ramp_on` was 400 ps at tt, because a single 1.26 um PMOS of L = 0.35 um charged the
+  x8 share driver. `ramp_on` now comes from one AOI21 directly off the clock gate.
+- With `share` made by a NAND x4 and an x8 inverter after the clock gate, `share` fell about
+  40 ps after `ramp_on` rose, so the ramp current still flowed into the reservoir for a moment.
+  `share` now comes from a NOR3 on CLK and falls first. This also cut the VDDT current by about
+  15 uA. With the ramp core's real switch (24 um, about 40 fF) the NOR3 was widened to 4.2 um
+  NMOS.
+- The delay chain was first ten standard-Vt inverters driving the share NAND directly. The
+  last small inverter into about 17 fF of gate added 0.4 ns, so d came out at 1.03 ns at tt.
+  The chain now has one slow cell and ends in two x2 inverters.
+- The pin list puts EN and `en` on the same subcircuit, and ngspice folds case, so the enable
+  input was shorted to the `en` driver. The operating point failed with a singular matrix at
+  node `en`. The input pin is now called ENABLE inside the subcircuit.
+- The kit inverter in `code_reg` was first connected with the output in the VGND position,
+  which shorted VDD to VSS through the reset net (7 mA). Pin order is A VGND VNB VPB VPWR Y.
+- Power-down leakage at ff and 105 C was 26 uA, 12 uA from VDD and 14 uA through VDDT, all from
+  low-Vt PMOS that are off. The always-on gates were moved to standard-Vt devices with a
+  0.35 um PMOS, and the low-Vt timing gates were put behind the rail switch. Leakage fell to
+  about 13 nA.
+- With the default tolerances the ss run stopped at 132.5 ns with a timestep too small at
+  the EN source. With `reltol=1e-4` (as in sign-off) or gear integration the same deck runs
+  to the end.
+
+## Open points
+
+- The timing gates draw about 125 uA from VDDT, four times the plan's estimate, so VDDT sits
+  85 to 130 mV below VDD. The ramp core's VDDT circuits and the share switch gate drive see
+  that lower level.
+- The rail switch makes VDDT-gated outputs fall to VSS in power-down and adds a wake-up step:
+  the 9.5 pF local decoupling is charged from VDDT when EN rises, which pulls VDDT down by
+  about 0.2 V, and VDDT recovers with the filter's 40 ns time constant.
+- The figures above come from a stand-in ramp and comparator. OUT high time at code 255 and
+  the gate delay must be confirmed in `transfer` with the real ramp core.
