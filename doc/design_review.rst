@@ -27,43 +27,50 @@ First review
      - Every gate between CLK and OUT is an own low-Vt gate (``pg_*`` cells) on VDDT, which
        ``vddt_filter`` takes from VDD through about 1 kOhm and 30 pF. The fired latch only
        stops the ramp and is not in the delay path.
-     - Row ``supply_ripple`` (bench ``ripple``) at every corner.
+     - Row ``supply_ripple`` (bench ``ripple``) at every corner. Unmet: 18.1 ps at ss
+       (``ripple``, ss, schematic), most of it from the ramp current and the comparator front
+       end rather than the timing gates.
    * - F2
      - high
      - A low-Vt PMOS input pair reaches only about 0.80 V at ss, -40 C, so codes near 0
        would lose buffer loop gain with a 0.85 V top of range.
      - ``vth`` is a string tap at about 0.90 V and the DAC range is about 0.20 to 0.77 V.
        Every device that handles the signal range is low-Vt.
-     - Own row ``headroom`` (bench ``headroom``) at every corner, and ``transfer`` at ss.
+     - Own row ``headroom`` (bench ``headroom``) at every corner: 82.3, 84.2 and 75.9 dB at
+       tt, ss and ff (``headroom``, schematic).
    * - F3
      - high
      - The buffer's output pole moves with the share current (13 to 37 uA), so its gain at
        the self-test rate drifts 0.5 to 1.2 % over the code walk and bows the self-test INL.
      - ``R_iso`` of about 1 kOhm between the opamp output and the 4 pF reservoir, so a
        linear RC sets the response. Feedback is taken at the opamp output.
-     - Own row ``toggle`` (bench ``toggle``) at every corner.
+     - Own row ``toggle`` (bench ``toggle``) at every corner. Unmet: the spread is several
+       percent (see ``signoff/pending``).
    * - F4
      - high
      - An INL run with wake-up and ten cycles a code would take about 13 CPU-minutes and
        overrun CI.
      - The ``inl`` bench starts at code 0, settles for 16 cycles and then holds each of the
        33 codes for 7 cycles. CPU times are recorded in the README.
-     - Bench ``inl``, CPU time in the README.
+     - Bench ``inl``, CPU time in the README. Unmet: the whole circuit needs about 80 to
+       110 ms a time point against the 4.5 ms the plan assumed, so an INL run takes about an
+       hour.
    * - F5
      - high
      - A clock-gating latch cell and a bench clock buffer on the measured supply would add
        up to 9 uA in power-down.
      - The first gate on CLK is a static NAND with EN. The ``powerdown`` bench runs its
        clock driver from a supply that is not counted.
-     - Row ``powerdown_current`` (bench ``powerdown``) at ff.
+     - Row ``powerdown_current`` (bench ``powerdown``) at ff: 0.06 uA with 24 kit reset flops
+       standing in for the sequencer (``powerdown``, ff, schematic).
    * - F6
      - medium
      - Junction capacitance on the ramp node changes 16 to 28 % over the range, so 10 fF of
        junction bends the transfer by about 0.35 LSB.
-     - The n+ junctions of the share switch are balanced by p+ junctions on the ramp node,
-       and the comparator input is kept small. The ramp node's capacitance change over 0.20
-       to 0.80 V is held to 0.5 fF.
-     - Own row ``ramp_cv`` (bench ``ramp_cv``) at every corner, and ``inl``.
+     - Not met yet. The share switch had to grow to 24 um to settle at ss, and its junction
+       now loses 6.9 fF over the range. A p+ balance junction brought the change to about
+       2 fF but made the delay line worse, so it was left out.
+     - Own row ``ramp_cv`` (bench ``ramp_cv``): 3.4, 4.7 and 3.1 fF at tt, ss and ff.
    * - F7
      - medium
      - Keeping 10 uA in IBIAS during power-down either counts 10 uA or hides it.
@@ -83,13 +90,14 @@ First review
        divider's reset flop.
      - The share delay d tracks process (about 1.0 ns at ss, 0.45 ns at ff), so OUT stays
        high for at least 0.5 ns at every code and corner.
-     - Row ``function`` counts OUT_DIV2 errors at codes 0 and 255 at every corner.
+     - Row ``function`` counts OUT_DIV2 errors at codes 0 and 255 at every corner. The
+       ``phase_gen`` block testbench gives d of 0.88 ns and OUT high for 0.92 ns at ss.
    * - F10
      - high
      - At ff, 105 C near code 255 an NMOS mirror load leaves the PMOS pair under 0.13 V, so
        the buffer loses its gain.
      - Folded-cascode first stage with the low-Vt PMOS pair in its own well.
-     - Own row ``headroom`` at ff, and ``inl`` at ff.
+     - Own row ``headroom`` at ff: 75.9 dB (``headroom``, ff, schematic).
    * - F11
      - medium
      - A transmission-gate share switch has a PMOS half that stops conducting inside the code
@@ -103,7 +111,8 @@ First review
        at the self-test rate changes with code by up to 0.3 %.
      - About 25 uA in the string (Thevenin at most 12 kOhm), tree switches sized at 0.77 V
        and ss, and a path time constant of at most 0.3 ns.
-     - Own row ``toggle`` at every corner.
+     - Own row ``toggle`` at every corner. Unmet: a 1 um low-Vt NMOS measures 15.4 kOhm at
+       0.77 V at ss, so the tree's path time constant is over 0.3 ns there.
 
 Second review
 -------------
@@ -126,7 +135,8 @@ Second review
      - ``code_reg`` registers the Gray code of CODE, and the tree's leaves are permuted so
        that each level is selected by one Gray bit (alternate subtrees mirrored). Adjacent
        codes then switch one level, and every node moves by at most one tap.
-     - Own row ``toggle`` with the pairs 63/64 and 127/128 added.
+     - Own row ``toggle`` with the pairs 63/64 and 127/128 added. Unmet: the string itself
+       recovers slowly after each step, so the spread is several percent.
    * - S2
      - high
      - The self-test has no set dwell per code pair and no marker of a new pair, so the
@@ -143,7 +153,8 @@ Second review
        (about 1.5 LSB of INL for 5 fF).
      - The steering pair is the cascode. Its conducting gate is driven to a stiff cascode
        bias level that keeps it saturated up to ``vth`` at 1.62 V, never to VSS.
-     - Own row ``ramp_cv``, which includes the common node, and ``inl``.
+     - Own row ``ramp_cv``, which includes the common node: the ramp current changes by
+       0.19 to 0.34 % from 0.2 to 0.9 V (``ramp_cv``, schematic).
    * - S4
      - high
      - ``powerdown`` switches the bias source off, but ``wakeup`` starts with it on, so

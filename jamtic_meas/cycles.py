@@ -13,15 +13,16 @@ class Cycle:
     code: int             # code in force for this cycle's ramp
     out_rises: int        # OUT rising edges within the cycle
     delay: float          # first OUT rise minus CLK rise, s (nan without an edge)
-    div2_ok: bool         # OUT_DIV2 toggled exactly once, just after the OUT edge
+    div2_ok: bool         # OUT_DIV2 toggled exactly once before the next OUT edge
 
 
-def analyse(time, clk, out, div2, code, vdd, enable=None, div2_window=1.0e-9):
+def analyse(time, clk, out, div2, code, vdd, enable=None):
     """Split the run into clock cycles and measure each one.
 
     ``code`` is the code schedule sampled on the same time axis; the code of a cycle
     is the one in force at its CLK rise. Cycles that start while ``enable`` is low
-    are left out, and so is the last, unfinished cycle.
+    are left out, and so is the last, unfinished cycle. OUT_DIV2 is right in a cycle
+    when it toggles exactly once between the cycle's OUT rise and the next one.
     """
     level = vdd / 2
     clk_rises = crossings(time, clk, level, "rise")
@@ -34,9 +35,12 @@ def analyse(time, clk, out, div2, code, vdd, enable=None, div2_window=1.0e-9):
     for start, end in zip(clk_rises[:-1], clk_rises[1:]):
         in_cycle = out_rises[(out_rises >= start) & (out_rises < end)]
         delay = in_cycle[0] - start if len(in_cycle) else np.nan
-        toggles = div2_edges[(div2_edges >= start) & (div2_edges < end)]
-        div2_ok = (len(in_cycle) == 1 and len(toggles) == 1
-                   and 0 <= toggles[0] - in_cycle[0] <= div2_window)
+        div2_ok = False
+        if len(in_cycle) == 1:
+            later = out_rises[out_rises > in_cycle[0]]
+            until = later[0] if len(later) else in_cycle[0] + (end - start)
+            toggles = div2_edges[(div2_edges > in_cycle[0]) & (div2_edges < until)]
+            div2_ok = len(toggles) == 1
         cycle_code = int(round(np.interp(start, time, code)))
         cycles.append(Cycle(start, cycle_code, len(in_cycle), delay, div2_ok))
     return cycles

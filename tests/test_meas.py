@@ -28,7 +28,7 @@ def square(time, edges, rise=50e-12):
     return level
 
 
-def macro_waves(delays, codes, drop_out=None, drop_div2=None):
+def macro_waves(delays, codes, drop_out=None, drop_div2=None, double_div2=None, div2_lag=0.1e-9):
     """CLK, OUT, OUT_DIV2 and code for one cycle per entry of ``delays``."""
     n = len(delays)
     time = np.arange(0, (n + 1) * PERIOD + 1e-9, STEP)
@@ -39,7 +39,9 @@ def macro_waves(delays, codes, drop_out=None, drop_div2=None):
         if index != drop_out:
             out_edges += [start + delay, start + delay + 0.6e-9]
             if index != drop_div2:
-                div2_edges.append(start + delay + 0.1e-9)
+                div2_edges.append(start + delay + div2_lag)
+            if index == double_div2:
+                div2_edges += [start + delay + div2_lag + 0.3e-9, start + delay + div2_lag + 0.6e-9]
     code = np.array([codes[min(int((t - 1e-9) // PERIOD), n - 1)] if t >= 1e-9 else codes[0]
                      for t in time])
     return time, square(time, clk_edges), square(time, out_edges), square(time, div2_edges), code
@@ -80,6 +82,18 @@ def test_missing_edges_and_divider_toggles_are_errors():
     cycles = analyse(time, clk, out, div2, code, VDD)
     assert [c.div2_ok for c in cycles] == [True, True, False, True]
     assert count_errors(cycles, settled_delays(cycles, last=1)) == 1
+
+
+def test_slow_divider_is_right_and_a_double_toggle_is_an_error():
+    delays = [1.2e-9, 2.7e-9, 1.4e-9, 1.5e-9]
+    # a divider 1.3 ns behind OUT still toggles once per OUT edge, across the CLK edge
+    time, clk, out, div2, code = macro_waves(delays, [0, 1, 2, 3], div2_lag=1.3e-9)
+    cycles = analyse(time, clk, out, div2, code, VDD)
+    assert [c.div2_ok for c in cycles] == [True] * 4
+
+    time, clk, out, div2, code = macro_waves(delays, [0, 1, 2, 3], double_div2=1)
+    cycles = analyse(time, clk, out, div2, code, VDD)
+    assert [c.div2_ok for c in cycles] == [True, False, True, True]
 
 
 def test_falling_delay_with_code_is_an_error_in_either_order():

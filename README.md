@@ -35,9 +35,80 @@ rate and its own delay drops out of the linearity.
                                 +---------------------------------------------------+
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| VREF | in | string reference, 1.0 V |
+| IBIAS | in | 10 uA sunk into the macro. The system bias generator is off while EN is low and must reach 10 uA within 50 ns after EN rises; the wake-up time includes those 50 ns |
+| CLK | in | 250 MHz, 50 % duty |
+| EN | in | high for active mode, low for power-down |
+| CODE[7:0] | in | delay code, binary, taken on the falling edge of CLK after it changes (one-cycle latency) |
+| OUT | out | delayed clock, its rising edge is the product |
+| OUT_DIV2 | out | OUT divided by two, for the self-test spectrum |
+| CLK_SEQ | out | CLK gated by EN, for the sequencer |
+
+Inside, CODE is turned into its Gray code and registered on the falling edge of CLK, so that
+adjacent codes switch exactly one level of the DAC tree. A cycle starts at CLK rise: the share
+switch opens, 75 uA is steered onto the ramp, and the comparator fires when the ramp crosses
+`vth` (about 0.90 V). The ramp then holds until the share window, which starts a delay d after
+CLK falls and ends at the next CLK rise, shares the ramp with the 4 pF reservoir and so sets the
+next start voltage (0.77 V at code 0, 0.20 V at code 255).
+
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic figure: the blocks are transistors with junction areas
+and estimated wire loads, and nothing is drawn yet. Each comes from `signoff sim` on the named
+bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and
+capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not built yet, are
+listed in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| function (cycles in error) | 0 | 0 | 19, unmet | 0 | `transfer` |
+| full-scale span | 1.0 to 1.6 ns | 1.218 ns | not measured | 1.066 ns | `transfer` |
+| LSB | about 5 ps | 4.78 ps | | 4.18 ps | `transfer` |
+| active power at 250 MHz | 1.5 mW at tt | 1.38 mW | 1.09 mW | 1.74 mW | `transfer` |
+| INL, endpoint fit, 33 codes | 1 LSB | over the run limit | not run | not run | `inl` |
+| supply ripple, code 128 | 8 ps | not run | 18.1 ps, unmet | not run | `ripple` |
+| power-down current | 5 uA at ff | | | 0.06 uA | `powerdown` |
+| wake-up, codes 0 and 255 | 500 ns | over the run limit | not run | not run | `wakeup` |
+| buffer phase margin | 60 deg | 77.3 deg | 78.0 deg | 67.4 deg | `buffer_loop` |
+| buffer unity-gain frequency | 50 MHz | 89.7 MHz | 113.6 MHz | 67.7 MHz | `buffer_loop` |
+| buffer loop gain, codes 0 and 255 | 70 dB | 82.3 dB | 84.2 dB | 75.9 dB | `headroom` |
+| ramp node capacitance change | 0.5 fF | 3.4 fF, unmet | 4.7 fF, unmet | 3.1 fF, unmet | `ramp_cv` |
+| toggle gain spread, three pairs | 0.1 % | 6.6 %, unmet | 20.7 %, unmet | 9.7 %, unmet | `toggle` (three pairs, outside CI) |
+| random jitter, estimate from .noise (stretch) | 0.5 ps | 3.2 ps | 3.5 ps | 3.0 ps | `jitter` |
+
+The jitter figure is an estimate from three .noise runs (ramp current over the longest ramp,
+kT/C of the ramp when the share switch opens, and the comparator preamp at its trip point,
+integrated from 1 kHz), because ngspice has no periodic noise analysis. The power-down figure
+counts VDD, VREF and IBIAS with 24 kit reset flops standing in for the sequencer.
+
+### Simulation cost
+
+CPU time of each bench at tt on this machine (one ngspice thread, `signoff sim`). ngspice
+spends about 65 to 75 s expanding the kit's subcircuits before the first time point of a
+whole-circuit bench, which is included. The time per point is the transient time over the
+accepted points.
+
+| Bench | Simulated | CPU time | Time points | ms per point |
+|---|---|---|---|---|
+| `transfer` | 306 ns | 1139 s | 9517 | 112 |
+| `transfer` (profile of the first 40 ns, `rusage`) | 40 ns | 173 s | 1232 | 70 |
+| `ripple` (at ss) | 352 ns | 835 s | 10024 | 76 |
+| `inl` | 962 ns | over 1800 s | | |
+| `wakeup` | 2 x 600 ns | over 1800 s | | |
+| `powerdown` (at ff) | 60 ns | 201 s | | |
+| `toggle` | 1584 ns of the DAC path | over 1800 s | | about 20 |
+| `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | 1.6 to 2.8 s each | | |
+
+The whole circuit holds about 1,700 MOSFETs, 1,020 of them in the DAC tree, so it runs 15 to 25
+times slower a point than the 4.5 ms the plan assumed. The INL bench therefore misses its
+5 CPU-minute budget, and `inl`, `wakeup` and `toggle` do not finish within the 30-minute run
+limit of a sign-off run. They stay in `signoff/pending`, and their figures above come from
+runs outside CI.
 
 ## Sign-off
 
