@@ -9,7 +9,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 SPICE_CELLS := $(filter-out jamtic,$(basename $(notdir $(wildcard spice/*.spice))))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(XSCHEM_CELLS) $(SPICE_CELLS)))
 
-.PHONY: all cells sim test signoff pending clean
+.PHONY: all cells sim long test signoff pending clean
 
 all: cells
 
@@ -28,6 +28,11 @@ build/cells/%.spice: spice/%.spice
 
 sim: cells
 	signoff sim $(CONFIG) transfer --corner $(CORNER)
+
+# a bench over the 30-minute run limit, outside CI: make long BENCH=inl CORNER=tt
+long: cells
+	$(PYTHON) tools/long_config.py
+	signoff sim build/long.toml $(BENCH) --corner $(CORNER) --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -27,9 +27,9 @@ First review
      - Every gate between CLK and OUT is an own low-Vt gate (``pg_*`` cells) on VDDT, which
        ``vddt_filter`` takes from VDD through about 1 kOhm and 30 pF. The fired latch only
        stops the ramp and is not in the delay path.
-     - Row ``supply_ripple`` (bench ``ripple``) at every corner. Unmet: 18.1 ps at ss
-       (``ripple``, ss, schematic), most of it from the ramp current and the comparator front
-       end rather than the timing gates.
+     - Row ``supply_ripple`` (bench ``ripple``) at every corner. Unmet: 23.6, 18.1 and 19.0 ps
+       at tt, ss and ff (``ripple``, schematic). The ramp core's own block testbench puts 4 ps
+       of it at ss in the ramp current, and the rest is not yet split between blocks.
    * - F2
      - high
      - A low-Vt PMOS input pair reaches only about 0.80 V at ss, -40 C, so codes near 0
@@ -44,8 +44,8 @@ First review
        the self-test rate drifts 0.5 to 1.2 % over the code walk and bows the self-test INL.
      - ``R_iso`` of about 1 kOhm between the opamp output and the 4 pF reservoir, so a
        linear RC sets the response. Feedback is taken at the opamp output.
-     - Own row ``toggle`` (bench ``toggle``) at every corner. Unmet: the spread is several
-       percent (see ``signoff/pending``).
+     - Own row ``toggle`` (bench ``toggle``) at every corner. Unmet: the spread is 47 to 60 %
+       over the 11 pairs (``toggle``, schematic).
    * - F4
      - high
      - An INL run with wake-up and ten cycles a code would take about 13 CPU-minutes and
@@ -61,7 +61,7 @@ First review
        up to 9 uA in power-down.
      - The first gate on CLK is a static NAND with EN. The ``powerdown`` bench runs its
        clock driver from a supply that is not counted.
-     - Row ``powerdown_current`` (bench ``powerdown``) at ff: 0.06 uA with 24 kit reset flops
+     - Row ``powerdown_current`` (bench ``powerdown``) at ff: 0.08 uA with 24 kit reset flops
        standing in for the sequencer (``powerdown``, ff, schematic).
    * - F6
      - medium
@@ -136,7 +136,8 @@ Second review
        that each level is selected by one Gray bit (alternate subtrees mirrored). Adjacent
        codes then switch one level, and every node moves by at most one tap.
      - Own row ``toggle`` with the pairs 63/64 and 127/128 added. Unmet: the string itself
-       recovers slowly after each step, so the spread is several percent.
+       recovers slowly after each step and the select edges still inject charge, so the
+       spread is 47 to 60 %.
    * - S2
      - high
      - The self-test has no set dwell per code pair and no marker of a new pair, so the

@@ -70,15 +70,15 @@ listed in `signoff/pending` with their reasons.
 | full-scale span | 1.0 to 1.6 ns | 1.218 ns | not measured | 1.066 ns | `transfer` |
 | LSB | about 5 ps | 4.78 ps | | 4.18 ps | `transfer` |
 | active power at 250 MHz | 1.5 mW at tt | 1.38 mW | 1.09 mW | 1.74 mW | `transfer` |
-| INL, endpoint fit, 33 codes | 1 LSB | over the run limit | not run | not run | `inl` |
-| supply ripple, code 128 | 8 ps | not run | 18.1 ps, unmet | not run | `ripple` |
-| power-down current | 5 uA at ff | | | 0.06 uA | `powerdown` |
-| wake-up, codes 0 and 255 | 500 ns | over the run limit | not run | not run | `wakeup` |
+| INL, endpoint fit, 33 codes | 1 LSB | 2.61 LSB, unmet (outside CI) | not run | not run | `inl` |
+| supply ripple, code 128 | 8 ps | 23.6 ps, unmet | 18.1 ps, unmet | 19.0 ps, unmet | `ripple` |
+| power-down current | 5 uA at ff | | | 0.08 uA | `powerdown` |
+| wake-up, codes 0 and 255 | 500 ns | not finished | not finished | not finished | `wakeup` |
 | buffer phase margin | 60 deg | 77.3 deg | 78.0 deg | 67.4 deg | `buffer_loop` |
 | buffer unity-gain frequency | 50 MHz | 89.7 MHz | 113.6 MHz | 67.7 MHz | `buffer_loop` |
 | buffer loop gain, codes 0 and 255 | 70 dB | 82.3 dB | 84.2 dB | 75.9 dB | `headroom` |
 | ramp node capacitance change | 0.5 fF | 3.4 fF, unmet | 4.7 fF, unmet | 3.1 fF, unmet | `ramp_cv` |
-| toggle gain spread, three pairs | 0.1 % | 6.6 %, unmet | 20.7 %, unmet | 9.7 %, unmet | `toggle` (three pairs, outside CI) |
+| toggle gain spread, 11 pairs | 0.1 % | 47.7 %, unmet | 47.2 %, unmet | 60.1 %, unmet | `toggle` |
 | random jitter, estimate from .noise (stretch) | 0.5 ps | 3.2 ps | 3.5 ps | 3.0 ps | `jitter` |
 
 The jitter figure is an estimate from three .noise runs (ramp current over the longest ramp,
@@ -98,17 +98,20 @@ accepted points.
 | `transfer` | 306 ns | 1139 s | 9517 | 112 |
 | `transfer` (profile of the first 40 ns, `rusage`) | 40 ns | 173 s | 1232 | 70 |
 | `ripple` (at ss) | 352 ns | 835 s | 10024 | 76 |
-| `inl` | 962 ns | over 1800 s | | |
-| `wakeup` | 2 x 600 ns | over 1800 s | | |
+| `inl` (outside CI, beside other runs) | 962 ns | 3998 s | 30022 | 131 |
+| `wakeup` | 2 x 600 ns | over 2900 s, stopped | | |
 | `powerdown` (at ff) | 60 ns | 201 s | | |
-| `toggle` | 1584 ns of the DAC path | over 1800 s | | about 20 |
+| `toggle` | 1584 ns of the DAC path | under 1800 s (finished within the run limit in CI) | | about 20 |
 | `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | 1.6 to 2.8 s each | | |
 
 The whole circuit holds about 1,700 MOSFETs, 1,020 of them in the DAC tree, so it runs 15 to 25
 times slower a point than the 4.5 ms the plan assumed. The INL bench therefore misses its
-5 CPU-minute budget, and `inl`, `wakeup` and `toggle` do not finish within the 30-minute run
-limit of a sign-off run. They stay in `signoff/pending`, and their figures above come from
-runs outside CI.
+5 CPU-minute budget, and `inl` and `wakeup` do not finish within the 30-minute run limit of
+a sign-off run, while `toggle` only just does. They stay in `signoff/pending`. The INL figure comes from one run
+at tt outside CI with a 150-minute limit (`make long BENCH=inl CORNER=tt`), and the wake-up
+run at tt was stopped after 48 CPU-minutes without a figure. A whole `signoff run` on 8 cores
+takes about 87 minutes of wall time (5128 s in its spec check), most of it in the benches that
+run into the limit, against the 30 minutes CI aims at.
 
 ## Sign-off
 
@@ -127,7 +130,8 @@ the machine. Two commands do all set-up:
 | `make sim` | netlists the cells and runs the typical transfer bench (`signoff sim`) |
 | `make test` | runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does: it installs the
+`make signoff` runs the whole sign-off, `make long BENCH=inl CORNER=tt` runs one of the
+benches that are over the 30-minute run limit outside CI, and `bash .ci/run` does what CI does: it installs the
 Python packages (numpy, scipy, pytest, matplotlib from PyPI), builds every netlist from
 source, runs the tests and the whole sign-off, and prints the open items.
 

@@ -15,8 +15,8 @@ the post script reads back to know the code of every cycle.
 
 The post script (`python3 -m jamtic_meas.post BENCH`) finds each CLK rise at the macro pin,
 counts the OUT rises in that cycle, measures the first one against the CLK rise (both at
-VDD/2) and checks that OUT_DIV2 toggles once within 1 ns after it. The settled delay of a
-code is the mean of its last two cycles.
+VDD/2) and checks that OUT_DIV2 toggles exactly once between that OUT rise and the next one.
+The settled delay of a code is the mean of its last two cycles.
 
 ## Design failures met
 
@@ -24,8 +24,8 @@ code is the mean of its last two cycles.
   enable `en` were the same node, and the bench's EN buffer and the enable driver in
   `phase_gen` drove it together. It went unnoticed at first because both drive the same
   level. The internal enables are now `en_core` and `enb_core`, and the pin inside
-  `phase_gen` is called ENABLE. With the nets apart, `powerdown` at ff gives 0.06 uA
-  (`signoff sim`, ff, schematic).
+  `phase_gen` is called ENABLE. With the nets apart, `powerdown` at ff gives 0.08 uA
+  (`signoff run`, ff, schematic).
 - **Trapezoidal integration stalled at clock edges.** A first run of the fixture with a
   stand-in macro stopped with "timestep too small" at a CLK edge. Gear integration ran
   through, so the configuration sets `method=gear` for every bench.
@@ -39,3 +39,14 @@ code is the mean of its last two cycles.
   has about 1,700 MOSFETs, 1,020 of them in the DAC tree, and ngspice spends about 65 s
   expanding the kit's subcircuits before the first point. The INL bench at 33 codes does not
   fit in 5 CPU-minutes, see the README and `signoff/pending`.
+- **The divider check was too tight at ss.** The first post script wanted the OUT_DIV2 edge
+  within 1 ns of the OUT rise. At ss the divider's flop and driver take 0.98 ns to rise and
+  1.23 ns to fall, so every other cycle counted as an error although the divider toggled once
+  per OUT edge. The check now asks for exactly one toggle before the next OUT rise, which is
+  what the self-test needs, and a unit test holds a divider 1.3 ns behind OUT.
+- **Code 0 and 1 miss edges at ss (open).** `transfer` at ss has 19 cycles without an OUT edge
+  in the first 30 cycles, all at codes 0 and 1, and none once the code is 64 or more. The
+  pattern (one edge, then one or two cycles without) fits a comparator that has not fallen
+  back when the next ramp starts, so `fired` is set at once and the ramp is skipped. At code 0
+  the start voltage is only 0.13 V under `vth`, and at -40 C the comparator may not recover
+  within the 1.40 ns share window. This is not yet confirmed on the comparator's own nodes.
