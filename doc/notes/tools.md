@@ -1,0 +1,20 @@
+# Tool and kit traps met on this project
+
+These add to the kit notes the project started from. Each cost a run or more.
+
+- pfet_01v8_lvt has no model below L = 0.35 um, and ngspice then stops with "could not find a
+  valid modelname". The low-Vt PMOS of every cell here are 0.35 um long.
+- Low-Vt PMOS leak about 0.65 uA per um of width with zero gate drive at ff and 105 C, and a
+  standard-Vt pfet_01v8 at L = 0.15 um still leaks about 0.1 uA per um. Anything left on VDD in
+  power-down is standard-Vt with L = 0.35 um, or sits behind a standard-Vt header.
+- ngspice folds case, so a port EN and a net en are one node. Internal nets never reuse a port
+  name in another case.
+- Trapezoidal integration stopped with "timestep too small" at a clock edge of the bench
+  fixture. Every bench runs with `method=gear`.
+- ngspice spends 65 to 75 s expanding the kit's subcircuits for the whole circuit before the
+  first time point, and then 70 to 130 ms a point. Plan whole-circuit runs in CPU-minutes,
+  not seconds.
+- `signoff sim` on a bench that a row with `samples` uses also runs the mismatch samples,
+  unless `--samples 0` is given. Two runs of the same bench at once need their own `--out`.
+- A row in `signoff/pending` under which nothing fails is itself a failure
+  (`pending/ROW`), so the list must follow the last run exactly.
