@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .cycles import analyse, count_errors, settled_delays
+from .cycles import Cycle, analyse, count_errors, settled_delays
 from .inl import endpoint_fit, inl_codes, worst
 from .waveform import WaveformError, crossings, read_wrdata
 
@@ -79,9 +79,12 @@ def inl(cycles):
             "lsb_ps": lsb * 1e12}
 
 
-def ripple(cycles, skip_ns=40.0):
-    delays = np.array([c.delay for c in cycles
-                       if c.start - cycles[0].start >= skip_ns * 1e-9])
+# the ripple bench starts its 10 MHz sine at 150 ns, after the timing supply has settled
+RIPPLE_START = 150e-9
+
+
+def ripple(cycles, start=RIPPLE_START):
+    delays = np.array([c.delay for c in cycles if c.start >= start])
     if delays.size < 10 or not np.all(np.isfinite(delays)):
         raise WaveformError("ripple: too few cycles or a cycle without an edge")
     return {"delay_pp_ps": float(np.ptp(delays)) * 1e12}

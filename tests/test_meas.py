@@ -278,3 +278,15 @@ def test_jitter_missing_or_garbled_spectrum_fails(tmp_path):
     write_spectrum(tmp_path / "jitter_ktc.txt", frequency, -np.ones_like(frequency))
     with pytest.raises(WaveformError):
         post.jitter(tmp_path, 27)
+
+
+def test_ripple_counts_only_cycles_under_ripple():
+    # 20 ps of settling drift before the sine starts, then 6 ps peak-to-peak of ripple
+    starts = 1e-9 + 4e-9 * np.arange(90)
+    drift = np.where(starts < post.RIPPLE_START, 20e-12 * (starts < 60e-9), 0.0)
+    ripple = np.where(starts >= post.RIPPLE_START, 3e-12 * np.sin(2 * np.pi * 10e6 * starts), 0.0)
+    cycles = [post.Cycle(s, 128, 1, 1.7e-9 + d + r, True) for s, d, r in zip(starts, drift, ripple)]
+    assert post.ripple(cycles)["delay_pp_ps"] == pytest.approx(6.0, abs=0.05)
+    cycles[60] = post.Cycle(starts[60], 128, 0, np.nan, False)
+    with pytest.raises(WaveformError):
+        post.ripple(cycles)
