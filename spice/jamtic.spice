@@ -38,8 +38,8 @@ Xtree VDD VSS g0 g1 g2 g3 g4 g5 g6 g7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 
 Xbuffer VDD VSS en_core enb_core ib_buf vdac vres dac_buffer
 
 * ramp, comparator and phases
-Xramp VDD VDDT VSS en_core enb_core ib_ramp ib_cmp vres vth ramp_on share share_b cmp ramp_core
-Xphase VDD VDDT VSS CLK EN cmp ramp_on share share_b en_core enb_core clk_code OUT OUT_DIV2 CLK_SEQ phase_gen
+Xramp VDD VDDT VSS en_core enb_core ib_ramp ib_cmp vres vth ramp_on share share_b eq cmp ramp_core
+Xphase VDD VDDT VSS CLK EN cmp ramp_on share share_b eq en_core enb_core clk_code OUT OUT_DIV2 CLK_SEQ phase_gen
 
 * estimated wire loads
 * About 0.1 fF/um of routing on metal 2 and 3 over the planned floorplan: the code bus and
@@ -51,6 +51,7 @@ Cw_cmp cmp VSS 3f
 Cw_ramp_on ramp_on VSS 4f
 Cw_share share VSS 4f
 Cw_share_b share_b VSS 4f
+Cw_eq eq VSS 3f
 Cw_en en_core VSS 30f
 Cw_enb enb_core VSS 30f
 Cw_clk_code clk_code VSS 15f

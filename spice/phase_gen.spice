@@ -1,6 +1,6 @@
 * Jamtic phase generator
 * The enable input is named ENABLE here because SPICE folds case, and EN would join the en output.
-.subckt phase_gen VDD VDDT VSS CLK ENABLE cmp ramp_on share share_b en enb clk_code OUT OUT_DIV2 CLK_SEQ
+.subckt phase_gen VDD VDDT VSS CLK ENABLE cmp ramp_on share share_b eq en enb clk_code OUT OUT_DIV2 CLK_SEQ
 
 * enable buffers, about 100 fF each across the macro
 xen_in ENABLE en_n VDD VSS pg_inv1_svt
@@ -28,6 +28,7 @@ xclamp_clkb_gated clkb_gated enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 n
 xclamp_share share enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_share_b share_b enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_ramp_on ramp_on enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_eq eq enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_out OUT enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock gate
@@ -45,6 +46,10 @@ xdelay_b_drv clk_delayed clkb_delayed VDD VSS pg_inv2_svt
 * share comes straight from CLK, so the switch opens before ramp_on rises.
 xshare CLK clk_delayed enb share vddt_gated VSS pg_nor3
 xshare_b_drv share share_b vddt_gated VSS pg_inv4
+
+* comparator equaliser, the first part of the share window
+xeq_delay share share_late VDD VSS pg_dly
+xeq share_b share_late eq vddt_gated VSS pg_nor2
 
 * fired latch, set by cmp and cleared by share
 xfired_set cmp fired fired_b vddt_gated VSS pg_nor2

@@ -13,9 +13,9 @@ CODES = 256
 LEVELS = 8
 
 # string segments, in units of dac_unit (about 89 Ohm each)
-BOTTOM_UNITS = 89
-MARGIN_UNITS = 57
-TOP_UNITS = 45
+BOTTOM_UNITS = 94
+MARGIN_UNITS = 103
+TOP_UNITS = 19
 
 # select drivers: NMOS width of the last stage for each level (leaves first), PMOS four times
 # that at 0.35 um, since PMOS at 0.15 um leaks about 0.1 uA/um at ff and 105 C

@@ -41,6 +41,11 @@ C {lab_pin.sym} 380 10 0 0 {name=l25 lab=vth}
 C {lab_pin.sym} 420 10 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 420 -20 0 0 {name=l27 lab=d2}
 C {lab_pin.sym} 420 40 0 0 {name=l28 lab=tail}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 -70 0 0 {name=MEQ L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 -70 0 0 {name=leq1 lab=eq}
+C {lab_pin.sym} 580 -100 0 0 {name=leq2 lab=d1}
+C {lab_pin.sym} 580 -40 0 0 {name=leq3 lab=d2}
+C {lab_pin.sym} 580 -70 0 0 {name=leq4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 170 0 0 {name=MLD1 L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 170 0 0 {name=l29 lab=d1}
 C {lab_pin.sym} 420 170 0 0 {name=l30 lab=vdda}
@@ -160,3 +165,4 @@ C {ipin.sym} -400 80 0 0 {name=p8 lab=ramp}
 C {ipin.sym} -400 120 0 0 {name=p9 lab=vth}
 C {opin.sym} -400 160 0 0 {name=p10 lab=vbn}
 C {opin.sym} -400 200 0 0 {name=p11 lab=cmp}
+C {ipin.sym} -400 240 0 0 {name=p12 lab=eq}
