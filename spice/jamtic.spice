@@ -1,4 +1,15 @@
 * Jamtic top level: the DTC macro with estimated wire loads
+
+* hand-written blocks above the leaf cells
+.include bias.spice
+.include vddt_filter.spice
+.include code_reg.spice
+.include dac_string.spice
+.include dac_tree.spice
+.include dac_buffer.spice
+.include ramp_core.spice
+.include phase_gen.spice
+
 .subckt jamtic VDD VSS VREF IBIAS CLK EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 OUT
 + OUT_DIV2 CLK_SEQ
 
