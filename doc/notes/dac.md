@@ -1,14 +1,14 @@
 # DAC path: string, tree and buffer
 
 The DAC turns the registered Gray code into the start voltage of the ramp. A resistor string
-makes 256 taps between about 0.20 V and 0.77 V, a tree of transmission-gate muxes picks one
+makes 256 taps between about 0.20 V and 0.74 V, a tree of transmission-gate muxes picks one
 tap, and a two-stage opamp in unity gain copies it onto a 4 pF reservoir through an isolation
 resistor. The ramp is shared with the reservoir once a cycle, so the reservoir node `vres`
 is what the ramp core sees.
 
 ## String (`dac_string`)
 
-The string is 447 identical `dac_unit` cells in series from VREF to an enable switch at the
+The string is 472 identical `dac_unit` cells in series from VREF to an enable switch at the
 bottom. Each unit is one res_high_po, W = 6.5 um and L = 0.5 um, about 89 Ohm. The unit is wide
 and short because the head resistance (about 346 Ohm um over W + 0.16 um) is more than half of
 it, and a wide head keeps its mismatch small. The segments above and below the code taps are
@@ -17,24 +17,28 @@ No unit uses `m`, so each one takes its own mismatch draw.
 
 | Segment | Units | Bottom node |
 |---|---|---|
-| top | 45 | `vth` |
-| margin | 57 | unit above `t0` |
+| top | 19 | `vth` |
+| margin | 103 | unit above `t0` |
 | code taps | 256 | `t0` to `t255`, one unit each |
-| bottom | 89 | enable switch |
+| bottom | 94 | enable switch |
 
 The enable switch is an nfet_01v8, W = 20 um, L = 0.3 um, about 58 Ohm when on. With `en` low
 the string draws 5 nA from VREF at ff and 105 C.
 
-Operating point with VREF = 1.0 V through 50 Ohm (scratch runs of `dac_string` alone):
+Operating point with VREF = 1.0 V through 50 Ohm (scratch runs of `dac_string` alone, schematic):
 
-| Figure | tt, 27 C | ss, -40 C, 1.62 V |
+| Figure | tt, 27 C | ss, -40 C, res high |
 |---|---|---|
-| string current | 24.99 uA | 25.34 uA |
-| `vth` | 0.8984 V | 0.8983 V |
-| `t0` | 0.7689 V | 0.7689 V |
-| `t255` | 0.2000 V | 0.1999 V |
-| LSB | 2.231 mV | 2.231 mV |
-| enable switch | 58 Ohm | 50 Ohm |
+| string current | 23.67 uA | 21.24 uA |
+| `vth` | 0.9587 V | 0.9588 V |
+| `t0` | 0.7389 V | 0.7389 V |
+| `t255` | 0.2000 V | 0.1997 V |
+| LSB | 2.113 mV | 2.114 mV |
+
+We keep `vth` about 0.2 V above `t0` so that the comparator sees at least 0.2 V of ramp before
+the earliest crossing at every corner, once the share current through `R_iso` has lifted the
+start voltage by about 20 mV. The first string put `vth` at 0.90 V, only 0.13 V above `t0`, and
+at ff and 105 C the comparator fired 8 ps early at code 0.
 
 The Thevenin resistance is largest at mid-string, about 10 kOhm at `t128`.
 
