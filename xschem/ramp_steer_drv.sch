@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {ramp_on inverter on VDDT, minimum size; g_dump lags g_ramp by this stage, so the source is never left open at ramp start} -80 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MINVP L=0.35 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {ramp_on inverter on VDDT; g_dump lags g_ramp by this stage, so the source is never left open at ramp start. PMOS W = 2 so that at the stop g_dump reaches vcas before g_ramp cuts the ramp device off} -80 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MINVP L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=ramp_on}
 C {lab_pin.sym} 20 -150 0 0 {name=l2 lab=VDDT}
 C {lab_pin.sym} 20 -120 0 0 {name=l3 lab=ramp_off}
@@ -15,8 +15,8 @@ C {lab_pin.sym} -20 10 0 0 {name=l5 lab=ramp_on}
 C {lab_pin.sym} 20 10 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 20 -20 0 0 {name=l7 lab=ramp_off}
 C {lab_pin.sym} 20 40 0 0 {name=l8 lab=VSS}
-T {gate drivers swing VDD to vcas: strong NMOS (W = 4) turns a steering device on within 0.1 ns, weak PMOS (W = 1) turns it off late, so both hand over make-before-break} 320 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MRAMPP L=0.35 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gate drivers swing VDD to vcas: strong NMOS (W = 4) turns a steering device on within 0.1 ns, weaker PMOS turns it off later, so both hand over make-before-break. The g_ramp PMOS is W = 3 (g_dump W = 1) because it sets how long the ramp charges after the stop} 320 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MRAMPP L=0.35 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -150 0 0 {name=l9 lab=ramp_on}
 C {lab_pin.sym} 420 -150 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 420 -120 0 0 {name=l11 lab=g_ramp}
