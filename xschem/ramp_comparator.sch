@@ -87,7 +87,7 @@ C {lab_pin.sym} 780 330 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 820 330 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 820 300 0 0 {name=l59 lab=tail}
 C {lab_pin.sym} 820 360 0 0 {name=l60 lab=VSS}
-T {second stage mirrors the loads twice, output inverter on VDDT sized for the 5 fF gate it drives; headers and pulls for power-down} 1120 -260 0 0 0.2 0.2 {}
+T {second stage mirrors the loads twice, output inverter on VDDT with a W = 2 PMOS over a minimum NMOS, so cmp trips early on the falling out2 and drives the fired latch, the ramp_on gate and the OUT driver; headers and pulls for power-down} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=MS2P1 L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l61 lab=d1}
 C {lab_pin.sym} 1220 -150 0 0 {name=l62 lab=vdda}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 1180 810 0 0 {name=l85 lab=enb}
 C {lab_pin.sym} 1220 810 0 0 {name=l86 lab=VDDT}
 C {lab_pin.sym} 1220 840 0 0 {name=l87 lab=vddt_out}
 C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=VDDT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 970 0 0 {name=MOUTP L=0.35 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 970 0 0 {name=MOUTP L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 970 0 0 {name=l89 lab=out2}
 C {lab_pin.sym} 1220 970 0 0 {name=l90 lab=VDDT}
 C {lab_pin.sym} 1220 1000 0 0 {name=l91 lab=cmp}
 C {lab_pin.sym} 1220 940 0 0 {name=l92 lab=vddt_out}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1130 0 0 {name=MOUTN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1130 0 0 {name=MOUTN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1130 0 0 {name=l93 lab=out2}
 C {lab_pin.sym} 1220 1130 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 1220 1100 0 0 {name=l95 lab=cmp}
