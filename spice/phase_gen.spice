@@ -36,10 +36,13 @@ xclamp_out OUT enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 a
 xgate CLK en clkb_gated vddt_gated VSS pg_nand2x4
 
 * share delay d
-* Standard-Vt stages on VDD: d must grow at ss to keep OUT high for the divider, and only the
-* share start depends on it.
+* Standard-Vt stages on VDD, so d grows at ss with the comparator and the stop path it has to
+* wait for. Three cells put the share start after the code-255 stop at ss, and only the share
+* start depends on them.
 xdelay1 clkb_gated delay1 VDD VSS pg_dly
-xdelay_drv delay1 clk_delayed VDD VSS pg_inv2_svt
+xdelay2 delay1 delay2 VDD VSS pg_dly
+xdelay3 delay2 delay3 VDD VSS pg_dly
+xdelay_drv delay3 clk_delayed VDD VSS pg_inv2_svt
 xdelay_b_drv clk_delayed clkb_delayed VDD VSS pg_inv2_svt
 
 * share window, CLK fall + d to CLK rise
@@ -48,6 +51,8 @@ xshare CLK clk_delayed enb share vddt_gated VSS pg_nor3
 xshare_b_drv share share_b vddt_gated VSS pg_inv4
 
 * comparator equaliser, the first part of the share window
+* eq is high from share_b falling to share plus one delay cell. A second cell held eq to within
+* 0.1 ns of the ramp start at ss, where the share window is shortest.
 xeq_delay share share_late VDD VSS pg_dly
 xeq share_b share_late eq vddt_gated VSS pg_nor2
 
@@ -55,8 +60,10 @@ xeq share_b share_late eq vddt_gated VSS pg_nor2
 xfired_set cmp fired fired_b vddt_gated VSS pg_nor2
 xfired_clear share fired_b fired vddt_gated VSS pg_nor2
 
-* ramp steering, NOT share AND NOT fired in one gate
-xramp clkb_gated clkb_delayed fired ramp_on vddt_gated VSS pg_aoi21
+* ramp steering
+* cmp also enters the gate directly, so the stop does not wait for the fired latch. The latch
+* keeps ramp_on low if cmp drops back before the share window.
+xramp clkb_gated clkb_delayed fired cmp ramp_on vddt_gated VSS pg_aoi211
 
 * output driver
 xout_pre cmp cmp_n vddt_gated VSS pg_invfall
