@@ -13,8 +13,9 @@ output sits still and nothing behind it toggles. Its output `clkb_gated` is the 
 The share delay runs from `clkb_gated` and gives `clk_delayed` and `clkb_delayed`, the clock
 delayed by about d.
 
-- `ramp_on` comes from one AOI21 gate, `NOT((clkb_gated AND clkb_delayed) OR fired)`. It rises
-  two gates after CLK rise and falls when `fired` is set.
+- `ramp_on` comes from one AOI211 gate, `NOT((clkb_gated AND clkb_delayed) OR fired OR cmp)`.
+  It rises two gates after CLK rise and falls one gate after `cmp` rises. The `fired` latch is
+  not in the stop path. It keeps `ramp_on` low if `cmp` drops back before the share window.
 - `share` is `NOR(CLK, clk_delayed, enb)`, one gate with 4.2 um NMOS straight off the CLK pin, so
   it rises at CLK fall plus d and falls at the next CLK rise, 30 to 60 ps before `ramp_on` rises
   (70 and 112 ps after CLK rise at tt). `share_b` is `share` inverted by an x4 inverter, so the
@@ -23,6 +24,9 @@ delayed by about d.
 - The `fired` latch is two NOR gates, set by `cmp` and cleared by `share`. If `cmp` is still
   high while `share` is high (the reservoir above `vth` at wake-up), `fired` is set as soon as
   `share` falls and no ramp is started.
+- `eq` is `NOR(share_b, share delayed by one pg_dly)`, so the comparator preamp outputs are
+  shorted for the first part of the share window and released about 0.35 ns before CLK rise
+  at ss.
 - OUT is `cmp` through two skewed inverters: a light one with a strong NMOS (`pg_invfall`),
   then one with a 12.6 um PMOS (`pg_invrise`). Only the rising edge of OUT is the product.
 - OUT_DIV2 is a transmission-gate flop (`pg_dffr`) clocked by OUT with its QN fed back, reset
@@ -30,8 +34,10 @@ delayed by about d.
 - `clk_code` is `clkb_gated` buffered, so it rises at CLK fall and the tree switches during the
   hold and share phases. CLK_SEQ is CLK in phase, gated by `en`.
 
-The share delay d is one `pg_dly` cell (two standard-Vt inverters, L = 0.35 um) and an x2
-standard-Vt inverter on VDD, plus the slow rise of the NOR3 through its three series PMOS.
+The share delay d is three `pg_dly` cells (two standard-Vt inverters each, L = 0.35 um) and an
+x2 standard-Vt inverter on VDD, plus the slow rise of the NOR3 through its three series PMOS.
+Three cells put the share start about 0.25 ns after the code-255 stop at ss and still leave a
+share window of 0.78 ns there.
 Standard-Vt devices were chosen on purpose: their delay grows about 1.4 to 1.6 times from tt to
 ss, which is what the divider needs, while low-Vt gates move only about 10 %. Only the start of
 the share window depends on d, so its supply sensitivity does not reach the delay.
@@ -46,7 +52,7 @@ PMOS, and `pg_dffr` is standard-Vt throughout.
 |---|---|---|---|
 | `pg_nand2x4` | clock gate | 3.36 in series | 5.04 |
 | `pg_nor3` | `share` | 4.2 | 10.08 in series |
-| `pg_aoi21` | `ramp_on` | 0.84 in series, 0.42 | 5.04 |
+| `pg_aoi211` | `ramp_on` | 0.84 in series, 0.42, 1.26 (`cmp`) | 5.04 each, 7.56, 7.56 in series |
 | `pg_nor2` | `fired` latch | 0.42 | 2.52 in series |
 | `pg_inv4` | `share_b` | 1.68 | 5.04 |
 | `pg_invfall`, `pg_invrise` | OUT driver | 1.68, 1.68 | 1.26, 12.6 |
@@ -91,9 +97,10 @@ registers it in eight kit reset flops on the rising edge of `clk_code`. A kit in
 | Pin | Dir | Level | Load assumed |
 |---|---|---|---|
 | CLK, ENABLE (the top's EN) | in | VDD | |
-| `cmp` | in | VDDT | about 6 fF presented |
+| `cmp` | in | VDDT | about 30 fF presented (the AOI211 `cmp` input is most of it) |
 | `ramp_on` | out | VDDT | 5 fF |
 | `share`, `share_b` | out | VDDT | 40 fF, 20 fF (24 um switch, 12 um dummy) |
+| `eq` | out | VDDT | comparator equaliser gate |
 | `en`, `enb` | out | VDD | 100 fF each |
 | `clk_code` | out | VDD | `code_reg` |
 | OUT, OUT_DIV2 | out | VDDT, VDD | kit buf_2 and 20 fF each |
@@ -141,6 +148,45 @@ with VDDT against those fixed edges, which cancels most of the gate speed-up. In
 `cmp` comes from an inverter on VDDT, so the whole-circuit `ripple` bench is the figure that
 counts.
 
+## Stop path and cycle timing at the three corners
+
+Block testbench in build/work/h2 (scratch, not a sign-off bench): `bias`, the real `dac_buffer`
+(opamp and `dac_load`) fed from the code tap through 3 kOhm, `ramp_source`, `ramp_steer_drv`,
+`ramp_comparator`, `phase_gen` and `vddt_filter`, one copy at code 0 and one at code 255, `vth`
+at 0.959 V through 3 kOhm, CLK and EN through kit buffers, OUT into a kit buf_2 and 20 fF.
+The share switch is a stand-in for the bootstrapped switch, not the cell in `ramp_share`: a
+4 um low-Vt NMOS whose gate a behavioural source takes to VDD plus `vres` while `share` is high,
+a 2 um dummy on `share_b`, an 8.5 um square MIM ramp capacitor and 6 fF of gate load on `share`.
+Fourteen clock cycles at `reltol=1e-4`, gear, KLU; figures from the last full cycle. Each corner
+takes 60 to 85 s of CPU time.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| share delay d | 0.92 ns | 1.30 ns | 0.75 to 0.76 ns |
+| share window | 1.14 ns | 0.78 ns | 1.30 to 1.32 ns |
+| CLK rise to `share` fall | 48 ps | 63 ps | 38 ps |
+| CLK rise to `ramp_on` rise | 121 ps | 193 to 221 ps | 100 ps |
+| ramp crossing to `cmp` rise (comparator) | 0.55 ns | 0.65 to 0.66 ns | 0.50 ns |
+| `cmp` rise to OUT rise | 121 ps | 163 to 167 ps | 82 to 83 ps |
+| `cmp` rise to `ramp_on` fall | 177 to 206 ps | 200 to 215 ps | 168 to 187 ps |
+| `cmp` rise to `g_ramp` at mid swing (ramp device off) | 244 to 271 ps | 294 to 306 ps | 213 to 230 ps |
+| stop margin at code 255, `ramp_on` fall to share start | 0.31 ns | 0.25 ns | 0.43 ns |
+| same, from `g_ramp` at mid swing | 0.25 ns | 0.16 ns | 0.38 ns |
+| hold level above `vth` | 0.33 V | 0.32 to 0.33 V | 0.32 to 0.35 V |
+| OUT high time, code 255 | 1.41 ns | 1.45 ns | 1.48 ns |
+| `eq` high time | 0.11 ns | 0.20 ns | 0.07 ns |
+| `eq` fall to CLK rise | 0.84 to 0.85 ns | 0.34 to 0.36 ns | 1.07 to 1.09 ns |
+| preamp `d1` drift over the last 100 ps before `ramp_on` rise, codes 0 and 255 | 5.5, 3.9 mV | 3.3, 4.5 mV | 5.9, 2.9 mV |
+| `out2` drift over the same 100 ps | 4.7, 4.6 mV | 8.1, 8.3 mV | 3.5, 3.6 mV |
+| VDDT current of `phase_gen` | 243 to 257 uA | 185 to 187 uA | 313 uA |
+
+All three columns come from the committed cells (runs v3 in build/work/h2/runs). The tt run
+before the equaliser delay was cut back to one cell gave the same figures apart from `eq`.
+
+The stop is now made by the comparator at every code and corner of this testbench, with at
+least 0.15 ns to spare at code 255 and ss. The comparator, the hold level and the equaliser
+miss their targets, as listed under open points.
+
 ## Design failures met
 
 - The first share path used a NAND x1 for `share_n` and two more gates before `ramp_on`.
@@ -167,7 +213,33 @@ counts.
   the EN source. With `reltol=1e-4` (as in sign-off) or gear integration the same deck runs
   to the end.
 
+- With `ramp_on` from an AOI21 on `fired` alone, the stop took 0.37 to 0.56 ns from `cmp` to
+  `ramp_on` falling at ss and another 0.2 ns to the steering, and at ss code 255 the share
+  window opened before the stop (stop margin -0.27 ns, block testbench). `cmp` now enters the
+  `ramp_on` gate directly, the `ramp_on` inverter and `g_ramp` pull-up in `ramp_steer_drv` were
+  widened, and d was lengthened to three delay cells.
+- With two delay cells for the equaliser, `eq` stayed high for 0.62 ns at ss and fell within
+  0.1 ns of the ramp start, which is the failure the early release is meant to avoid. It is back
+  to one cell.
+- A comparator second stage cut to a 1:1 mirror, to save current, raised the comparator delay
+  from 0.47 to 0.59 ns at tt. It was returned to 2:1.
+- The block testbench first named the buffered enable EN inside a subcircuit that also had the
+  `en` net, so the two were one node and the ss operating point came up with the macro off.
+
 ## Open points
+
+- The comparator takes 0.55 ns at tt and 0.65 ns at ss from the crossing to `cmp`, against
+  0.50 ns at ss. About 0.1 ns of that is the 7.56 um PMOS of the AOI211 `cmp` input, which
+  loads `cmp`. The hold level is therefore 0.32 to 0.33 V above `vth` against 0.25 V.
+- The preamp is not within 1 mV of rest when `ramp_on` rises. `d1` still moves 3 to 6 mV in
+  the last 100 ps at every corner, because the off side of the preamp settles on its 5 uA
+  bleeder. The equaliser is high for only 0.07 to 0.20 ns, under the 0.3 to 0.4 ns aimed for.
+- The steering hand-over at the stop is no longer make-before-break. `com` rises to 1.45 V at
+  ss (1.25 V at rest) and to 1.62 V at ff, against 1.37 V at ss before the `g_ramp` pull-up was
+  widened, because `g_ramp` now cuts the ramp device off before `g_dump` has reached `vcas`.
+  The `g_dump` pull-down must start earlier, or the `g_ramp` pull-up go back to about 2 um.
+- The figures come from a stand-in share switch. They must be repeated with the bootstrapped
+  switch and confirmed in `transfer` at ss, which was not run.
 
 - The timing gates draw about 125 uA from VDDT, four times the plan's estimate, so VDDT sits
   85 to 130 mV below VDD. The ramp core's VDDT circuits and the share switch gate drive see
