@@ -158,7 +158,7 @@ The share switch is a stand-in for the bootstrapped switch, not the cell in `ram
 4 um low-Vt NMOS whose gate a behavioural source takes to VDD plus `vres` while `share` is high,
 a 2 um dummy on `share_b`, an 8.5 um square MIM ramp capacitor and 6 fF of gate load on `share`.
 Fourteen clock cycles at `reltol=1e-4`, gear, KLU; figures from the last full cycle. Each corner
-takes 60 to 85 s of CPU time.
+takes 60 to 105 s on one thread.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
