@@ -87,7 +87,7 @@ C {lab_pin.sym} 780 330 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 820 330 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 820 300 0 0 {name=l59 lab=tail}
 C {lab_pin.sym} 820 360 0 0 {name=l60 lab=VSS}
-T {second stage mirrors the loads twice, output inverter on VDDT with a W = 2 PMOS over a minimum NMOS, so cmp trips early on the falling out2 and drives the fired latch, the ramp_on gate and the OUT driver; headers and pulls for power-down} 1120 -260 0 0 0.2 0.2 {}
+T {second stage mirrors the loads twice into out2; the output needs three inverters on a headed VDDT rail because cmp carries about 45 fF and a single inverter took 0.3 ns to lift it; the first keeps a 2 um PMOS so out2 sees little load, the last has a 6 um PMOS; headers and pulls for power-down} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=MS2P1 L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l61 lab=d1}
 C {lab_pin.sym} 1220 -150 0 0 {name=l62 lab=vdda}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1180 650 0 0 {name=l81 lab=enb}
 C {lab_pin.sym} 1220 650 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 1220 620 0 0 {name=l83 lab=cmp}
 C {lab_pin.sym} 1220 680 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 810 0 0 {name=MOUTH L=0.35 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 810 0 0 {name=MOUTH L=0.35 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 810 0 0 {name=l85 lab=enb}
 C {lab_pin.sym} 1220 810 0 0 {name=l86 lab=VDDT}
 C {lab_pin.sym} 1220 840 0 0 {name=l87 lab=vddt_out}
@@ -126,13 +126,81 @@ C {lab_pin.sym} 1220 780 0 0 {name=l88 lab=VDDT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 970 0 0 {name=MOUTP L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 970 0 0 {name=l89 lab=out2}
 C {lab_pin.sym} 1220 970 0 0 {name=l90 lab=VDDT}
-C {lab_pin.sym} 1220 1000 0 0 {name=l91 lab=cmp}
+C {lab_pin.sym} 1220 1000 0 0 {name=l91 lab=out3}
 C {lab_pin.sym} 1220 940 0 0 {name=l92 lab=vddt_out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1130 0 0 {name=MOUTN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1130 0 0 {name=l93 lab=out2}
 C {lab_pin.sym} 1220 1130 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 1220 1100 0 0 {name=l95 lab=cmp}
+C {lab_pin.sym} 1220 1100 0 0 {name=l95 lab=out3}
 C {lab_pin.sym} 1220 1160 0 0 {name=l96 lab=VSS}
+T {out2 drives one light inverter (out3) so that it trips early; out4 falls on a 3 um NMOS and feeds two drivers, cmp (6 um PMOS, about 45 fF of logic) and stop (3 um PMOS, the dump pull-down in the steering driver); cmp must still fall well inside the share window, so the pull-downs are 2 um and 1 um} 1120 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1290 0 0 {name=MOUT2P L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1290 0 0 {name=lMOUT2Pg lab=out3}
+C {lab_pin.sym} 1220 1290 0 0 {name=lMOUT2Pb lab=VDDT}
+C {lab_pin.sym} 1220 1320 0 0 {name=lMOUT2Pd lab=out4}
+C {lab_pin.sym} 1220 1260 0 0 {name=lMOUT2Ps lab=vddt_out}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1450 0 0 {name=MOUT2N L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1450 0 0 {name=lMOUT2Ng lab=out3}
+C {lab_pin.sym} 1220 1450 0 0 {name=lMOUT2Nb lab=VSS}
+C {lab_pin.sym} 1220 1420 0 0 {name=lMOUT2Nd lab=out4}
+C {lab_pin.sym} 1220 1480 0 0 {name=lMOUT2Ns lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1610 0 0 {name=MOUT3P L=0.35 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1610 0 0 {name=lMOUT3Pg lab=out4}
+C {lab_pin.sym} 1220 1610 0 0 {name=lMOUT3Pb lab=VDDT}
+C {lab_pin.sym} 1220 1640 0 0 {name=lMOUT3Pd lab=cmp}
+C {lab_pin.sym} 1220 1580 0 0 {name=lMOUT3Ps lab=vddt_out}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1770 0 0 {name=MOUT3N L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1770 0 0 {name=lMOUT3Ng lab=out4}
+C {lab_pin.sym} 1220 1770 0 0 {name=lMOUT3Nb lab=VSS}
+C {lab_pin.sym} 1220 1740 0 0 {name=lMOUT3Nd lab=cmp}
+C {lab_pin.sym} 1220 1800 0 0 {name=lMOUT3Ns lab=VSS}
+T {the inner output nodes are held low in power-down like cmp} 1120 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1950 0 0 {name=MOUT3OFF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 1950 0 0 {name=lMOUT3OFFg lab=enb}
+C {lab_pin.sym} 1220 1950 0 0 {name=lMOUT3OFFb lab=VSS}
+C {lab_pin.sym} 1220 1920 0 0 {name=lMOUT3OFFd lab=out3}
+C {lab_pin.sym} 1220 1980 0 0 {name=lMOUT3OFFs lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2110 0 0 {name=MOUT4OFF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 2110 0 0 {name=lMOUT4OFFg lab=enb}
+C {lab_pin.sym} 1220 2110 0 0 {name=lMOUT4OFFb lab=VSS}
+C {lab_pin.sym} 1220 2080 0 0 {name=lMOUT4OFFd lab=out4}
+C {lab_pin.sym} 1220 2140 0 0 {name=lMOUT4OFFs lab=VSS}
+T {out2 reset: while eq is high, out2 is lifted to vdda, where it rests with the ramp below vth. Without it cmp fell as late as 0.14 ns after share at ss, so the fired latch could block the next ramp. Standard-Vt PMOS, because its gate only reaches VDDT and a low-Vt device would leak into out2 at ff} 720 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1290 0 0 {name=MEQBP L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 1290 0 0 {name=lMEQBPg lab=eq}
+C {lab_pin.sym} 820 1290 0 0 {name=lMEQBPb lab=VDDT}
+C {lab_pin.sym} 820 1320 0 0 {name=lMEQBPd lab=eq_b}
+C {lab_pin.sym} 820 1260 0 0 {name=lMEQBPs lab=vddt_out}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1450 0 0 {name=MEQBN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 1450 0 0 {name=lMEQBNg lab=eq}
+C {lab_pin.sym} 820 1450 0 0 {name=lMEQBNb lab=VSS}
+C {lab_pin.sym} 820 1420 0 0 {name=lMEQBNd lab=eq_b}
+C {lab_pin.sym} 820 1480 0 0 {name=lMEQBNs lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1610 0 0 {name=MEQBOFF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 1610 0 0 {name=lMEQBOFFg lab=enb}
+C {lab_pin.sym} 820 1610 0 0 {name=lMEQBOFFb lab=VSS}
+C {lab_pin.sym} 820 1580 0 0 {name=lMEQBOFFd lab=eq_b}
+C {lab_pin.sym} 820 1640 0 0 {name=lMEQBOFFs lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1770 0 0 {name=MRESET L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1770 0 0 {name=lMRESETg lab=eq_b}
+C {lab_pin.sym} 820 1770 0 0 {name=lMRESETb lab=vdda}
+C {lab_pin.sym} 820 1800 0 0 {name=lMRESETd lab=out2}
+C {lab_pin.sym} 820 1740 0 0 {name=lMRESETs lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1290 0 0 {name=MSTOPP L=0.35 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1290 0 0 {name=lMSTOPPg lab=out4}
+C {lab_pin.sym} 1620 1290 0 0 {name=lMSTOPPb lab=VDDT}
+C {lab_pin.sym} 1620 1320 0 0 {name=lMSTOPPd lab=stop}
+C {lab_pin.sym} 1620 1260 0 0 {name=lMSTOPPs lab=vddt_out}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1450 0 0 {name=MSTOPN L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1450 0 0 {name=lMSTOPNg lab=out4}
+C {lab_pin.sym} 1620 1450 0 0 {name=lMSTOPNb lab=VSS}
+C {lab_pin.sym} 1620 1420 0 0 {name=lMSTOPNd lab=stop}
+C {lab_pin.sym} 1620 1480 0 0 {name=lMSTOPNs lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1610 0 0 {name=MSTOPOFF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 1610 0 0 {name=lMSTOPOFFg lab=enb}
+C {lab_pin.sym} 1620 1610 0 0 {name=lMSTOPOFFb lab=VSS}
+C {lab_pin.sym} 1620 1580 0 0 {name=lMSTOPOFFd lab=stop}
+C {lab_pin.sym} 1620 1640 0 0 {name=lMSTOPOFFs lab=VSS}
 T {vth decoupling, 1.5 pF of gate oxide, inverted at 0.9 V} 1520 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MVTH1 L=5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -150 0 0 {name=l97 lab=vth}
@@ -166,3 +234,4 @@ C {ipin.sym} -400 120 0 0 {name=p9 lab=vth}
 C {opin.sym} -400 160 0 0 {name=p10 lab=vbn}
 C {opin.sym} -400 200 0 0 {name=p11 lab=cmp}
 C {ipin.sym} -400 240 0 0 {name=p12 lab=eq}
+C {opin.sym} -400 280 0 0 {name=p13 lab=stop}

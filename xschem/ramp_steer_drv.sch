@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 10 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 20 -20 0 0 {name=l7 lab=ramp_off}
 C {lab_pin.sym} 20 40 0 0 {name=l8 lab=VSS}
 T {gate drivers swing VDD to vcas: strong NMOS (W = 4) turns a steering device on within 0.1 ns, weaker PMOS turns it off later, so both hand over make-before-break. The g_ramp PMOS is W = 3 (g_dump W = 1) because it sets how long the ramp charges after the stop} 320 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MRAMPP L=0.35 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MRAMPP L=0.35 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -150 0 0 {name=l9 lab=ramp_on}
 C {lab_pin.sym} 420 -150 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 420 -120 0 0 {name=l11 lab=g_ramp}
@@ -36,6 +36,12 @@ C {lab_pin.sym} 380 330 0 0 {name=l21 lab=ramp_off}
 C {lab_pin.sym} 420 330 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l23 lab=g_dump}
 C {lab_pin.sym} 420 360 0 0 {name=l24 lab=vcas}
+T {stop pulls g_dump to vcas two gates ahead of cmp, so at the stop the dump device conducts before ramp_on lifts g_ramp; same size as the ramp_off pull-down} 320 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 490 0 0 {name=MSTOP L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 490 0 0 {name=lMSTOPg lab=stop}
+C {lab_pin.sym} 420 490 0 0 {name=lMSTOPb lab=VSS}
+C {lab_pin.sym} 420 460 0 0 {name=lMSTOPd lab=g_dump}
+C {lab_pin.sym} 420 520 0 0 {name=lMSTOPs lab=vcas}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=VDDT}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=VSS}
@@ -43,3 +49,4 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=vcas}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=ramp_on}
 C {opin.sym} -400 0 0 0 {name=p6 lab=g_ramp}
 C {opin.sym} -400 40 0 0 {name=p7 lab=g_dump}
+C {ipin.sym} -400 80 0 0 {name=p8 lab=stop}
