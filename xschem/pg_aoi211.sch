@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {A pair next to Y, so B and C keep the upper stack charged and ramp_on rises on the clock alone} -40 -110 0 0 0.2 0.2 {}
+T {A pair next to Y, so B and C keep the upper stack charged and ramp_on rises on the clock alone; C is 3.78 um to keep the cmp load small} -40 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA1 L=0.35 W=5.04 nf=1 mult=1 ad=1.4616 pd=10.66 as=1.4616 ps=10.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=Y}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=mid2}
@@ -20,12 +20,12 @@ C {lab_pin.sym} 540 30 0 0 {name=l9 lab=mid1}
 C {lab_pin.sym} 540 -30 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=B}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MPC L=0.35 W=7.56 nf=1 mult=1 ad=2.1924 pd=15.7 as=2.1924 ps=15.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 0 0 0 {name=MPC L=0.35 W=3.78 nf=1 mult=1 ad=1.0962 pd=8.14 as=1.0962 ps=8.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l25 lab=mid2}
 C {lab_pin.sym} 800 -30 0 0 {name=l26 lab=mid1}
 C {lab_pin.sym} 760 0 0 0 {name=l27 lab=C}
 C {lab_pin.sym} 800 0 0 0 {name=l28 lab=VDD}
-T {C pulls Y down alone, sized for the stop into about 25 fF of steering driver} -40 190 0 0 0.2 0.2 {}
+T {C pulls Y down alone, sized for the stop into about 25 fF of steering driver; W = 2.52 since the dump already holds the current when it acts} -40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNA1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=Y}
 C {lab_pin.sym} 20 330 0 0 {name=l14 lab=nmid}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 540 270 0 0 {name=l21 lab=Y}
 C {lab_pin.sym} 540 330 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 500 300 0 0 {name=l23 lab=B}
 C {lab_pin.sym} 540 300 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 300 0 0 {name=MNC L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 300 0 0 {name=MNC L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 pd=5.62 as=0.7308 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l29 lab=Y}
 C {lab_pin.sym} 800 330 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 760 300 0 0 {name=l31 lab=C}
