@@ -30,6 +30,9 @@ xclamp_share_b share_b enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad
 xclamp_ramp_on ramp_on enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_eq eq enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_out OUT enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_eq_share_b eq_share_b enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_eq_delay_mid eq_delay_mid enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_share_late share_late enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock gate
 * A static NAND takes the clock, so nothing behind it toggles while en is low.
@@ -50,11 +53,14 @@ xdelay_b_drv clk_delayed clkb_delayed VDD VSS pg_inv2_svt
 xshare CLK clk_delayed enb share vddt_gated VSS pg_nor3
 xshare_b_drv share share_b vddt_gated VSS pg_inv4
 
-* comparator equaliser, the first part of the share window
-* eq is high from share_b falling to share plus one delay cell. A second cell held eq to within
-* 0.1 ns of the ramp start at ss, where the share window is shortest.
-xeq_delay share share_late VDD VSS pg_dly
-xeq share_b share_late eq vddt_gated VSS pg_nor2
+* comparator equaliser, the first 0.3 to 0.4 ns of the share window
+* A local inverter starts eq on share, because share_b is late behind its 20 fF. The end comes from
+* a long-channel low-Vt inverter, whose delay moves less over the corners than the standard-Vt
+* cells. share_late sits on the NOR's outer PMOS, so the inner node is already charged when eq rises.
+xeq_share_b share eq_share_b vddt_gated VSS pg_invfall
+xeq_delay share eq_delay_mid vddt_gated VSS pg_invslow
+xeq_delay_drv eq_delay_mid share_late vddt_gated VSS pg_invfall
+xeq share_late eq_share_b eq vddt_gated VSS pg_nor2
 
 * fired latch, set by cmp and cleared by share
 xfired_set cmp fired fired_b vddt_gated VSS pg_nor2
