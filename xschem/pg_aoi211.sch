@@ -25,7 +25,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l25 lab=mid2}
 C {lab_pin.sym} 800 -30 0 0 {name=l26 lab=mid1}
 C {lab_pin.sym} 760 0 0 0 {name=l27 lab=C}
 C {lab_pin.sym} 800 0 0 0 {name=l28 lab=VDD}
-T {C pulls Y down alone, sized for the stop into about 25 fF of steering driver; W = 2.52 since the dump already holds the current when it acts} -40 190 0 0 0.2 0.2 {}
+T {C pulls Y down alone, W = 2.52 for a fast stop into about 20 fF of steering driver} -40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNA1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=Y}
 C {lab_pin.sym} 20 330 0 0 {name=l14 lab=nmid}

@@ -87,7 +87,7 @@ C {lab_pin.sym} 780 330 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 820 330 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 820 300 0 0 {name=l59 lab=tail}
 C {lab_pin.sym} 820 360 0 0 {name=l60 lab=VSS}
-T {second stage mirrors the loads twice into out2; the output needs three inverters on a headed VDDT rail because cmp carries about 45 fF and a single inverter took 0.3 ns to lift it; the first keeps a 2 um PMOS so out2 sees little load, the last has a 6 um PMOS; headers and pulls for power-down} 1120 -260 0 0 0.2 0.2 {}
+T {second stage mirrors the loads twice into out2; cmp carries about 45 fF, which one inverter took 0.3 ns to lift, so the output is a chain of inverters on vddt_out, a 16 um standard-Vt header that opens in power-down} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=MS2P1 L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l61 lab=d1}
 C {lab_pin.sym} 1220 -150 0 0 {name=l62 lab=vdda}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1180 1130 0 0 {name=l93 lab=out2}
 C {lab_pin.sym} 1220 1130 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 1220 1100 0 0 {name=l95 lab=out3}
 C {lab_pin.sym} 1220 1160 0 0 {name=l96 lab=VSS}
-T {out2 drives one light inverter (out3) so that it trips early; out4 falls on a 3 um NMOS and feeds two drivers, cmp (6 um PMOS, about 45 fF of logic) and stop (3 um PMOS, the dump pull-down in the steering driver); cmp must still fall well inside the share window, so the pull-downs are 2 um and 1 um} 1120 1220 0 0 0.2 0.2 {}
+T {out2 drives one light inverter (out3), so that it sees little load; out4 falls on a 3 um NMOS and feeds two drivers, cmp (6 um PMOS, about 45 fF of logic) and stop (3 um PMOS, the dump pull-down in the steering driver); cmp must still fall well inside the share window, so the pull-downs are 2 um and 1 um} 1120 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1290 0 0 {name=MOUT2P L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 1290 0 0 {name=lMOUT2Pg lab=out3}
 C {lab_pin.sym} 1220 1290 0 0 {name=lMOUT2Pb lab=VDDT}

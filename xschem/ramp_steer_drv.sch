@@ -15,7 +15,7 @@ C {lab_pin.sym} -20 10 0 0 {name=l5 lab=ramp_on}
 C {lab_pin.sym} 20 10 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 20 -20 0 0 {name=l7 lab=ramp_off}
 C {lab_pin.sym} 20 40 0 0 {name=l8 lab=VSS}
-T {gate drivers swing VDD to vcas: strong NMOS (W = 4) turns a steering device on within 0.1 ns, weaker PMOS turns it off later, so both hand over make-before-break. The g_ramp PMOS is W = 3 (g_dump W = 1) because it sets how long the ramp charges after the stop} 320 -260 0 0 0.2 0.2 {}
+T {gate drivers swing VDD to vcas: strong NMOS (W = 4) turns a steering device on within 0.1 ns, weaker PMOS turns it off later, so both hand over make-before-break. The g_ramp PMOS is W = 1.5 (g_dump W = 1). At W = 3 it cut the ramp device off before g_dump came down, and com rose by up to 0.2 V} 320 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=MRAMPP L=0.35 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -150 0 0 {name=l9 lab=ramp_on}
 C {lab_pin.sym} 420 -150 0 0 {name=l10 lab=VDD}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 380 330 0 0 {name=l21 lab=ramp_off}
 C {lab_pin.sym} 420 330 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l23 lab=g_dump}
 C {lab_pin.sym} 420 360 0 0 {name=l24 lab=vcas}
-T {stop pulls g_dump to vcas two gates ahead of cmp, so at the stop the dump device conducts before ramp_on lifts g_ramp; same size as the ramp_off pull-down} 320 420 0 0 0.2 0.2 {}
+T {stop, a lightly loaded copy of cmp, pulls g_dump to vcas while cmp is still pulling ramp_on down, so the dump conducts before g_ramp rises. W = 8 because vcas sits at 0.7 V at ff and leaves this gate little drive} 320 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 490 0 0 {name=MSTOP L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=lMSTOPg lab=stop}
 C {lab_pin.sym} 420 490 0 0 {name=lMSTOPb lab=VSS}

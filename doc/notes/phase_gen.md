@@ -16,6 +16,8 @@ delayed by about d.
 - `ramp_on` comes from one AOI211 gate, `NOT((clkb_gated AND clkb_delayed) OR fired OR cmp)`.
   It rises two gates after CLK rise and falls one gate after `cmp` rises. The `fired` latch is
   not in the stop path. It keeps `ramp_on` low if `cmp` drops back before the share window.
+  The steering itself does not wait for `ramp_on`: the comparator's `stop` output pulls `g_dump`
+  to `vcas` one gate ahead of `cmp` (see the stop path below).
 - `share` is `NOR(CLK, clk_delayed, enb)`, one gate with 4.2 um NMOS straight off the CLK pin, so
   it rises at CLK fall plus d and falls at the next CLK rise, 30 to 60 ps before `ramp_on` rises
   (70 and 112 ps after CLK rise at tt). `share_b` is `share` inverted by an x4 inverter, so the
@@ -24,9 +26,11 @@ delayed by about d.
 - The `fired` latch is two NOR gates, set by `cmp` and cleared by `share`. If `cmp` is still
   high while `share` is high (the reservoir above `vth` at wake-up), `fired` is set as soon as
   `share` falls and no ramp is started.
-- `eq` is `NOR(share_b, share delayed by one pg_dly)`, so the comparator preamp outputs are
-  shorted for the first part of the share window and released about 0.35 ns before CLK rise
-  at ss.
+- `eq` is `NOR(share_late, eq_share_b)`. `eq_share_b` is `share` through a small local inverter,
+  so `eq` rises about 0.05 to 0.12 ns after `share` (the loaded `share_b` came 0.16 ns late).
+  `share_late` is `share` through a long-channel low-Vt inverter (`pg_invslow`) and a
+  `pg_invfall`, so `eq` falls 0.35 to 0.44 ns after `share` rises and stays high for about 0.3 ns.
+  `share_late` drives the NOR's outer PMOS, so the inner node is already charged when `eq` rises.
 - OUT is `cmp` through two skewed inverters: a light one with a strong NMOS (`pg_invfall`),
   then one with a 12.6 um PMOS (`pg_invrise`). Only the rising edge of OUT is the product.
 - OUT_DIV2 is a transmission-gate flop (`pg_dffr`) clocked by OUT with its QN fed back, reset
@@ -52,11 +56,12 @@ PMOS, and `pg_dffr` is standard-Vt throughout.
 |---|---|---|---|
 | `pg_nand2x4` | clock gate | 3.36 in series | 5.04 |
 | `pg_nor3` | `share` | 4.2 | 10.08 in series |
-| `pg_aoi211` | `ramp_on` | 0.84 in series, 0.42, 1.26 (`cmp`) | 5.04 each, 7.56, 7.56 in series |
+| `pg_aoi211` | `ramp_on` | 0.84 in series, 0.42, 2.52 (`cmp`) | 5.04 each, 7.56, 3.78 in series |
 | `pg_nor2` | `fired` latch | 0.42 | 2.52 in series |
 | `pg_inv4` | `share_b` | 1.68 | 5.04 |
 | `pg_invfall`, `pg_invrise` | OUT driver | 1.68, 1.68 | 1.26, 12.6 |
 | `pg_dly` | share delay, two stages, L = 0.35 um | 0.42 | 0.84 |
+| `pg_invslow` | equaliser delay, low-Vt, L = 0.55 um | 0.42 | 0.84 |
 | `pg_inv1_svt` to `pg_inv8_svt` | enables, clocks, delay buffers | 0.42 to 3.36 | 1.26 to 10.08 |
 | `pg_dffr` | divide by two | 0.42 to 0.84 | 0.42 to 2.52 |
 
@@ -66,8 +71,9 @@ The gates between CLK and `ramp_on`, the `share` drivers, the `fired` latch and 
 are low-Vt gates on the rail `vddt_gated`. A 200 um standard-Vt PMOS (`xheader`, gate driven by
 the inverse of EN) joins that rail to VDDT, and 9.5 pF of MOS capacitance decouples it. The
 switch is needed because a low-Vt PMOS of L = 0.35 um leaks about 0.65 uA per um at ff and
-105 C, and the timing gates have about 40 um of it turned off in power-down. Five small NMOS clamps,
-gated by `enb`, hold `clkb_gated`, `share`, `share_b`, `ramp_on` and OUT at VSS in power-down,
+105 C, and the timing gates have about 40 um of it turned off in power-down. Small NMOS clamps,
+gated by `enb`, hold `clkb_gated`, `share`, `share_b`, `ramp_on`, `eq`, OUT and the three
+equaliser nodes (`eq_share_b`, `eq_delay_mid`, `share_late`) at VSS in power-down,
 so neither the VDD gates nor the ramp core see a floating input. In power-down `clk_code` is
 low, CLK_SEQ is high, `en` is low and `enb` is high (block testbench, tt).
 
@@ -97,7 +103,7 @@ registers it in eight kit reset flops on the rising edge of `clk_code`. A kit in
 | Pin | Dir | Level | Load assumed |
 |---|---|---|---|
 | CLK, ENABLE (the top's EN) | in | VDD | |
-| `cmp` | in | VDDT | about 30 fF presented (the AOI211 `cmp` input is most of it) |
+| `cmp` | in | VDDT | about 25 fF presented (AOI211, `fired` latch and OUT driver inputs) |
 | `ramp_on` | out | VDDT | 5 fF |
 | `share`, `share_b` | out | VDDT | 40 fF, 20 fF (24 um switch, 12 um dummy) |
 | `eq` | out | VDDT | comparator equaliser gate |
