@@ -29,7 +29,8 @@ delayed by about d.
 - `eq` is `NOR(share_late, eq_share_b)`. `eq_share_b` is `share` through a small local inverter,
   so `eq` rises about 0.05 to 0.12 ns after `share` (the loaded `share_b` came 0.16 ns late).
   `share_late` is `share` through a long-channel low-Vt inverter (`pg_invslow`) and a
-  `pg_invfall`, so `eq` falls 0.35 to 0.44 ns after `share` rises and stays high for about 0.3 ns.
+  `pg_invfall`, so `eq` falls 0.33 to 0.41 ns after `share` rises and stays high for 0.27 to
+  0.29 ns.
   `share_late` drives the NOR's outer PMOS, so the inner node is already charged when `eq` rises.
 - OUT is `cmp` through two skewed inverters: a light one with a strong NMOS (`pg_invfall`),
   then one with a 12.6 um PMOS (`pg_invrise`). Only the rising edge of OUT is the product.
@@ -61,7 +62,7 @@ PMOS, and `pg_dffr` is standard-Vt throughout.
 | `pg_inv4` | `share_b` | 1.68 | 5.04 |
 | `pg_invfall`, `pg_invrise` | OUT driver | 1.68, 1.68 | 1.26, 12.6 |
 | `pg_dly` | share delay, two stages, L = 0.35 um | 0.42 | 0.84 |
-| `pg_invslow` | equaliser delay, low-Vt, L = 0.55 um | 0.42 | 0.84 |
+| `pg_invslow` | equaliser delay, low-Vt, L = 0.45 um | 0.42 | 0.84 |
 | `pg_inv1_svt` to `pg_inv8_svt` | enables, clocks, delay buffers | 0.42 to 3.36 | 1.26 to 10.08 |
 | `pg_dffr` | divide by two | 0.42 to 0.84 | 0.42 to 2.52 |
 
@@ -156,6 +157,19 @@ counts.
 
 ## Stop path and cycle timing at the three corners
 
+The comparator's `out2` drives a chain of inverters on `vddt_out`, its own headed VDDT rail:
+a light first inverter (`out3`), then `out4` on a 3 um NMOS, and from `out4` two drivers in
+parallel. One lifts `cmp` (6 um PMOS, about 45 fF of AOI211, `fired` latch and OUT driver
+inputs). The other lifts `stop` (3 um PMOS), which only drives an 8 um NMOS in
+`ramp_steer_drv` that pulls `g_dump` to `vcas`. So the dump device starts to conduct while
+`cmp` is still pulling `ramp_on` down, and `ramp_on` falling then lifts `g_ramp` through a
+1.5 um PMOS and finishes the hand-over. The order is make-before-break at both edges, and the
+ramp device is cut off about 0.1 ns after `g_dump` has passed mid swing.
+
+While `eq` is high the comparator also lifts `out2` to `vdda` (a 4 um standard-Vt PMOS on
+`eq_b`). `out2` rests there with the ramp below `vth`, so the reset costs nothing at rest and
+makes `cmp` fall inside the share window instead of waiting for the slow recovery of the preamp.
+
 Block testbench in build/work/h2 (scratch, not a sign-off bench): `bias`, the real `dac_buffer`
 (opamp and `dac_load`) fed from the code tap through 3 kOhm, `ramp_source`, `ramp_steer_drv`,
 `ramp_comparator`, `phase_gen` and `vddt_filter`, one copy at code 0 and one at code 255, `vth`
@@ -163,35 +177,41 @@ at 0.959 V through 3 kOhm, CLK and EN through kit buffers, OUT into a kit buf_2 
 The share switch is a stand-in for the bootstrapped switch, not the cell in `ramp_share`: a
 4 um low-Vt NMOS whose gate a behavioural source takes to VDD plus `vres` while `share` is high,
 a 2 um dummy on `share_b`, an 8.5 um square MIM ramp capacitor and 6 fF of gate load on `share`.
-Fourteen clock cycles at `reltol=1e-4`, gear, KLU; figures from the last full cycle. Each corner
-takes 60 to 105 s on one thread.
+`reltol=1e-4`, gear, KLU, one thread, schematic netlists. The figures come from the last full
+cycle of runs v12 in build/work/h2/runs: 14 cycles at tt (141 s of CPU time), eight at ss and
+ff (92 s and 95 s). The rest values come from an operating point of the same core with the
+ramp held at each start voltage (runs rest11, ideal VDD, VDDT and `vth`).
 
-| Figure | tt | ss | ff |
+| Figure, codes 0 and 255 | tt | ss | ff |
 |---|---|---|---|
-| share delay d | 0.92 ns | 1.30 ns | 0.75 to 0.76 ns |
-| share window | 1.14 ns | 0.78 ns | 1.30 to 1.32 ns |
-| CLK rise to `share` fall | 48 ps | 63 ps | 38 ps |
-| CLK rise to `ramp_on` rise | 121 ps | 193 to 221 ps | 100 ps |
-| ramp crossing to `cmp` rise (comparator) | 0.55 ns | 0.65 to 0.66 ns | 0.50 ns |
-| `cmp` rise to OUT rise | 121 ps | 163 to 167 ps | 82 to 83 ps |
-| `cmp` rise to `ramp_on` fall | 177 to 206 ps | 200 to 215 ps | 168 to 187 ps |
-| `cmp` rise to `g_ramp` at mid swing (ramp device off) | 244 to 271 ps | 294 to 306 ps | 213 to 230 ps |
-| stop margin at code 255, `ramp_on` fall to share start | 0.31 ns | 0.25 ns | 0.43 ns |
-| same, from `g_ramp` at mid swing | 0.25 ns | 0.16 ns | 0.38 ns |
-| hold level above `vth` | 0.33 V | 0.32 to 0.33 V | 0.32 to 0.35 V |
-| OUT high time, code 255 | 1.41 ns | 1.45 ns | 1.48 ns |
-| `eq` high time | 0.11 ns | 0.20 ns | 0.07 ns |
-| `eq` fall to CLK rise | 0.84 to 0.85 ns | 0.34 to 0.36 ns | 1.07 to 1.09 ns |
-| preamp `d1` drift over the last 100 ps before `ramp_on` rise, codes 0 and 255 | 5.5, 3.9 mV | 3.3, 4.5 mV | 5.9, 2.9 mV |
-| `out2` drift over the same 100 ps | 4.7, 4.6 mV | 8.1, 8.3 mV | 3.5, 3.6 mV |
-| VDDT current of `phase_gen` | 243 to 257 uA | 185 to 187 uA | 313 uA |
+| share delay d | 0.93 to 0.95 ns | 1.31 to 1.32 ns | 0.76 to 0.78 ns |
+| share window | 1.13 to 1.14 ns | 0.77 to 0.78 ns | 1.29 to 1.31 ns |
+| CLK rise to `ramp_on` rise | 134 ps | 199 to 201 ps | 111 ps |
+| ramp crossing to `cmp` rise (comparator) | 0.53 ns | 0.61 to 0.62 ns | 0.49 ns |
+| `cmp` rise to `g_dump` at mid swing | 66 to 68 ps | 67 to 68 ps | 65 to 67 ps |
+| `cmp` rise to `ramp_on` fall | 73 to 86 ps | 91 to 97 ps | 64 to 72 ps |
+| `cmp` rise to `g_ramp` at mid swing (ramp device off) | 163 to 176 ps | 211 to 215 ps | 142 to 150 ps |
+| ramp crossing to `g_ramp` at mid swing | 0.70 to 0.71 ns | 0.83 ns | 0.64 ns |
+| stop margin at code 255, `g_ramp` at mid swing to share start | 0.34 ns | 0.27 ns | 0.46 ns |
+| hold level above `vth` | 0.29 to 0.30 V | 0.28 V | 0.31 to 0.32 V |
+| `com` above its value at the crossing, at the stop | 52 to 57 mV | 50 to 52 mV | 65 to 71 mV |
+| `com` below that value, at the ramp start | 11 to 16 mV | 26 to 33 mV | 10 to 22 mV |
+| OUT high time, code 255 | 1.28 ns | 1.45 ns | 1.26 ns |
+| `share` rise to `eq` rise / fall | 83 / 357 ps | 119 / 414 ps | 56 / 326 ps |
+| `eq` high time | 0.27 ns | 0.29 ns | 0.27 ns |
+| `eq` fall to `ramp_on` rise | 0.85 to 0.87 ns | 0.49 to 0.50 ns | 1.04 to 1.05 ns |
+| `cmp` fall before CLK rise | 0.54 ns | 0.00 ns (75 ps before `share` falls) | 0.81 ns |
+| preamp `d1` drift over the last 100 ps before `ramp_on` rise | 4.9, 3.2 mV | 5.1, 4.9 mV | 4.8, 2.2 mV |
+| `out2` drift over the same 100 ps | 3.5, 3.3 mV | 4.7, 3.6 mV | 2.3, 2.3 mV |
+| distance from rest at `ramp_on` rise, `d1` / `d2` / `out2`, code 0 | 1.2 / 12 / -4.5 mV | 1.8 / 17 / -5.4 mV | -0.1 / 10 / -8.0 mV |
+| ramp core supply current (VDD and VDDT, with the 20 uA of bias) | 314 to 341 uA | 275 to 299 uA | 366 to 394 uA |
+| `phase_gen` supply current | 208 to 222 uA | 162 to 163 uA | 261 to 262 uA |
 
-All three columns come from the committed cells (runs v3 in build/work/h2/runs). The tt run
-before the equaliser delay was cut back to one cell gave the same figures apart from `eq`.
-
-The stop is now made by the comparator at every code and corner of this testbench, with at
-least 0.15 ns to spare at code 255 and ss. The comparator, the hold level and the equaliser
-miss their targets, as listed under open points.
+Against the previous cut (runs v3, the same testbench) the `com` step at the stop fell from
+0.17 V at ss and 0.21 V at ff to 50 to 71 mV, and the hold level from 0.32 to 0.35 V to 0.28 to
+0.32 V. The whole testbench draws 7 uA more from VDD at tt for each copy (about 13 uW, runs v3 and
+v11), mostly
+the `out2` reset and the extra output inverters, and nothing was taken out elsewhere yet.
 
 ## Design failures met
 
@@ -232,18 +252,45 @@ miss their targets, as listed under open points.
 - The block testbench first named the buffered enable EN inside a subcircuit that also had the
   `en` net, so the two were one node and the ss operating point came up with the macro off.
 
+- An NMOS on `cmp` itself as the `g_dump` pull-down did not make the hand-over
+  make-before-break. `cmp` rises slowly under its 45 fF, and at ff `vcas` sits at 0.7 V, so the
+  NMOS only conducts once `cmp` is near the rail. `g_dump` and `g_ramp` moved together and `com`
+  still rose by 0.13 V at ff. The pull-down now has its own lightly loaded driver (`stop`).
+- The first three-inverter output had a 0.84 um PMOS in the middle stage. `cmp` then fell after
+  `share` had fallen at ss, the `fired` latch was set at the window's end, and every second
+  ramp at ss was lost. The middle PMOS is 2 um, and `out2` is reset during `eq`.
+- A 3:1 second stage, a 1.5 um equaliser and a first output inverter with a 0.6 um long NMOS
+  (to raise its trip point) each made the comparator 30 to 60 ps slower at ss and ff, because
+  they load `d1`, `d2`, `out2` or `out3`. All three were taken back.
+- With `g_dump` pulled from the first output inverter (`out3`), the 8 um NMOS gate and its
+  Miller charge slowed that node, and the comparator lost about 50 ps.
+- `eq` started from the loaded `share_b` came 0.12 to 0.16 ns after `share`, so its high time
+  was only 0.12 to 0.17 ns for a 0.32 ns fall. A local inverter on `share` now starts it.
+
 ## Open points
 
-- The comparator takes 0.55 ns at tt and 0.65 ns at ss from the crossing to `cmp`, against
-  0.50 ns at ss. About 0.1 ns of that is the 7.56 um PMOS of the AOI211 `cmp` input, which
-  loads `cmp`. The hold level is therefore 0.32 to 0.33 V above `vth` against 0.25 V.
-- The preamp is not within 1 mV of rest when `ramp_on` rises. `d1` still moves 3 to 6 mV in
-  the last 100 ps at every corner, because the off side of the preamp settles on its 5 uA
-  bleeder. The equaliser is high for only 0.07 to 0.20 ns, under the 0.3 to 0.4 ns aimed for.
-- The steering hand-over at the stop is no longer make-before-break. `com` rises to 1.45 V at
-  ss (1.25 V at rest) and to 1.62 V at ff, against 1.37 V at ss before the `g_ramp` pull-up was
-  widened, because `g_ramp` now cuts the ramp device off before `g_dump` has reached `vcas`.
-  The `g_dump` pull-down must start earlier, or the `g_ramp` pull-up go back to about 2 um.
+- The hold level is 0.28 to 0.32 V above `vth` against 0.25 V, and the comparator takes 0.49 to
+  0.62 ns from the crossing to `cmp`. Most of the time is the slew of `out2` from its rest near
+  `vdda` down to the trip point of the first output inverter. A faster front end needs more
+  current, which the power budget does not give.
+- `com` still rises by 50 to 71 mV at the stop, against a few tens of mV. `g_dump` has to swing
+  about 1 V before the dump device conducts, while `g_ramp` only has to rise about 0.3 V to cut
+  the ramp device off.
+- At ss `cmp` falls at CLK rise, only 75 ps before `share` falls (the previous cut had 70 to
+  125 ps). A later `cmp` sets the `fired` latch and loses a ramp.
+- The preamp is not within 1 mV of rest at `ramp_on` rise. `d1`, the off side, still moves 2 to
+  5 mV in the last 100 ps, because it settles on its 5 uA bleeder. `d2` differs from the
+  operating point by 7 to 17 mV although it moves less than 1 mV in the last 100 ps, so part of
+  that figure is the reference run (ideal supplies and `vth`), not settling.
+- `eq` falls 0.41 ns after `share` rises at ss, just above the 0.3 to 0.4 ns aimed for, and
+  leaves 0.49 ns to the ramp start there. Its high time is 0.27 to 0.29 ns, because it starts
+  55 to 120 ps after `share`.
+- The supply current is about 7 uA above the previous cut at tt, and nothing has been taken out
+  elsewhere yet.
+- The low-Vt `ramp_on` inverter in `ramp_steer_drv` sits on VDDT, which is not switched off in
+  power-down. A scratch run at ff with EN low (3 ns after the operating point) drew 0.13 uA
+  from VDDT into the ramp core and 1 nA from VDD. The cell should still move behind a rail
+  switch or to standard-Vt devices, and the `powerdown` bench was not run.
 - The figures come from a stand-in share switch. They must be repeated with the bootstrapped
   switch and confirmed in `transfer` at ss, which was not run.
 
