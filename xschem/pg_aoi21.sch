@@ -1,44 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {PMOS sized for a fast rise through two series devices} -40 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA1 L=0.35 W=5.04 nf=1 mult=1 ad=1.4616 pd=10.66 as=1.4616 ps=10.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=mid}
-C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=A1}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 0 0 0 {name=MPA2 L=0.35 W=5.04 nf=1 mult=1 ad=1.4616 pd=10.66 as=1.4616 ps=10.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 30 0 0 {name=l5 lab=mid}
-C {lab_pin.sym} 280 -30 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 240 0 0 0 {name=l7 lab=A2}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MPB L=0.35 W=5.04 nf=1 mult=1 ad=1.4616 pd=10.66 as=1.4616 ps=10.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 30 0 0 {name=l9 lab=Y}
-C {lab_pin.sym} 540 -30 0 0 {name=l10 lab=mid}
-C {lab_pin.sym} 500 0 0 0 {name=l11 lab=B}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VDD}
-T {NMOS x2, the falling edge only stops the ramp} -40 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNA1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l13 lab=Y}
-C {lab_pin.sym} 20 330 0 0 {name=l14 lab=nmid}
-C {lab_pin.sym} -20 300 0 0 {name=l15 lab=A1}
-C {lab_pin.sym} 20 300 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 300 0 0 {name=MNA2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 280 270 0 0 {name=l17 lab=nmid}
-C {lab_pin.sym} 280 330 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 240 300 0 0 {name=l19 lab=A2}
-C {lab_pin.sym} 280 300 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 300 0 0 {name=MNB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 270 0 0 {name=l21 lab=Y}
-C {lab_pin.sym} 540 330 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 500 300 0 0 {name=l23 lab=B}
-C {lab_pin.sym} 540 300 0 0 {name=l24 lab=VSS}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=A1}
-C {ipin.sym} -400 -160 0 0 {name=p2 lab=A2}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=B}
-C {opin.sym} -400 -80 0 0 {name=p4 lab=Y}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=VSS}
