@@ -4,20 +4,91 @@ K {}
 V {}
 S {}
 E {}
-T {share switch W = 24 um for about 0.5 kOhm at 0.77 V, ss; half-size dummy; MIM of 7.9 um square (130 fF) so the node totals about 185 fF at tt} -80 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=MSW L=0.15 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=share}
+T {share switch: low-Vt, W = 8 um; its gate sits one VDD above vres, so tau with the ramp node is under 20 ps at ss. No dummy, because its injected charge hardly changes over the range} -80 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=MSW L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=boost}
 C {lab_pin.sym} 20 -150 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -180 0 0 {name=l3 lab=ramp}
 C {lab_pin.sym} 20 -120 0 0 {name=l4 lab=vres}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 10 0 0 {name=MDUM L=0.15 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 10 0 0 {name=l5 lab=share_b}
-C {lab_pin.sym} 20 10 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 20 -20 0 0 {name=l7 lab=ramp}
-C {lab_pin.sym} 20 40 0 0 {name=l8 lab=ramp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 170 0 0 {name=CCRAMP model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 140 0 0 {name=l9 lab=ramp}
-C {lab_pin.sym} 0 200 0 0 {name=l10 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 10 0 0 {name=CRAMP model=cap_mim_m3_1 W=9.05 L=9.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -20 0 0 {name=l5 lab=ramp}
+C {lab_pin.sym} 0 40 0 0 {name=l6 lab=VSS}
+T {ramp capacitor, 9.05 um square, so the ramp node totals about 185 fF at tt} -80 80 0 0 0.2 0.2 {}
+T {bootstrap capacitor, 10.5 um square (about 220 fF), about ten times the boost node; charged to VDD while share is low} 320 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=CBOOT model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -180 0 0 {name=l7 lab=top}
+C {lab_pin.sym} 400 -120 0 0 {name=l8 lab=bot}
+C {sky130_fd_pr/nfet_01v8.sym} 400 10 0 0 {name=MBOT L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 10 0 0 {name=l9 lab=share_b}
+C {lab_pin.sym} 420 10 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 420 -20 0 0 {name=l11 lab=bot}
+C {lab_pin.sym} 420 40 0 0 {name=l12 lab=VSS}
+T {bottom plate pull-down, W = 4 um, so the plate follows the boost node down at turn-off} 320 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 170 0 0 {name=CBOT model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 140 0 0 {name=l13 lab=bot}
+C {lab_pin.sym} 400 200 0 0 {name=l14 lab=VSS}
+T {bottom plate load, 6 um square (about 70 fF): the boost node's first charge comes off the floating capacitor, and this keeps the plate from swinging far below VSS before MIN conducts} 320 240 0 0 0.2 0.2 {}
+T {charge path: standard-Vt PMOS with its n-well on the top plate, off while the gate is boosted} 720 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=MCHG L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 -150 0 0 {name=l15 lab=boost}
+C {lab_pin.sym} 820 -150 0 0 {name=l16 lab=top}
+C {lab_pin.sym} 820 -120 0 0 {name=l17 lab=top}
+C {lab_pin.sym} 820 -180 0 0 {name=l18 lab=VDD}
+T {input device puts vres on the bottom plate; it sees VDD at most} 720 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 10 0 0 {name=MIN L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 10 0 0 {name=l19 lab=boost}
+C {lab_pin.sym} 820 10 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 820 -20 0 0 {name=l21 lab=vres}
+C {lab_pin.sym} 820 40 0 0 {name=l22 lab=bot}
+T {boost PMOS: its gate follows the bottom plate through MXNA and MXNB, so it sees exactly the capacitor voltage. MXNA waits for share_b to fall, so the boost node is not charged while its pull-down is still on} 1120 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MBST L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 -150 0 0 {name=l23 lab=xg}
+C {lab_pin.sym} 1220 -150 0 0 {name=l24 lab=top}
+C {lab_pin.sym} 1220 -120 0 0 {name=l25 lab=boost}
+C {lab_pin.sym} 1220 -180 0 0 {name=l26 lab=top}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 10 0 0 {name=MXNA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 10 0 0 {name=l27 lab=on}
+C {lab_pin.sym} 1220 10 0 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 1220 -20 0 0 {name=l29 lab=xg}
+C {lab_pin.sym} 1220 40 0 0 {name=l30 lab=link}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 170 0 0 {name=MXNB L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 170 0 0 {name=l31 lab=share}
+C {lab_pin.sym} 1220 170 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 1220 140 0 0 {name=l33 lab=link}
+C {lab_pin.sym} 1220 200 0 0 {name=l34 lab=bot}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 330 0 0 {name=MXP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 330 0 0 {name=l35 lab=share}
+C {lab_pin.sym} 1220 330 0 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 1220 360 0 0 {name=l37 lab=xg}
+C {lab_pin.sym} 1220 300 0 0 {name=l38 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 490 0 0 {name=MXPH L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 490 0 0 {name=l39 lab=on}
+C {lab_pin.sym} 1220 490 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 1220 520 0 0 {name=l41 lab=xg}
+C {lab_pin.sym} 1220 460 0 0 {name=l42 lab=VDD}
+T {xg is pulled to VDD while share is low (MXP, fast at turn-off) and held there until on rises (MXPH), so it never floats; standard-Vt, so a gate at VDDT leaves them off} 1120 400 0 0 0.2 0.2 {}
+T {boost pull-down: the cascode gate on VDD keeps the lower device within VDD when the node is boosted} 1520 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MCAS L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 -150 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1620 -150 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 1620 -180 0 0 {name=l45 lab=boost}
+C {lab_pin.sym} 1620 -120 0 0 {name=l46 lab=mid}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 10 0 0 {name=MOFF L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 10 0 0 {name=l47 lab=share_b}
+C {lab_pin.sym} 1620 10 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 1620 -20 0 0 {name=l49 lab=mid}
+C {lab_pin.sym} 1620 40 0 0 {name=l50 lab=VSS}
+T {on = NOT share_b, a 1 um standard-Vt inverter on VDD; the boost PMOS turns on only after the pull-down has let go} 1920 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -150 0 0 {name=MONP L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 -150 0 0 {name=l51 lab=share_b}
+C {lab_pin.sym} 2020 -150 0 0 {name=l52 lab=VDD}
+C {lab_pin.sym} 2020 -120 0 0 {name=l53 lab=on}
+C {lab_pin.sym} 2020 -180 0 0 {name=l54 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 10 0 0 {name=MONN L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 10 0 0 {name=l55 lab=share_b}
+C {lab_pin.sym} 2020 10 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 2020 -20 0 0 {name=l57 lab=on}
+C {lab_pin.sym} 2020 40 0 0 {name=l58 lab=VSS}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=share}
