@@ -111,6 +111,7 @@ let rest_hi[2] = 0.26
 
 * unfilled entries stay far out, so a failed measure cannot pass
 let vstart = vector(3) * 0 + 1e3
+let vres_at = vector(3) * 0 + 1e3
 let settle = vector(3) * 0 + 1e3
 let step = vector(3) * 0 + 1e3
 let rest_mv = vector(3) * 0 + 1e3
@@ -148,8 +149,11 @@ while k < 3
   let pre_lo_v = v(xrest_lo.xcmp.d1) - v(xrest_lo.xcmp.d2)
   let pre_hi_v = v(xrest_hi.xcmp.d1) - v(xrest_hi.xcmp.d2)
   if t_end > 0
+    meas tran gap_end find gap at=$&t_end
+    meas tran vres_end find v(vres) at=$&t_end
+    let settle[k] = abs(gap_end)
+    let vres_at[k] = vres_end
     if t_on > t_end
-      meas tran gap_end find gap at=$&t_end
       meas tran gap_on find gap at=$&t_on
       meas tran ramp_on_v find v(xramp.ramp) at=$&t_on
       meas tran pre find pre_dut at=$&t_on
@@ -158,11 +162,9 @@ while k < 3
       meas tran in_lo find v(xrest_lo.ramp) at=$&t_on
       meas tran in_hi find v(xrest_hi.ramp) at=$&t_on
       let vstart[k] = ramp_on_v
-      let settle[k] = abs(gap_end)
       let step[k] = gap_on - gap_end
       let rest = pre_lo + (pre_hi - pre_lo) * (ramp_on_v - in_lo) / (in_hi - in_lo)
       let rest_mv[k] = abs(pre - rest) * 1000
-      let share_width = t_end
       echo "code tap $&tap_now: vstart $&ramp_on_v, references $&in_lo and $&in_hi, ramp_on $&t_on"
     end
   end
@@ -209,7 +211,12 @@ end
 print vstart settle step rest_mv stress gate_peak
 
 * one LSB at the ramp, from the measured start voltages of codes 0 and 255
+* Where a ramp never starts (a missed edge), the reservoir at the end of the share window
+* stands in, so a missing start voltage cannot shrink the settling figure.
 let lsb = (vstart[0] - vstart[2]) / 255
+if (vstart[0] > 10) | (vstart[2] > 10)
+  let lsb = (vres_at[0] - vres_at[2]) / 255
+end
 let share_settle_lsb = vecmax(settle) / lsb
 
 * injected step, the middle code against the line through the end codes
