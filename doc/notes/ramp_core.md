@@ -8,7 +8,7 @@ The ramp core turns a start voltage into a delay. A cascoded PMOS source charges
 |---|---|
 | `ramp_source` | mirror reference on `ib_ramp`, 15 output units, steering pair, dump diode, `vcas` generator, analog supply header, decoupling |
 | `ramp_steer_drv` | `ramp_on` inverter and the two steering gate drivers |
-| `ramp_share` | share switch, half-size dummy, MIM ramp capacitor |
+| `ramp_share` | bootstrapped share switch, its bootstrap capacitor and drivers, MIM ramp capacitor |
 | `ramp_comparator` | bias from `ib_cmp`, preamp, second stage, output inverter, `vth` decoupling |
 
 ## Ports
@@ -47,9 +47,86 @@ At 0.9 V the comparator has switched, and its current step moves `vdda` by a few
 
 ## Share switch and ramp capacitor
 
-The share switch is a low-Vt NMOS of W = 24 um, L = 0.15 um, gated by `share`, with a dummy of W = 12 um on the ramp side gated by `share_b`. At 0.77 V, ss, -40 C and a 1.58 V gate its on-resistance is 0.51 kOhm (0.08 kOhm at tt), so the time constant with the ramp node is about 0.1 ns. A 4 um switch, as first sized, has 4.1 kOhm there and left the ramp 0.21 V short of the reservoir after 1 ns.
+The share switch is a low-Vt NMOS of W = 8 um, L = 0.15 um, with its drain on `ramp` and its source on `vres`. Its gate (`boost`) is bootstrapped. While `share` is low, a 10.5 um square MIM capacitor (about 220 fF) is charged to VDD, with its bottom plate at VSS and its top plate charged through a standard-Vt PMOS. While `share` is high, the bottom plate is put on `vres` and the top plate on `boost`, so the gate sits about 0.9 VDD above `vres` at every code. The on-resistance and the channel charge then hardly change over the code range, so the switch needs no dummy. The capacitor is about ten times the `boost` node (about 25 fF of gates and junctions), and it is recharged in every off phase.
 
-The MIM capacitor is 7.9 um square (about 130 fF at tt) instead of 150 fF, because the switch and dummy add about 30 fF of their own. The ramp node totals 186 fF at tt, 207 fF at ss and 166 fF at ff.
+The devices, as in the schematic:
+
+| Device | Kind, W / L (um) | Job |
+|---|---|---|
+| MSW | nfet_01v8_lvt, 8 / 0.15 | share switch |
+| CBOOT | cap_mim_m3_1, 10.5 x 10.5 | bootstrap capacitor, `top` over `bot` |
+| MCHG | pfet_01v8, 1 / 0.15, n-well on `top` | charges `top` to VDD while `boost` is low |
+| MBOT | nfet_01v8, 4 / 0.15 | pulls `bot` to VSS while `share_b` is high |
+| CBOT | cap_mim_m3_1, 6 x 6 | load on `bot`, see below |
+| MIN | nfet_01v8_lvt, 2 / 0.15 | puts `vres` on `bot` while `boost` is high |
+| MBST | pfet_01v8, 2 / 0.15, n-well on `top` | joins `top` to `boost` while `xg` is low |
+| MXNA, MXNB | nfet_01v8_lvt, 1 / 0.15, in series | pull `xg` to `bot` while `share` and `on` are high, so MBST sees exactly the capacitor voltage |
+| MXP, MXPH | pfet_01v8, 0.42 / 0.15 | hold `xg` at VDD, MXP from `share` (fast at turn-off), MXPH from `on` (until MXNA takes over) |
+| MCAS, MOFF | nfet_01v8_lvt, 2 / 0.15 and 1 / 0.15 | pull `boost` to VSS while `share_b` is high; the cascode gate on VDD keeps MOFF within VDD |
+| MONP, MONN | pfet_01v8 and nfet_01v8, 1 / 0.15 | `on` = NOT `share_b` |
+
+The cell keeps its ports (VDD, VSS, `share`, `share_b`, `ramp`, `vres`), so `ramp_core` is unchanged apart from the cell's content. The standard-Vt PMOS see a gate at VDDT (about 0.1 V under VDD) as off, and in power-down (`share` and `share_b` clamped to VSS) every path from VDD ends in an off standard-Vt or low-Vt NMOS, so no low-Vt PMOS leaks from VDD. The power-down current has not been simulated with this cell.
+
+The cycle at the share switch:
+
+1. `share` rises. MXP lets go of `xg`. `share_b` falls one gate later and releases the `boost` pull-down and MBOT.
+2. `on` rises, MXNA and MXNB pull `xg` to `bot`, MBST opens, and `top` charges `boost`. MIN then puts `vres` on `bot`, and `boost` settles at about `vres` + 0.9 VDD.
+3. `share` falls at CLK rise. MXP pulls `xg` up and MBST closes. `share_b` rises, the cascode pulls `boost` to VSS and opens the switch, and MBOT pulls `bot` down, so `top` returns to VDD.
+
+We use VDD to charge the capacitor and not VDDT. The 20 mV ripple on VDD moves the gate drive by about 18 mV, which changes the injected charge by about 0.1 LSB at most, and charging from VDDT would draw about 10 uA of code-dependent current from the timing rail.
+
+The MIM ramp capacitor is 9.05 um square. With the 8 um switch in place of the 24 um switch and its 12 um dummy, the ramp node totals 185.6 fF at tt, 209.6 fF at ss and 163.1 fF at ff.
+
+### Share switch figures
+
+From `signoff sim signoff/jamtic.toml share` at each corner (schematic, one scratch run a corner). The testbench drives the ramp core with the real phase generator, DAC buffer and timing supply filter, codes 0, 128 and 255 for six cycles each, and measures the last cycle:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `share_settle_lsb` | 0.1 | 0.071 | 0.069 | 0.097 |
+| `bootstrap_stress_mv` | 50 | 116.7, unmet | 144.0, unmet | 87.5, unmet |
+| `share_injection_lsb` | 0.1 | 0.013 | 0.001 | 0.035 |
+| `switch_gate_peak_v` (above VDD) | | 0.585 | 0.617 | 0.548 |
+| `preamp_rest_mv` (code 0 / code 255) | 1 | 8.7 / 2.7, unmet | 9.2 / 3.8, unmet | 13.8 / 3.5, unmet |
+| `lsb_mv` at the ramp | | 1.966 | 1.946 | 1.984 |
+| `vstart_bend_lsb` | | 0.99 | 2.35 | 0.19 |
+| CPU time (s) | 180 | 117 | 111 | 114 |
+
+The settling figure is mostly tracking lag. The ramp settles to within a few tenths of a mV of `vres` in about 0.3 ns, and then follows the recovering reservoir about 20 ps behind it. The lag is proportional to the reservoir's slope and so nearly linear in the code.
+
+The injection is read as the change of `ramp` minus `vres` from the share falling edge to the `ramp_on` rising edge, so it contains the steering kick that starts within that time as well. It is 3.4 to 7.2 mV over the corners and codes.
+
+The preamp rest is read against two more ramp cores in the testbench, held static just below and just above the expected start voltage, interpolated at the measured one. The preamp is still 9 to 14 mV from rest at code 0 when `ramp_on` rises. The switch opens only about 0.1 ns before `ramp_on`, and the injection step reaches the preamp input inside that time.
+
+`vstart_bend_lsb` is the start voltage of code 128 against the line through codes 0 and 255, as taps of 0.739, 0.4685 and 0.200 V give them. It carries no row. It holds everything between the tap and the ramp start (buffer, sharing, injection and the hold level), and we have not separated these. Runs with a smaller ramp capacitor (8.65 um) read 1.09 LSB at ss, so it depends on the ramp slope, which points at the hold level.
+
+### ramp_cv
+
+From `ramp_cv` on a scratch copy of the testbench with the comparator's new `eq` port tied to VSS (the testbench itself does not run, see below):
+
+| Corner | delta_ff | ramp_node_ff |
+|---|---|---|
+| tt | 3.39 | 185.6 |
+| ss | 3.80 | 209.6 |
+| ff | 3.25 | 163.1 |
+
+The switch's n+ junction on the ramp is now small, so the figure is mostly the steering drain (about +2.9 fF) and the comparator gate (about +1.4 fF) rising with the ramp, against about 1 fF lost in the switch. By (dC/C) x 255/8 it bends the transfer by about 0.58 LSB at tt. A balancing junction must now lose capacitance as the ramp rises: an n+ to p-substrate diode on the ramp, which at about 1 fF/um2 (zero bias) loses roughly a quarter of its capacitance from 0.2 to 0.8 V, so about 13 um2 would cancel 3.4 fF. It would add about 13 fF to the node, which the MIM capacitor would give back.
+
+### Design failures met
+
+- A first cut with a 5 um switch left the ramp 0.17 LSB from `vres` at tt and 0.15 LSB at ss, because the ramp trails the recovering reservoir by its time constant. The switch is now 8 um.
+- With `xg` pulled to `bot` by one NMOS gated by `share`, `xg` fell while `share_b` still held the `boost` pull-down on, so MBST and the pull-down fought and drained the capacitor. The `on` inverter now holds MXNA off until `share_b` has fallen.
+- `boost` takes its first charge from the floating capacitor before MIN conducts, so `top` and `bot` fell together and `bot` reached -0.44 V at ss. MXNB and MXNA then saw up to 0.26 V over VDD. A second inverter that held MBOT on a little longer removed the dip, but its weak output was pushed 0.2 V over VDD by its own input. CBOT (about 70 fF) on `bot` now holds the dip to about -0.1 V.
+- With CBOT, a weak MBOT (W = 0.84 um) let `top` stay near 1.9 V after `boost` had fallen at turn-off, so MCHG saw 0.3 V over VDD. MBOT is now 4 um.
+- With `xg` held only by MXP, it floated once `share` rose and was kicked to 0.19 V over VDD at ss by the `on` edge. MXPH now holds it until MXNA conducts, which brought the peak to 0.14 V over VDD. The rest is open.
+
+### Open items at the share switch
+
+- `bootstrap_stress` is unmet at every corner. The largest term is MBST's gate to drain while `boost` is still at VSS: `xg` is pushed about 0.14 V over VDD at `share` rise by the edges coupled through MXP, MXNA and the `on` inverter, and `boost` dips about 0.05 V below VSS through MOFF's overlap. MCHG at turn-off and MXNA near the `bot` dip follow at about 0.06 to 0.12 V.
+- `share_settle` holds at ff with little margin (0.097 LSB), because the ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion.
+- The switch opens only about 0.1 ns before `ramp_on` rises at ss, because `ramp_on` follows `share` by one gate in the phase generator of this tree.
+- `vstart_bend_lsb` is 2.35 LSB at ss and has not been traced.
+- The internal nets of the cell carry no wire-load estimate, and the MIM bottom plate's capacitance to the substrate is not in the kit model.
 
 ## Comparator
 
