@@ -16,7 +16,7 @@ xmramp ib_ramp nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58
 xmcmp ib_cmp nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * string tap through its source resistance
-vtap tap 0 0.9
+vtap tap 0 0.959
 rtap tap vth 5k
 * vres sits under the sweep. The share switch's capacitance near zero drain
 * voltage moves with vstart for every code, so it adds delay but no bend.
@@ -26,13 +26,14 @@ vres vres 0 0.15
 vshare share 0 0
 vshareb share_b 0 {vdd-0.03}
 vrampon ramp_on 0 {vdd-0.03}
+veq eq 0 0
 
 vramp ramp 0 dc 0.2 ac 1
 
 Xsource VDD 0 en enb vbn ib_cmp ib_ramp vdda g_ramp g_dump vcas ramp ramp_source
-Xsteer VDD VDDT 0 vcas ramp_on g_ramp g_dump ramp_steer_drv
+Xsteer VDD VDDT 0 vcas ramp_on g_ramp g_dump stop ramp_steer_drv
 Xshare VDD 0 share share_b ramp vres ramp_share
-Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp vth vbn cmp ramp_comparator
+Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp vth vbn cmp eq stop ramp_comparator
 Cload cmp 0 5f
 
 .control
