@@ -1,7 +1,7 @@
 Jamtic DAC buffer DC loop gain at both ends of the DAC range
 
 * tap voltages of codes 0 and 255
-.param vcode0=0.769 vcode255=0.200
+.param vcode0=0.739 vcode255=0.200
 
 * The share load is a 180 fF ramp taken to 1.10 V and shared every 4 ns, so its average
 * is a conductance of 180 fF times 250 MHz to 1.10 V.
