@@ -9,7 +9,7 @@ XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 SPICE_CELLS := $(filter-out jamtic,$(basename $(notdir $(wildcard spice/*.spice))))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(XSCHEM_CELLS) $(SPICE_CELLS)))
 
-.PHONY: all cells sim long test signoff pending clean
+.PHONY: all cells deps sim long test signoff pending clean
 
 all: cells
 
@@ -26,18 +26,23 @@ build/cells/%.spice: spice/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
-sim: cells
+# Python packages of the measurement code, installed only when one is missing
+deps:
+	@$(PYTHON) -c 'import numpy, scipy, pytest, matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+sim: cells deps
 	signoff sim $(CONFIG) transfer --corner $(CORNER)
 
-# a bench over the 30-minute run limit, outside CI: make long BENCH=inl CORNER=tt
-long: cells
-	$(PYTHON) tools/long_config.py
+# a bench with a 150-minute limit, outside CI: make long BENCH=inl CORNER=ss
+long: cells deps
+	$(PYTHON) tools/long_config.py $(BENCH)
 	signoff sim build/long.toml $(BENCH) --corner $(CORNER) --samples 0
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells deps
 	signoff run $(CONFIG)
 
 pending:

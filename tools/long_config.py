@@ -1,27 +1,39 @@
 #!/usr/bin/env python3
-"""Write build/long.toml: the sign-off configuration with a 150-minute limit on the benches
-that do not fit the 30-minute run limit (inl, wakeup, toggle), for runs outside CI."""
+"""Write build/long.toml: the sign-off configuration with a 150-minute limit on the named benches."""
 
 import re
 import sys
 from pathlib import Path
 
-LONG_BENCHES = ("inl", "wakeup", "toggle")
 MINUTES = 150
 
 
-def main():
+def lengthen(text, bench, minutes=MINUTES):
+    """Set ``minutes`` of one [[bench]] entry, replacing a limit it already has."""
+    pattern = re.compile(rf'\[\[bench\]\]\nname = "{re.escape(bench)}"\n(?:[^\[\n][^\n]*\n)*')
+    matches = pattern.findall(text)
+    if len(matches) != 1:
+        raise ValueError(f"bench {bench} not found once")
+    entry = matches[0]
+    lines = [line for line in entry.splitlines() if not line.startswith("minutes")]
+    return text.replace(entry, "\n".join(lines + [f"minutes = {minutes}"]) + "\n")
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: tools/long_config.py BENCH ...", file=sys.stderr)
+        return 2
     text = Path("signoff/jamtic.toml").read_text()
-    for bench in LONG_BENCHES:
-        pattern = re.compile(rf'(\[\[bench\]\]\nname = "{bench}"\n(?:(?!minutes)[^\[\n][^\n]*\n)*)')
-        text, count = pattern.subn(rf"\1minutes = {MINUTES}\n", text)
-        if count != 1:
-            print(f"long_config: bench {bench} not found once", file=sys.stderr)
-            return 1
+    try:
+        for bench in argv[1:]:
+            text = lengthen(text, bench)
+    except ValueError as error:
+        print(f"long_config: {error}", file=sys.stderr)
+        return 1
     Path("build").mkdir(exist_ok=True)
     Path("build/long.toml").write_text(text)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
