@@ -4,7 +4,7 @@
 .include ../spice/jamtic.spice
 
 * 10 mV amplitude on the macro supply only; the drivers keep their clean supply
-Vdd VDD 0 dc {vdd} sin({vdd} 10m 10Meg 150n)
+Vdd VDD 0 dc {vdd} sin({vdd} 10m 10Meg 41n)
 Vref vref_src 0 {vref}
 Ibias 0 IBIAS {ibias}
 Ribias IBIAS 0 10Meg
@@ -21,13 +21,14 @@ Vbit5 code_in5 0 0
 Vbit6 code_in6 0 0
 Vbit7 code_in7 0 {vdd}
 
-* 150 ns to settle the timing supply filter, then two ripple periods
+* ten cycles to settle from the operating point, then two ripple periods
 * Start the timing supply near its loaded level, about 0.1 V under VDD, because the
 * operating point sees no switching current and the filter settles with a 40 ns constant.
 .ic v(Xdut.VDDT)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
 + v(Xdut.Xphase.vddt_gated)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
++ v(Xdut.Xphase.vddt_gated)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
 
-.tran 50p 352n
+.tran 50p 242n
 
 .control
 set num_threads=1

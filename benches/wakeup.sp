@@ -9,11 +9,11 @@ Vdd VDD 0 {vdd}
 Vref vref_src 0 {vref}
 Ribias IBIAS 0 10Meg
 
-* EN rises at 9.5 ns while CLK is high; the bias generator starts with EN and takes its
-* full 50 ns start-up time to reach 10 uA
+* EN rises at 1.5 ns while CLK is high. The bias generator starts with EN and takes its
+* full 50 ns start-up time to reach 10 uA.
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-Ven en_src 0 pwl(0 0 9.5n 0 9.55n {vdd})
-Ibias 0 IBIAS pwl(0 0 9.5n 0 59.5n {ibias})
+Ven en_src 0 pwl(0 0 1.5n 0 1.55n {vdd})
+Ibias 0 IBIAS pwl(0 0 1.5n 0 51.5n {ibias})
 Vcode code_sched 0 {wake_code}
 Vbit0 code_in0 0 {vdd * (floor(wake_code / 1) - 2 * floor(wake_code / 2))}
 Vbit1 code_in1 0 {vdd * (floor(wake_code / 2) - 2 * floor(wake_code / 4))}
@@ -27,7 +27,9 @@ Vbit7 code_in7 0 {vdd * (floor(wake_code / 128) - 2 * floor(wake_code / 256))}
 * the reservoir has leaked to VSS during a long power-down
 .ic v(Xdut.vres)=0
 
-.tran 100p 600n
+* 100 cycles, so a settling time of up to 300 ns leaves the 100 ns of settled delay that
+* the post script asks for
+.tran 100p 402n
 
 .control
 set num_threads=1
