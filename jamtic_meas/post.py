@@ -5,6 +5,7 @@ EN) into its run folder, $SIGNOFF_DIR; this prints the bench's figures as ``name
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import numpy as np
 
 from .cycles import Cycle, analyse, count_errors, settled_delays
 from .inl import endpoint_fit, inl_codes, worst
+from .phases import ramp_phases
 from .waveform import WaveformError, crossings, read_wrdata
 
 VECTORS = ("clk", "out", "div2", "code", "en")
@@ -55,6 +57,21 @@ def power_window(cycles, code=128, count=4):
     return run[-count - 1].start, run[-1].start
 
 
+RAMP_VECTORS = ("ramp", "vth", "ramp_on", "share")
+
+
+def stop_and_hold(path, cycles, vdd):
+    """Smallest stop margin (s) and highest hold level over vth (V) of the listed cycles."""
+    time, wave = read_wrdata(path, RAMP_VECTORS)
+    starts = np.array([c.start for c in cycles])
+    bounds = np.append(starts, starts[-1] + np.median(np.diff(starts)))
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise WaveformError(f"{path}: does not cover the clock cycles")
+    phases = ramp_phases(time, wave["ramp"], wave["vth"], wave["ramp_on"], wave["share"],
+                         bounds, vdd / 2)
+    return min(p.margin for p in phases), max(p.hold_level for p in phases)
+
+
 def transfer(cycles):
     settled = settled_delays(cycles)
     by_code = dict(settled)
@@ -68,42 +85,87 @@ def transfer(cycles):
     }
 
 
-def inl(cycles):
-    settled = dict(settled_delays(cycles))
+# largest change between the last two cycles of a code that still counts as settled
+SETTLED_LSB = 0.1
+
+
+def inl(cycles, settled_lsb=SETTLED_LSB):
+    segments = []
+    for cycle in cycles:
+        if segments and segments[-1][0] == cycle.code:
+            segments[-1][1].append(cycle.delay)
+        else:
+            segments.append((cycle.code, [cycle.delay]))
+    runs = dict(segments)
+    if len(runs) != len(segments):
+        raise WaveformError("inl: a code is run twice")
     codes = inl_codes()
-    missing = [code for code in codes if code not in settled]
+    missing = [code for code in codes if code not in runs]
     if missing:
         raise WaveformError(f"inl: codes {missing} were not run")
-    values, lsb = endpoint_fit(codes, [settled[code] for code in codes])
+    short = [code for code in codes if len(runs[code]) < 2]
+    if short:
+        raise WaveformError(f"inl: codes {short} have fewer than two cycles")
+    values, lsb = endpoint_fit(codes, [np.mean(runs[code][-2:]) for code in codes])
+
+    # the last two cycles of every code must agree, or the code had not settled
+    change = {code: abs(runs[code][-1] - runs[code][-2]) / abs(lsb) for code in codes}
+    moving = [code for code in codes if not change[code] <= settled_lsb]
+    if moving:
+        listed = ", ".join(f"{code} ({change[code]:.3f} LSB)" for code in moving)
+        raise WaveformError(f"inl: not settled at code {listed}")
     return {"inl_lsb": abs(worst(values)), "inl_signed_lsb": worst(values),
-            "lsb_ps": lsb * 1e12}
+            "lsb_ps": lsb * 1e12, "settle_change_lsb": max(change.values())}
 
 
-# the ripple bench starts its 10 MHz sine at 150 ns, after the timing supply has settled
-RIPPLE_START = 150e-9
+# the ripple bench starts its 10 MHz sine at 41 ns, after ten cycles of settling
+RIPPLE_START = 41e-9
+RIPPLE_FREQUENCY = 10e6
 
 
-def ripple(cycles, start=RIPPLE_START):
-    delays = np.array([c.delay for c in cycles if c.start >= start])
+def ripple(cycles, start=RIPPLE_START, frequency=RIPPLE_FREQUENCY):
+    """Delay peak-to-peak under the ripple once a fitted linear drift is taken out.
+
+    The drift and the sine at the ripple frequency are fitted together by least squares."""
+    kept = [c for c in cycles if c.start >= start]
+    times = np.array([c.start for c in kept]) - start
+    delays = np.array([c.delay for c in kept])
     if delays.size < 10 or not np.all(np.isfinite(delays)):
         raise WaveformError("ripple: too few cycles or a cycle without an edge")
-    return {"delay_pp_ps": float(np.ptp(delays)) * 1e12}
+    if times[-1] < 2 / frequency - 2 * np.median(np.diff(times)):
+        raise WaveformError("ripple: the run covers less than two ripple periods")
+    phase = 2 * np.pi * frequency * times
+    basis = np.column_stack([np.ones_like(times), times, np.sin(phase), np.cos(phase)])
+    fit, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+    detrended = delays - basis[:, :2] @ fit[:2]
+    residual = delays - basis @ fit
+    return {"delay_pp_ps": float(np.ptp(detrended)) * 1e12,
+            "sine_amplitude_ps": float(np.hypot(fit[2], fit[3])) * 1e12,
+            "drift_ps_per_us": float(fit[1]) * 1e12 * 1e-6,
+            "fit_residual_rms_ps": float(np.sqrt(np.mean(residual ** 2))) * 1e12}
 
 
-def settle_time(cycles, en_rise, lsb, final_cycles=3, tolerance_lsb=1.0):
+# a run must stay settled this long after the settling time it shows
+SETTLED_SPAN = 100e-9
+
+
+def settle_time(cycles, en_rise, lsb, final_cycles=3, tolerance_lsb=1.0, span=SETTLED_SPAN):
     """Time from EN rise to the end of the last cycle whose delay is missing or further
-    than ``tolerance_lsb`` from the final value (the mean of the last cycles)."""
+    than ``tolerance_lsb`` from the final value (the mean of the last cycles).
+
+    The run must go on for at least ``span`` after that time, or it counts as unsettled."""
     final = np.mean([c.delay for c in cycles[-final_cycles:]])
     if not np.isfinite(final):
         raise WaveformError("wakeup: the last cycles have no OUT edge")
+    period = cycles[1].start - cycles[0].start
     bad = [c.start for c in cycles
            if not np.isfinite(c.delay) or abs(c.delay - final) > tolerance_lsb * lsb]
-    period = cycles[1].start - cycles[0].start
-    if not bad:
-        return cycles[0].start - en_rise
-    if max(bad) >= cycles[-final_cycles].start:
-        raise WaveformError("wakeup: the delay had not settled by the end of the run")
-    return max(bad) + period - en_rise
+    settled_at = max(bad) + period if bad else cycles[0].start
+    run_end = cycles[-1].start + period
+    if run_end - settled_at < span * (1 - 1e-6):
+        raise WaveformError(f"wakeup: settled {(run_end - settled_at) * 1e9:.1f} ns before the "
+                            f"run ended, less than {span * 1e9:.0f} ns")
+    return settled_at - en_rise
 
 
 def wakeup(runs, vdd):
@@ -123,6 +185,57 @@ def wakeup(runs, vdd):
               for code, (cycles, en_rise) in loaded.items()}
     return {"settle_ns": max(settle.values()), "settle_code0_ns": settle[0],
             "settle_code255_ns": settle[255]}
+
+
+NUMERIC_RUNS = ("klu", "half", "sparse")
+NUMERIC_SOLVERS = ("KLU", "KLU", "SPARSE")
+
+
+def solvers_in_log(path):
+    """The matrix solver of every analysis in an ngspice log, in order."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise WaveformError(f"no simulator log {path}") from error
+    return re.findall(r"^Using (\w+).* as Direct Linear Solver", text, re.MULTILINE)
+
+
+def numerics(runs, vdd):
+    """Largest delay difference among runs of the same deck, in LSB.
+
+    ``runs`` maps klu, half and sparse to waveform files. Each run's LSB comes from its own
+    settled code-0 and code-255 delays, and a pair is scaled by the smaller of its two."""
+    delays, lsb = {}, {}
+    for name in NUMERIC_RUNS:
+        cycles, _, _ = load(runs[name], vdd)
+        if any(c.out_rises != 1 for c in cycles):
+            raise WaveformError(f"numerics: run {name} has a cycle without exactly one OUT edge")
+        settled = dict(settled_delays(cycles))
+        if set(settled) != {0, 255}:
+            raise WaveformError(f"numerics: run {name} has codes {sorted(settled)}, not 0 and 255")
+        delays[name] = np.array([(c.start, c.code, c.delay) for c in cycles])
+        lsb[name] = (settled[255] - settled[0]) / 255
+        if not lsb[name] > 0:
+            raise WaveformError(f"numerics: run {name} has code 255 no slower than code 0")
+
+    reference = delays["klu"]
+    for name in NUMERIC_RUNS[1:]:
+        other = delays[name]
+        if (other.shape != reference.shape or np.any(other[:, 1] != reference[:, 1])
+                or np.max(np.abs(other[:, 0] - reference[:, 0])) > 1e-12):
+            raise WaveformError(f"numerics: runs klu and {name} do not have the same cycles")
+
+    def difference(first, second):
+        step = min(lsb[first], lsb[second])
+        return float(np.max(np.abs(delays[first][:, 2] - delays[second][:, 2])) / step)
+
+    solver = difference("klu", "sparse")
+    half = difference("klu", "half")
+    if solver == 0 or half == 0:
+        raise WaveformError("numerics: two runs are identical, so the solver or the tolerance "
+                            "did not change")
+    return {"diff_lsb": max(solver, half, difference("half", "sparse")),
+            "solver_lsb": solver, "half_reltol_lsb": half, "lsb_ps": lsb["klu"] * 1e12}
 
 
 BOLTZMANN = 1.380649e-23
@@ -192,6 +305,13 @@ def main(argv):
         if bench == "wakeup":
             figures = wakeup({0: run_dir / "wakeup_code0.txt",
                               255: run_dir / "wakeup_code255.txt"}, vdd)
+        elif bench == "numerics":
+            solvers = solvers_in_log(run_dir / "run.log")
+            if tuple(solvers) != NUMERIC_SOLVERS:
+                raise WaveformError(f"numerics: the log shows solvers {solvers}, "
+                                    f"expected {list(NUMERIC_SOLVERS)}")
+            figures = numerics({name: run_dir / f"numerics_{name}.txt"
+                                for name in NUMERIC_RUNS}, vdd)
         elif bench == "jitter":
             figures = jitter(run_dir, float(os.environ.get("SIGNOFF_TEMP", "27")))
         elif bench in ("transfer", "inl", "ripple"):
@@ -201,6 +321,9 @@ def main(argv):
                 start, end = power_window(cycles)
                 power = average_power(run_dir / "transfer_supply.txt", start, end)
                 figures["power_mw"] = power * 1e3
+                margin, hold = stop_and_hold(run_dir / "transfer_ramp.txt", cycles, vdd)
+                figures["stop_margin_ns"] = margin * 1e9
+                figures["hold_level_v"] = hold
         else:
             print(f"post: no post-processing for bench {bench}", file=sys.stderr)
             return 2

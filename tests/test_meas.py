@@ -182,6 +182,18 @@ def test_post_transfer_figures(tmp_path, monkeypatch, capsys):
                               time, np.full_like(time, 1.0), time, np.full_like(time, -25e-6),
                               time, np.full_like(time, 0.6)])
     np.savetxt(tmp_path / "transfer_supply.txt", supply)
+
+    # stop 0.2 ns after OUT, share 2.9 ns after CLK, the ramp 0.12 V over vth in one hold
+    starts = 1e-9 + PERIOD * np.arange(len(delays) + 1)
+    stops = np.array(delays + [delays[-1]]) + 0.2e-9
+    ramp_on = square(time, sorted(np.concatenate([starts + 0.3e-9, starts + stops])))
+    share = square(time, sorted(np.concatenate([starts + 2.9e-9, starts + PERIOD])))
+    vth = np.full_like(time, 0.96)
+    over = 0.05 + 0.07 * ((time > starts[8] + stops[8]) & (time < starts[8] + 2.9e-9))
+    ramp_columns = []
+    for vector in (vth + over, vth, ramp_on, share):
+        ramp_columns += [time, vector]
+    np.savetxt(tmp_path / "transfer_ramp.txt", np.column_stack(ramp_columns))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert post.main(["post", "transfer"]) == 0
@@ -190,6 +202,12 @@ def test_post_transfer_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["span_ns"]) == pytest.approx(1.25, abs=1e-4)
     assert float(printed["lsb_ps"]) == pytest.approx(1250 / 255, abs=1e-3)
     assert float(printed["power_mw"]) == pytest.approx(0.9 + 0.025 + 0.006, rel=1e-6)
+    # code 255 stops last: 2.9 - 2.25 - 0.2 ns
+    assert float(printed["stop_margin_ns"]) == pytest.approx(0.45, abs=1e-4)
+    assert float(printed["hold_level_v"]) == pytest.approx(0.12, abs=1e-6)
+
+    (tmp_path / "transfer_ramp.txt").unlink()
+    assert post.main(["post", "transfer"]) == 1
 
 
 def write_run(path, delays, code):
@@ -209,9 +227,9 @@ def test_wakeup_takes_the_slower_code(tmp_path, slow_code):
     final = {0: 1.0e-9, 255: 1.0e-9 + 255 * lsb}
     runs = {}
     for code in (0, 255):
-        # 3 LSB off for 4 or 8 cycles, then settled
+        # 3 LSB off for 4 or 8 cycles, then settled for 30 cycles (120 ns)
         off = 8 if code == slow_code else 4
-        delays = [final[code] + 3 * lsb] * off + [final[code]] * 6
+        delays = [final[code] + 3 * lsb] * off + [final[code]] * 30
         runs[code] = tmp_path / f"wakeup_code{code}.txt"
         write_run(runs[code], delays, code)
     figures = post.wakeup(runs, VDD)
@@ -231,6 +249,21 @@ def test_wakeup_that_never_settles_fails(tmp_path):
         write_run(runs[code], delays, code)
     with pytest.raises(WaveformError):
         post.wakeup(runs, VDD)
+
+
+@pytest.mark.parametrize("settled_cycles, passes", [(25, True), (24, False)])
+def test_wakeup_needs_100_ns_settled_before_the_end(tmp_path, settled_cycles, passes):
+    lsb = 5e-12
+    runs = {}
+    for code in (0, 255):
+        delays = [1e-9 + code * lsb + 3 * lsb] * 5 + [1e-9 + code * lsb] * settled_cycles
+        runs[code] = tmp_path / f"wakeup_code{code}.txt"
+        write_run(runs[code], delays, code)
+    if passes:
+        assert post.wakeup(runs, VDD)["settle_ns"] == pytest.approx(13.025 - 9.5 + 5 * 4, abs=0.01)
+    else:
+        with pytest.raises(WaveformError):
+            post.wakeup(runs, VDD)
 
 
 def write_spectrum(path, frequency, *densities):
