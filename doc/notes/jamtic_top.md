@@ -16,7 +16,72 @@ the post script reads back to know the code of every cycle.
 The post script (`python3 -m jamtic_meas.post BENCH`) finds each CLK rise at the macro pin,
 counts the OUT rises in that cycle, measures the first one against the CLK rise (both at
 VDD/2) and checks that OUT_DIV2 toggles exactly once between that OUT rise and the next one.
-The settled delay of a code is the mean of its last two cycles.
+The settled delay of a code is the mean of its last two cycles. The first three cycles after
+the operating point are left out while the logic states resolve.
+
+## Accuracy
+
+One LSB is about 5 ps, and ngspice's default tolerances leave several picoseconds of
+numerical error on a whole-circuit delay. The fixture therefore sets `.options klu
+reltol=1e-4` for every bench that includes it. KLU costs about half of what Sparse does for
+the same points. It is not used for `.noise`, and `jitter` does not include the fixture.
+
+The `numerics` bench shows that the setting is good enough. It runs codes 0 and 255 (12
+cycles each) three times in one deck: KLU, KLU at half the reltol, and Sparse. `diff_lsb` is
+the largest delay difference between any two of the runs over the compared cycles, in the
+smaller LSB of the two, where each run's LSB comes from its own settled code-0 and code-255
+delays. `solver_lsb` and `half_reltol_lsb` give the two parts. The solver pair shows the
+cycle-to-cycle scatter that INL sees, and the halved tolerance shows a bias that moves the
+span. The own row holds `diff_lsb` to 0.1 LSB.
+
+Note that ngspice reloads the deck's options on `reset`, and an `option` given before it is
+lost. Each run of `numerics` therefore sets its option after `reset`. Sparse cannot be
+switched back to KLU in the same deck, so the Sparse run comes last. The post script checks
+the solver line that ngspice writes for every analysis (KLU, KLU, SPARSE) and fails on two
+identical runs.
+
+## Benches
+
+Every whole-circuit bench is sized in clock cycles and starts settled: the run starts at
+the first code of its schedule, the reservoir starts at its operating point and the timing
+supply at its loaded level.
+
+| Bench | Cycles | Stimulus | Figures |
+|---|---|---|---|
+| `transfer` | 60 | codes 0, 1, 64, 127, 128, 192, 254, 255 | `errors`, `span_ns`, `lsb_ps`, `power_mw`, `stop_margin_ns`, `hold_level_v` |
+| `inl` | 200 | code 0 for 8 cycles, then the other 32 test codes for 6 cycles each | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
+| `numerics` | 3 x 24 | codes 0 and 255 for 12 cycles each | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
+| `wakeup` | 2 x 100 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
+| `ripple` | 60 | code 128, 10 mV at 10 MHz on VDD from 41 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
+
+`errors` counts the cycles without exactly one OUT edge, the cycles with a wrong OUT_DIV2
+toggle, and the code steps whose settled delay does not rise. Power is the mean over the
+last four cycles at code 128.
+
+The stop of a cycle is the fall of `ramp_on` and the share start is the rise of `share`,
+both at VDD/2. `stop_margin_ns` is the smallest share start minus stop over all cycles, so a
+ramp that the share window cuts off gives a negative figure. `hold_level_v` is the highest
+level of `Xramp.ramp` over `vth` between the stop and the share start, over all cycles. A
+cycle without a `ramp_on` pulse (a skipped ramp) has no stop and is already counted in
+`errors`.
+
+In `inl` a code counts as settled when its last two cycles differ by at most 0.1 LSB, and
+the bench fails otherwise. After an 8-code step the first circuit's delay moved by about 18,
+11.5, 5, 1.7 and 0.3 ps in the following cycles, so each cycle takes at most about a third
+of what is left. At 0.1 LSB between the last two cycles, the rest is then about 0.05 LSB and
+the mean of the last two stays within 0.1 LSB of the settled value. Six cycles a code are
+enough for that, which `settle_change_lsb` shows for every run.
+
+`wakeup` raises EN at 1.5 ns while CLK is high, with the reservoir at 0 V and IBIAS ramping
+from 0 to 10 uA over the next 50 ns. The settling time is measured from EN to the end of the
+last cycle whose delay is missing or more than 1 LSB from the mean of the last three cycles.
+The run must go on for at least 100 ns after that, or it fails as unsettled. A run of 100
+cycles can show up to about 300 ns, and a slower design needs a longer run.
+
+`ripple` fits an offset, a linear drift and a 10 MHz sine to the delays of the two ripple
+periods by least squares. `delay_pp_ps` is the peak-to-peak of the delays once the offset and
+drift are taken out, and `sine_amplitude_ps` is the fitted amplitude. A residual well above
+the numerical scatter means that something other than the ripple moves the delay.
 
 ## Design failures met
 
