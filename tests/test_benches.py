@@ -73,8 +73,8 @@ LSB = 5e-12
 
 
 def write_numerics_run(path, shift=None, lsb=LSB):
-    """Six cycles at code 0 and five at code 255, with an extra delay in some cycles."""
-    codes = [0] * 6 + [255] * 5
+    """Twelve cycles at code 0 and twelve at code 255, with an extra delay in some cycles."""
+    codes = [0] * 12 + [255] * 12
     delays = np.array([1.0e-9 + code * lsb for code in codes])
     for cycle, extra in (shift or {}).items():
         delays[cycle] += extra
@@ -89,7 +89,7 @@ def write_numerics_run(path, shift=None, lsb=LSB):
 @pytest.mark.parametrize("swap", [False, True])
 def test_numerics_known_differences(tmp_path, swap):
     # 0.2 ps late in one run and 0.3 ps early in the other, in the same cycle
-    first, second = ({7: 0.2e-12}, {7: -0.3e-12})[::-1 if swap else 1]
+    first, second = ({15: 0.2e-12}, {15: -0.3e-12})[::-1 if swap else 1]
     runs = {"klu": write_numerics_run(tmp_path / "klu.txt"),
             "half": write_numerics_run(tmp_path / "half.txt", first),
             "sparse": write_numerics_run(tmp_path / "sparse.txt", second)}
@@ -104,20 +104,30 @@ def test_numerics_known_differences(tmp_path, swap):
 
 def test_numerics_takes_the_largest_pair_and_the_smaller_lsb(tmp_path):
     runs = {"klu": write_numerics_run(tmp_path / "klu.txt"),
-            "half": write_numerics_run(tmp_path / "half.txt", {3: 0.4e-12}),
-            "sparse": write_numerics_run(tmp_path / "sparse.txt", {3: -0.4e-12}, lsb=4e-12)}
+            "half": write_numerics_run(tmp_path / "half.txt", {8: 0.4e-12}),
+            "sparse": write_numerics_run(tmp_path / "sparse.txt", {8: -0.4e-12}, lsb=4e-12)}
     figures = post.numerics(runs, VDD)
     # code 255 of the sparse run is 255 ps earlier, in its own LSB of 4 ps
     assert figures["solver_lsb"] == pytest.approx(255 / 4, abs=1e-3)
-    runs["sparse"] = write_numerics_run(tmp_path / "sparse.txt", {3: -0.4e-12})
+    runs["sparse"] = write_numerics_run(tmp_path / "sparse.txt", {8: -0.4e-12})
     figures = post.numerics(runs, VDD)
     assert figures["diff_lsb"] == pytest.approx(0.8 / 5, abs=1e-4)
     assert figures["half_reltol_lsb"] == pytest.approx(0.4 / 5, abs=1e-4)
 
 
+def test_numerics_leaves_out_the_warm_up_cycles(tmp_path):
+    runs = {"klu": write_numerics_run(tmp_path / "klu.txt"),
+            "half": write_numerics_run(tmp_path / "half.txt", {7: 2e-12, 8: 0.1e-12}),
+            "sparse": write_numerics_run(tmp_path / "sparse.txt", {5: -2e-12, 20: 0.15e-12})}
+    figures = post.numerics(runs, VDD)
+    assert figures["half_reltol_lsb"] == pytest.approx(0.1 / 5, abs=1e-4)
+    assert figures["solver_lsb"] == pytest.approx(0.15 / 5, abs=1e-4)
+    assert post.numerics(runs, VDD, skip=3)["diff_lsb"] == pytest.approx(2 / 5, abs=1e-4)
+
+
 def test_numerics_identical_missing_or_short_runs_fail(tmp_path):
     klu = write_numerics_run(tmp_path / "klu.txt")
-    half = write_numerics_run(tmp_path / "half.txt", {4: 0.1e-12})
+    half = write_numerics_run(tmp_path / "half.txt", {9: 0.1e-12})
     with pytest.raises(WaveformError):
         post.numerics({"klu": klu, "half": half, "sparse": klu}, VDD)
     with pytest.raises(WaveformError):
@@ -130,8 +140,8 @@ def test_numerics_identical_missing_or_short_runs_fail(tmp_path):
 
 def test_numerics_post_checks_the_solver_of_each_run(tmp_path, monkeypatch, capsys):
     write_numerics_run(tmp_path / "numerics_klu.txt")
-    write_numerics_run(tmp_path / "numerics_half.txt", {4: 0.1e-12})
-    write_numerics_run(tmp_path / "numerics_sparse.txt", {6: 0.2e-12})
+    write_numerics_run(tmp_path / "numerics_half.txt", {9: 0.1e-12})
+    write_numerics_run(tmp_path / "numerics_sparse.txt", {13: 0.2e-12})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 

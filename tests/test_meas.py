@@ -14,7 +14,7 @@ from jamtic_meas.waveform import WaveformError, crossings, read_wrdata
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 PERIOD = 4e-9
-STEP = 1e-12
+STEP = 5e-12
 
 
 def square(time, edges, rise=50e-12):
