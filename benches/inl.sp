@@ -60,6 +60,7 @@ Vbit7 code_in7 0 pwl(0.0000n 0 413.5000n 0 413.5500n {vdd})
 set num_threads=1
 save CLK OUT OUT_DIV2 code_sched EN
 run
+rusage time totiter accept
 wrdata inl.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
 .endc
 

@@ -34,6 +34,7 @@ Vbit7 code_in7 0 {vdd}
 set num_threads=1
 save CLK OUT OUT_DIV2 code_sched EN
 run
+rusage time totiter accept
 wrdata ripple.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
 .endc
 

@@ -45,6 +45,7 @@ set num_threads=1
 save CLK OUT OUT_DIV2 code_sched EN VDD vref_src IBIAS vdd#branch vref#branch
 save Xdut.Xramp.ramp Xdut.vth Xdut.ramp_on Xdut.share
 run
+rusage time totiter accept
 wrdata transfer.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
 wrdata transfer_supply.txt v(VDD) vdd#branch v(vref_src) vref#branch v(IBIAS)
 wrdata transfer_ramp.txt v(Xdut.Xramp.ramp) v(Xdut.vth) v(Xdut.ramp_on) v(Xdut.share)

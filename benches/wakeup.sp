@@ -35,10 +35,12 @@ Vbit7 code_in7 0 {vdd * (floor(wake_code / 128) - 2 * floor(wake_code / 256))}
 set num_threads=1
 save CLK OUT OUT_DIV2 code_sched EN
 run
+rusage time totiter accept
 wrdata wakeup_code255.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
 alterparam wake_code=0
 reset
 run
+rusage time totiter accept
 wrdata wakeup_code0.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
 .endc
 
