@@ -40,6 +40,14 @@ switched back to KLU in the same deck, so the Sparse run comes last. The post sc
 the solver line that ngspice writes for every analysis (KLU, KLU, SPARSE) and fails on two
 identical runs.
 
+The first eight cycles of each run are left out of the comparison. They settle from the
+operating point, which no figure uses, and there the runs differ most. At tt the KLU run at
+reltol = 1e-4 and the one at 5e-5 differ by up to 0.65 ps (0.15 LSB) in those cycles, by at
+most 0.39 ps (0.087 LSB) after them, in the step from code 0 to 255, and by about 0.2 ps
+once settled. The bias is nearly the same at both codes, so it hardly moves the LSB. The
+margin to 0.1 LSB is small, and a corner that misses it needs reltol = 5e-5, which costs
+about 25 % more points.
+
 ## Benches
 
 Every whole-circuit bench is sized in clock cycles and starts settled: the run starts at
