@@ -12,25 +12,27 @@ Ribias IBIAS 0 10Meg
 * 250 MHz clock, EN high, codes stepping 0.5 ns after a CLK rise
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
-* code sources written by tools/code_schedule.py 0:10 1:7 64:7 127:7 128:8 192:7 254:7 255:7
-Vcode code_sched 0 pwl(0.0000n 0 41.5000n 0 41.5010n 1 69.5000n 1 69.5010n 64 97.5000n 64
-+ 97.5010n 127 125.5000n 127 125.5010n 128 157.5000n 128 157.5010n 192 185.5000n 192 185.5010n
+* Code 0 settles from the operating point, which lacks the share current, so it is held
+* for 13 cycles.
+* code sources written by tools/code_schedule.py 0:13 1:6 64:7 127:7 128:8 192:6 254:6 255:7
+Vcode code_sched 0 pwl(0.0000n 0 53.5000n 0 53.5010n 1 77.5000n 1 77.5010n 64 105.5000n 64
++ 105.5010n 127 133.5000n 127 133.5010n 128 165.5000n 128 165.5010n 192 189.5000n 192 189.5010n
 + 254 213.5000n 254 213.5010n 255)
-Vbit0 code_in0 0 pwl(0.0000n 0 41.5000n 0 41.5500n {vdd} 69.5000n {vdd} 69.5500n 0 97.5000n 0
-+ 97.5500n {vdd} 125.5000n {vdd} 125.5500n 0 213.5000n 0 213.5500n {vdd})
-Vbit1 code_in1 0 pwl(0.0000n 0 97.5000n 0 97.5500n {vdd} 125.5000n {vdd} 125.5500n 0 185.5000n
-+ 0 185.5500n {vdd})
-Vbit2 code_in2 0 pwl(0.0000n 0 97.5000n 0 97.5500n {vdd} 125.5000n {vdd} 125.5500n 0 185.5000n
-+ 0 185.5500n {vdd})
-Vbit3 code_in3 0 pwl(0.0000n 0 97.5000n 0 97.5500n {vdd} 125.5000n {vdd} 125.5500n 0 185.5000n
-+ 0 185.5500n {vdd})
-Vbit4 code_in4 0 pwl(0.0000n 0 97.5000n 0 97.5500n {vdd} 125.5000n {vdd} 125.5500n 0 185.5000n
-+ 0 185.5500n {vdd})
-Vbit5 code_in5 0 pwl(0.0000n 0 97.5000n 0 97.5500n {vdd} 125.5000n {vdd} 125.5500n 0 185.5000n
-+ 0 185.5500n {vdd})
-Vbit6 code_in6 0 pwl(0.0000n 0 69.5000n 0 69.5500n {vdd} 125.5000n {vdd} 125.5500n 0 157.5000n
-+ 0 157.5500n {vdd})
-Vbit7 code_in7 0 pwl(0.0000n 0 125.5000n 0 125.5500n {vdd})
+Vbit0 code_in0 0 pwl(0.0000n 0 53.5000n 0 53.5500n {vdd} 77.5000n {vdd} 77.5500n 0 105.5000n 0
++ 105.5500n {vdd} 133.5000n {vdd} 133.5500n 0 213.5000n 0 213.5500n {vdd})
+Vbit1 code_in1 0 pwl(0.0000n 0 105.5000n 0 105.5500n {vdd} 133.5000n {vdd} 133.5500n 0
++ 189.5000n 0 189.5500n {vdd})
+Vbit2 code_in2 0 pwl(0.0000n 0 105.5000n 0 105.5500n {vdd} 133.5000n {vdd} 133.5500n 0
++ 189.5000n 0 189.5500n {vdd})
+Vbit3 code_in3 0 pwl(0.0000n 0 105.5000n 0 105.5500n {vdd} 133.5000n {vdd} 133.5500n 0
++ 189.5000n 0 189.5500n {vdd})
+Vbit4 code_in4 0 pwl(0.0000n 0 105.5000n 0 105.5500n {vdd} 133.5000n {vdd} 133.5500n 0
++ 189.5000n 0 189.5500n {vdd})
+Vbit5 code_in5 0 pwl(0.0000n 0 105.5000n 0 105.5500n {vdd} 133.5000n {vdd} 133.5500n 0
++ 189.5000n 0 189.5500n {vdd})
+Vbit6 code_in6 0 pwl(0.0000n 0 77.5000n 0 77.5500n {vdd} 133.5000n {vdd} 133.5500n 0 165.5000n
++ 0 165.5500n {vdd})
+Vbit7 code_in7 0 pwl(0.0000n 0 133.5000n 0 133.5500n {vdd})
 * schedule ends at 241.5 ns
 
 * Start the timing supply near its loaded level, about 0.1 V under VDD, because the
