@@ -8,8 +8,8 @@ Vref vref_src 0 {vref}
 Ibias 0 IBIAS {ibias}
 Ribias IBIAS 0 10Meg
 
-* 13 cycles at code 0, then six at each test code. Code 0 settles from the operating point,
-* which lacks the share current, and needs the extra cycles.
+* 13 cycles at code 0, then six at each test code. Code 0 takes about 12 cycles to settle
+* from the operating point.
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
 * code sources written by tools/code_schedule.py 0:13 8:6 16:6 24:6 32:6 40:6 48:6 56:6 64:6 72:6 80:6 88:6 96:6 104:6 112:6 120:6 128:6 135:6 143:6 151:6 159:6 167:6 175:6 183:6 191:6 199:6 207:6 215:6 223:6 231:6 239:6 247:6 255:6

@@ -12,8 +12,7 @@ Ribias IBIAS 0 10Meg
 * 250 MHz clock, EN high, codes stepping 0.5 ns after a CLK rise
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
-* Code 0 settles from the operating point, which lacks the share current, so it is held
-* for 13 cycles.
+* Code 0 takes about 12 cycles to settle from the operating point, so it is held for 13.
 * code sources written by tools/code_schedule.py 0:13 1:6 64:7 127:7 128:8 192:6 254:6 255:7
 Vcode code_sched 0 pwl(0.0000n 0 53.5000n 0 53.5010n 1 77.5000n 1 77.5010n 64 105.5000n 64
 + 105.5010n 127 133.5000n 127 133.5010n 128 165.5000n 128 165.5010n 192 189.5000n 192 189.5010n

@@ -50,14 +50,19 @@ about 25 % more points.
 
 ## Benches
 
-Every whole-circuit bench is sized in clock cycles and starts settled: the run starts at
-the first code of its schedule, the reservoir starts at its operating point and the timing
-supply at its loaded level.
+Every whole-circuit bench is sized in clock cycles. The run starts at the first code of its
+schedule, with the reservoir at its operating point and the timing supply at its loaded
+level. The delay still moves for about 12 cycles from there (at tt, code 0, from 1633 ps in
+cycle 3 through 1279 ps to within 0.1 LSB of 1342 ps by cycle 11), so `transfer` and `inl`
+hold code 0 for 13 cycles, and the ripple starts after 10 cycles with its drift fitted out.
+Note that a new code reaches the delay one cycle after it is applied, because the register
+takes it at the next CLK rise and the share window at the end of that cycle sets the start
+voltage.
 
 | Bench | Cycles | Stimulus | Figures |
 |---|---|---|---|
 | `transfer` | 60 | codes 0, 1, 64, 127, 128, 192, 254, 255 | `errors`, `span_ns`, `lsb_ps`, `power_mw`, `stop_margin_ns`, `hold_level_v` |
-| `inl` | 200 | code 0 for 8 cycles, then the other 32 test codes for 6 cycles each | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
+| `inl` | 205 | code 0 for 13 cycles, then the other 32 test codes for 6 cycles each | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
 | `numerics` | 3 x 24 | codes 0 and 255 for 12 cycles each | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
 | `wakeup` | 2 x 100 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
 | `ripple` | 60 | code 128, 10 mV at 10 MHz on VDD from 41 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
@@ -77,8 +82,8 @@ In `inl` a code counts as settled when its last two cycles differ by at most 0.1
 the bench fails otherwise. After an 8-code step the first circuit's delay moved by about 18,
 11.5, 5, 1.7 and 0.3 ps in the following cycles, so each cycle takes at most about a third
 of what is left. At 0.1 LSB between the last two cycles, the rest is then about 0.05 LSB and
-the mean of the last two stays within 0.1 LSB of the settled value. Six cycles a code are
-enough for that, which `settle_change_lsb` shows for every run.
+the mean of the last two stays within 0.1 LSB of the settled value. Six cycles a code (five
+of them at the new code) are enough for that, which `settle_change_lsb` shows for every run.
 
 `wakeup` raises EN at 1.5 ns while CLK is high, with the reservoir at 0 V and IBIAS ramping
 from 0 to 10 uA over the next 50 ns. The settling time is measured from EN to the end of the
