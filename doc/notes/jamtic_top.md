@@ -53,7 +53,7 @@ about 25 % more points.
 Every whole-circuit bench is sized in clock cycles. The run starts at the first code of its
 schedule, with the reservoir at its operating point and the timing supply at its loaded
 level. The delay still moves for about 12 cycles from there (at tt, code 0, from 1633 ps in
-cycle 3 through 1279 ps to within 0.1 LSB of 1342 ps by cycle 11), so `transfer` and `inl`
+cycle 3 through 1279 ps to within 0.1 LSB of 1342 ps by cycle 10), so `transfer` and `inl`
 hold code 0 for 13 cycles, and the ripple starts after 10 cycles with its drift fitted out.
 Note that a new code reaches the delay one cycle after it is applied, because the register
 takes it at the next CLK rise and the share window at the end of that cycle sets the start
