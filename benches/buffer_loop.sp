@@ -1,5 +1,7 @@
 Jamtic DAC buffer loop gain with R_iso, reservoir and share load
 
+.include ../spice/dac_buffer.spice
+
 * tap voltages of codes 0 and 255
 .param vcode0=0.739 vcode255=0.200
 

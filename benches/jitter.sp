@@ -10,20 +10,21 @@ Vddt VDDT 0 {vdd - 0.03}
 Ven en 0 {vdd}
 Venb enb 0 0
 Vramp_on ramp_on 0 {vdd - 0.03}
-Vth vth 0 0.9
+Vth vth 0 0.959
+Veq eq 0 0
 Ibias 0 IBIAS {ibias}
 Xbias 0 IBIAS enb ib_ramp VDD ib_cmp bias
 
 * ramp phase: current steered to the ramp, ramp held at mid-range through a current probe
 Xsource VDD 0 en enb vbn ib_cmp ib_ramp vdda g_ramp g_dump vcas ramp ramp_source
-Xsteer VDD VDDT 0 vcas ramp_on g_ramp g_dump ramp_steer_drv
+Xsteer VDD VDDT 0 vcas ramp_on g_ramp g_dump stop ramp_steer_drv
 Vprobe ramp ramp_hold 0
 Vhold ramp_hold 0 0.55
 Hcurrent current_out 0 Vprobe 1
 
 * comparator at its trip point, its ramp input from a source
-Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp_in vth vbn cmp ramp_comparator
-Vramp_in ramp_in 0 dc 0.9 ac 1
+Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp_in vth vbn cmp eq stop VDDT ramp_comparator
+Vramp_in ramp_in 0 dc 0.959 ac 1
 
 * share switch closed, ramp node free against a reservoir source
 Xshare VDD 0 share_on share_off ramp_shared vres_node ramp_share

@@ -33,7 +33,7 @@ vramp ramp 0 dc 0.2 ac 1
 Xsource VDD 0 en enb vbn ib_cmp ib_ramp vdda g_ramp g_dump vcas ramp ramp_source
 Xsteer VDD VDDT 0 vcas ramp_on g_ramp g_dump stop ramp_steer_drv
 Xshare VDD 0 share share_b ramp vres ramp_share
-Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp vth vbn cmp eq stop ramp_comparator
+Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp vth vbn cmp eq stop share_b ramp_comparator
 Cload cmp 0 5f
 
 .control

@@ -120,7 +120,7 @@ let gate_peak = vector(3) * 0 + 1e3
 
 save CLK share ramp_on vres VDD VDDT share_b
 + xramp.ramp xramp.xshare.boost xramp.xshare.top xramp.xshare.bot xramp.xshare.xg
-+ xramp.xshare.mid xramp.xshare.on xramp.xshare.link
++ xramp.xshare.mid
 + xramp.xcmp.d1 xramp.xcmp.d2
 + xrest_lo.ramp xrest_lo.xcmp.d1 xrest_lo.xcmp.d2
 + xrest_hi.ramp xrest_hi.xcmp.d1 xrest_hi.xcmp.d2
@@ -175,8 +175,6 @@ while k < 3
   let boost = v(xramp.xshare.boost)
   let xg = v(xramp.xshare.xg)
   let mid = v(xramp.xshare.mid)
-  let on = v(xramp.xshare.on)
-  let link = v(xramp.xshare.link)
   let ramp_v = v(xramp.ramp)
   let vres_v = v(vres)
   let sh = v(share)
@@ -188,11 +186,7 @@ while k < 3
   let worst = (worst + abs(boost - bot) + abs(worst - abs(boost - bot))) / 2
   let worst = (worst + abs(xg - boost) + abs(worst - abs(xg - boost))) / 2
   let worst = (worst + abs(xg - top) + abs(worst - abs(xg - top))) / 2
-  let worst = (worst + abs(sh - link) + abs(worst - abs(sh - link))) / 2
   let worst = (worst + abs(sh - bot) + abs(worst - abs(sh - bot))) / 2
-  let worst = (worst + abs(on - link) + abs(worst - abs(on - link))) / 2
-  let worst = (worst + abs(on - xg) + abs(worst - abs(on - xg))) / 2
-  let worst = (worst + abs(shb - on) + abs(worst - abs(shb - on))) / 2
   let worst = (worst + abs(sh - xg) + abs(worst - abs(sh - xg))) / 2
   let worst = (worst + abs(sh - v_supply) + abs(worst - abs(sh - v_supply))) / 2
   let worst = (worst + abs(v_supply - boost) + abs(worst - abs(v_supply - boost))) / 2
@@ -201,7 +195,6 @@ while k < 3
   let worst = (worst + abs(boost - ramp_v) + abs(worst - abs(boost - ramp_v))) / 2
   let worst = (worst + abs(shb) + abs(worst - abs(shb))) / 2
   let worst = (worst + abs(shb - v_supply) + abs(worst - abs(shb - v_supply))) / 2
-  let worst = (worst + abs(on - v_supply) + abs(worst - abs(on - v_supply))) / 2
   let window = time ge t_from
   let stress[k] = vecmax(worst * window) - v_supply
   let gate_peak[k] = vecmax(boost * window) - v_supply

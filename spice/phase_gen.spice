@@ -40,12 +40,14 @@ xgate CLK en clkb_gated vddt_gated VSS pg_nand2x4
 
 * share delay d
 * Standard-Vt stages on VDD, so d grows at ss with the comparator and the stop path it has to
-* wait for. Three cells put the share start after the code-255 stop at ss, and only the share
-* start depends on them.
+* wait for. Three cells and three small inverters put the share start about 0.25 ns after the
+* code-255 stop at ss, and only the share start depends on them.
 xdelay1 clkb_gated delay1 VDD VSS pg_dly
 xdelay2 delay1 delay2 VDD VSS pg_dly
 xdelay3 delay2 delay3 VDD VSS pg_dly
-xdelay_drv delay3 clk_delayed VDD VSS pg_inv2_svt
+xdelay4 delay3 delay4 VDD VSS pg_inv1_svt
+xdelay5 delay4 delay5 VDD VSS pg_inv1_svt
+xdelay_drv delay5 clk_delayed VDD VSS pg_inv1_svt
 xdelay_b_drv clk_delayed clkb_delayed VDD VSS pg_inv2_svt
 
 * share window, CLK fall + d to CLK rise

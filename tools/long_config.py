@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write build/long.toml: the sign-off configuration with a 150-minute limit on the named benches."""
+"""Write build/long.toml: the sign-off configuration with the benches of benches/long.toml and a
+150-minute limit on the named benches."""
 
 import re
 import sys
@@ -23,7 +24,7 @@ def main(argv):
     if len(argv) < 2:
         print("usage: tools/long_config.py BENCH ...", file=sys.stderr)
         return 2
-    text = Path("signoff/jamtic.toml").read_text()
+    text = Path("signoff/jamtic.toml").read_text() + "\n" + Path("benches/long.toml").read_text()
     try:
         for bench in argv[1:]:
             text = lengthen(text, bench)

@@ -165,24 +165,14 @@ C {lab_pin.sym} 1180 2110 0 0 {name=lMOUT4OFFg lab=enb}
 C {lab_pin.sym} 1220 2110 0 0 {name=lMOUT4OFFb lab=VSS}
 C {lab_pin.sym} 1220 2080 0 0 {name=lMOUT4OFFd lab=out4}
 C {lab_pin.sym} 1220 2140 0 0 {name=lMOUT4OFFs lab=VSS}
-T {out2 reset: while eq is high, out2 is lifted to vdda, where it rests with the ramp below vth. Without it cmp fell as late as 0.14 ns after share at ss, so the fired latch could block the next ramp. Standard-Vt PMOS, because its gate only reaches VDDT and a low-Vt device would leak into out2 at ff} 720 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1290 0 0 {name=MEQBP L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1290 0 0 {name=lMEQBPg lab=eq}
-C {lab_pin.sym} 820 1290 0 0 {name=lMEQBPb lab=VDDT}
-C {lab_pin.sym} 820 1320 0 0 {name=lMEQBPd lab=eq_b}
-C {lab_pin.sym} 820 1260 0 0 {name=lMEQBPs lab=vddt_out}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1450 0 0 {name=MEQBN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1450 0 0 {name=lMEQBNg lab=eq}
-C {lab_pin.sym} 820 1450 0 0 {name=lMEQBNb lab=VSS}
-C {lab_pin.sym} 820 1420 0 0 {name=lMEQBNd lab=eq_b}
-C {lab_pin.sym} 820 1480 0 0 {name=lMEQBNs lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1610 0 0 {name=MEQBOFF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 780 1610 0 0 {name=lMEQBOFFg lab=enb}
-C {lab_pin.sym} 820 1610 0 0 {name=lMEQBOFFb lab=VSS}
-C {lab_pin.sym} 820 1580 0 0 {name=lMEQBOFFd lab=eq_b}
-C {lab_pin.sym} 820 1640 0 0 {name=lMEQBOFFs lab=VSS}
+T {out2 reset: out2 is held at vdda, its rest with the ramp below vth, for the whole share window, and out3 is pulled low while eq is high. At ss the bootstrapped switch takes about 0.35 ns to close, so a reset on eq alone let the preamp pull cmp up again and cmp fell after CLK rise. MRESET is standard-Vt, because its gate only reaches VDDT and a low-Vt device would leak into out2 at ff} 720 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1450 0 0 {name=MOUT3RST L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 1450 0 0 {name=lMOUT3RSTg lab=eq}
+C {lab_pin.sym} 820 1450 0 0 {name=lMOUT3RSTb lab=VSS}
+C {lab_pin.sym} 820 1420 0 0 {name=lMOUT3RSTd lab=out3}
+C {lab_pin.sym} 820 1480 0 0 {name=lMOUT3RSTs lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1770 0 0 {name=MRESET L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 1770 0 0 {name=lMRESETg lab=eq_b}
+C {lab_pin.sym} 780 1770 0 0 {name=lMRESETg lab=share_b}
 C {lab_pin.sym} 820 1770 0 0 {name=lMRESETb lab=vdda}
 C {lab_pin.sym} 820 1800 0 0 {name=lMRESETd lab=out2}
 C {lab_pin.sym} 820 1740 0 0 {name=lMRESETs lab=vdda}
@@ -235,3 +225,4 @@ C {opin.sym} -400 160 0 0 {name=p10 lab=vbn}
 C {opin.sym} -400 200 0 0 {name=p11 lab=cmp}
 C {ipin.sym} -400 240 0 0 {name=p12 lab=eq}
 C {opin.sym} -400 280 0 0 {name=p13 lab=stop}
+C {ipin.sym} -400 320 0 0 {name=p14 lab=share_b}

@@ -40,33 +40,23 @@ C {lab_pin.sym} 780 10 0 0 {name=l19 lab=boost}
 C {lab_pin.sym} 820 10 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 820 -20 0 0 {name=l21 lab=vres}
 C {lab_pin.sym} 820 40 0 0 {name=l22 lab=bot}
-T {boost PMOS: its gate follows the bottom plate through MXNA and MXNB, so it sees exactly the capacitor voltage. MXNA waits for share_b to fall, so the boost node is not charged while its pull-down is still on} 1120 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MBST L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {boost PMOS: MXNA joins its gate to the bottom plate, so it sees exactly the capacitor voltage. MXNA is gated by share, so the boost node starts to rise while share_b still holds it down for some 0.1 ns; that costs a few percent of the capacitor charge and closes the switch about 0.1 ns sooner at ss. MXNA is 1 um because its gate overlap kicks xg above VDD as share rises} 1120 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MBST L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l23 lab=xg}
 C {lab_pin.sym} 1220 -150 0 0 {name=l24 lab=top}
 C {lab_pin.sym} 1220 -120 0 0 {name=l25 lab=boost}
 C {lab_pin.sym} 1220 -180 0 0 {name=l26 lab=top}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 10 0 0 {name=MXNA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 10 0 0 {name=l27 lab=on}
+C {lab_pin.sym} 1180 10 0 0 {name=l27 lab=share}
 C {lab_pin.sym} 1220 10 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 1220 -20 0 0 {name=l29 lab=xg}
-C {lab_pin.sym} 1220 40 0 0 {name=l30 lab=link}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 170 0 0 {name=MXNB L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1180 170 0 0 {name=l31 lab=share}
-C {lab_pin.sym} 1220 170 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 1220 140 0 0 {name=l33 lab=link}
-C {lab_pin.sym} 1220 200 0 0 {name=l34 lab=bot}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 330 0 0 {name=MXP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 40 0 0 {name=l30 lab=bot}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 330 0 0 {name=MXP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 330 0 0 {name=l35 lab=share}
 C {lab_pin.sym} 1220 330 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 1220 360 0 0 {name=l37 lab=xg}
 C {lab_pin.sym} 1220 300 0 0 {name=l38 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 490 0 0 {name=MXPH L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 490 0 0 {name=l39 lab=on}
-C {lab_pin.sym} 1220 490 0 0 {name=l40 lab=VDD}
-C {lab_pin.sym} 1220 520 0 0 {name=l41 lab=xg}
-C {lab_pin.sym} 1220 460 0 0 {name=l42 lab=VDD}
-T {xg is pulled to VDD while share is low (MXP, fast at turn-off) and held there until on rises (MXPH), so it never floats; standard-Vt, so a gate at VDDT leaves them off} 1120 400 0 0 0.2 0.2 {}
+T {xg is pulled to VDD by MXP while share is low, so it never floats; standard-Vt, so a gate at VDDT leaves it off} 1120 400 0 0 0.2 0.2 {}
 T {boost pull-down: the cascode gate on VDD keeps the lower device within VDD when the node is boosted} 1520 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MCAS L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -150 0 0 {name=l43 lab=VDD}
@@ -78,17 +68,6 @@ C {lab_pin.sym} 1580 10 0 0 {name=l47 lab=share_b}
 C {lab_pin.sym} 1620 10 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 1620 -20 0 0 {name=l49 lab=mid}
 C {lab_pin.sym} 1620 40 0 0 {name=l50 lab=VSS}
-T {on = NOT share_b, a 1 um standard-Vt inverter on VDD; the boost PMOS turns on only after the pull-down has let go} 1920 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -150 0 0 {name=MONP L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 -150 0 0 {name=l51 lab=share_b}
-C {lab_pin.sym} 2020 -150 0 0 {name=l52 lab=VDD}
-C {lab_pin.sym} 2020 -120 0 0 {name=l53 lab=on}
-C {lab_pin.sym} 2020 -180 0 0 {name=l54 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 10 0 0 {name=MONN L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 10 0 0 {name=l55 lab=share_b}
-C {lab_pin.sym} 2020 10 0 0 {name=l56 lab=VSS}
-C {lab_pin.sym} 2020 -20 0 0 {name=l57 lab=on}
-C {lab_pin.sym} 2020 40 0 0 {name=l58 lab=VSS}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=share}
