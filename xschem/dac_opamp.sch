@@ -116,12 +116,12 @@ C {lab_pin.sym} 420 1330 0 0 {name=l71 lab=o1}
 C {lab_pin.sym} 420 1270 0 0 {name=l72 lab=pr}
 T {matched to M9} 440 1290 0 0 0.2 0.2 {}
 T {output stage and compensation} -400 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MS L=1.0 W=192.0 nf=1 mult=1 ad=55.68 pd=384.58 as=55.68 ps=384.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MS L=1.0 W=128.0 nf=1 mult=1 ad=37.12 pd=256.58 as=37.12 ps=256.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1600 0 0 {name=l73 lab=ib_buf}
 C {lab_pin.sym} 20 1600 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 20 1630 0 0 {name=l75 lab=out}
 C {lab_pin.sym} 20 1570 0 0 {name=l76 lab=VDD}
-T {source for the output stage, 12 units} 40 1590 0 0 0.2 0.2 {}
+T {source for the output stage, 8 units (80 uA); MO sinks the share current on top} 40 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1800 0 0 {name=MO L=0.3 W=80.0 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l77 lab=o1}
 C {lab_pin.sym} 20 1800 0 0 {name=l78 lab=VSS}

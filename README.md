@@ -22,10 +22,11 @@ rate and its own delay drops out of the linearity.
             |      |                      | dac_buffer |---+-- vres -->+--------------------+
             |      |                      | opamp,     |               | ramp_core          |
             |      |                      | R_iso,4 pF |               |  steered cascode   |
-            |      |                      +------------+               |  source, 150 fF    |
-            |      +---------------------------------------------->   |  ramp, share       |
-            |                                                          |  switch, comparator|
-            |                        share, ramp_on                    +---------+----------+
+            |      |                      +------------+               |  source, 160 fF    |
+            |      +---------------------------------------------->   |  ramp, bootstrapped|
+            |                                                          |  share switch,     |
+            |                                                          |  comparator        |
+            |                     share, ramp_on, eq                   +---------+----------+
             |             +------------------------------------------------+     | cmp
     CODE[7:0]-->code_reg  |                                                |     v
     (Gray, registered)    |     +---------------------------------------------------+
@@ -52,9 +53,11 @@ rate and its own delay drops out of the linearity.
 Inside, CODE is turned into its Gray code and registered on the falling edge of CLK, so that
 adjacent codes switch exactly one level of the DAC tree. A cycle starts at CLK rise: the share
 switch opens, 75 uA is steered onto the ramp, and the comparator fires when the ramp crosses
-`vth` (about 0.90 V). The ramp then holds until the share window, which starts a delay d after
-CLK falls and ends at the next CLK rise, shares the ramp with the 4 pF reservoir and so sets the
-next start voltage (0.77 V at code 0, 0.20 V at code 255).
+`vth` (a string tap at 0.96 V). The comparator then steers the current to a dump, and the ramp
+holds until the share window, which starts a delay d after CLK falls and ends at the next CLK
+rise. A bootstrapped switch, whose gate sits one supply above the reservoir, shares the ramp
+with the 4 pF reservoir and so sets the next start voltage (about 0.73 V at code 0 and 0.24 V
+at code 255 after the switch's injection, from taps of 0.739 and 0.200 V).
 
 ## Results
 

@@ -59,18 +59,17 @@ The devices, as in the schematic:
 | MBOT | nfet_01v8, 4 / 0.15 | pulls `bot` to VSS while `share_b` is high |
 | CBOT | cap_mim_m3_1, 6 x 6 | load on `bot`, see below |
 | MIN | nfet_01v8_lvt, 2 / 0.15 | puts `vres` on `bot` while `boost` is high |
-| MBST | pfet_01v8, 2 / 0.15, n-well on `top` | joins `top` to `boost` while `xg` is low |
-| MXNA, MXNB | nfet_01v8_lvt, 1 / 0.15, in series | pull `xg` to `bot` while `share` and `on` are high, so MBST sees exactly the capacitor voltage |
-| MXP, MXPH | pfet_01v8, 0.42 / 0.15 | hold `xg` at VDD, MXP from `share` (fast at turn-off), MXPH from `on` (until MXNA takes over) |
+| MBST | pfet_01v8, 4 / 0.15, n-well on `top` | joins `top` to `boost` while `xg` is low |
+| MXNA | nfet_01v8_lvt, 1 / 0.15 | pulls `xg` to `bot` while `share` is high, so MBST sees exactly the capacitor voltage |
+| MXP | pfet_01v8, 0.84 / 0.15 | holds `xg` at VDD while `share` is low |
 | MCAS, MOFF | nfet_01v8_lvt, 2 / 0.15 and 1 / 0.15 | pull `boost` to VSS while `share_b` is high; the cascode gate on VDD keeps MOFF within VDD |
-| MONP, MONN | pfet_01v8 and nfet_01v8, 1 / 0.15 | `on` = NOT `share_b` |
 
 The cell keeps its ports (VDD, VSS, `share`, `share_b`, `ramp`, `vres`), so `ramp_core` is unchanged apart from the cell's content. The standard-Vt PMOS see a gate at VDDT (about 0.1 V under VDD) as off, and in power-down (`share` and `share_b` clamped to VSS) every path from VDD ends in an off standard-Vt or low-Vt NMOS, so no low-Vt PMOS leaks from VDD. The power-down current has not been simulated with this cell.
 
 The cycle at the share switch:
 
-1. `share` rises. MXP lets go of `xg`. `share_b` falls one gate later and releases the `boost` pull-down and MBOT.
-2. `on` rises, MXNA and MXNB pull `xg` to `bot`, MBST opens, and `top` charges `boost`. MIN then puts `vres` on `bot`, and `boost` settles at about `vres` + 0.9 VDD.
+1. `share` rises. MXP lets go of `xg`, MXNA pulls `xg` to `bot`, MBST opens, and `top` starts to charge `boost`. `share_b` falls one gate later and releases the `boost` pull-down and MBOT. For those 0.1 ns the pull-down drains a few percent of the capacitor's charge.
+2. MIN puts `vres` on `bot`, and `boost` settles at about `vres` + 0.9 VDD.
 3. `share` falls at CLK rise. MXP pulls `xg` up and MBST closes. `share_b` rises, the cascode pulls `boost` to VSS and opens the switch, and MBOT pulls `bot` down, so `top` returns to VDD.
 
 We use VDD to charge the capacitor and not VDDT. The 20 mV ripple on VDD moves the gate drive by about 18 mV, which changes the injected charge by about 0.1 LSB at most, and charging from VDDT would draw about 10 uA of code-dependent current from the timing rail.
@@ -79,58 +78,55 @@ The MIM ramp capacitor is 9.05 um square. With the 8 um switch in place of the 2
 
 ### Share switch figures
 
-From `signoff sim signoff/jamtic.toml share` at each corner (schematic, one scratch run a corner). The testbench drives the ramp core with the real phase generator, DAC buffer and timing supply filter, codes 0, 128 and 255 for six cycles each, and measures the last cycle:
+From `signoff sim signoff/jamtic.toml share` at each corner (schematic, one run a corner, the final cell). The testbench drives the ramp core with the real phase generator, DAC buffer and timing supply filter, codes 0, 128 and 255 for six cycles each, and measures the last cycle:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `share_settle_lsb` | 0.1 | 0.071 | 0.069 | 0.097 |
-| `bootstrap_stress_mv` | 50 | 116.7, unmet | 144.0, unmet | 87.5, unmet |
-| `share_injection_lsb` | 0.1 | 0.013 | 0.001 | 0.035 |
-| `switch_gate_peak_v` (above VDD) | | 0.585 | 0.617 | 0.548 |
-| `preamp_rest_mv` (code 0 / code 255) | 1 | 8.7 / 2.7, unmet | 9.2 / 3.8, unmet | 13.8 / 3.5, unmet |
-| `lsb_mv` at the ramp | | 1.966 | 1.946 | 1.984 |
-| `vstart_bend_lsb` | | 0.99 | 2.35 | 0.19 |
-| CPU time (s) | 180 | 117 | 111 | 114 |
+| `share_settle_lsb` | 0.1 | 0.088 | 0.066 | 0.167, unmet |
+| `bootstrap_stress_mv` | 50 | 30.9 | 52.8, unmet | 19.8 |
+| `share_injection_lsb` | 0.1 | 0.009 | 0.183, unmet | 0.027 |
+| `switch_gate_peak_v` (above VDD) | | 0.597 | 0.633 | 0.529 |
+| `preamp_rest_mv` (codes 0 / 128 / 255) | | 20.2 / 18.0 / 16.1 | 45.4 / 38.9 / 31.9 | 38.6 / 35.2 / 34.0 |
+| `lsb_mv` at the ramp | | 1.938 | 1.892 | 1.970 |
+| `vstart_bend_lsb` | | -0.18 | -0.45 | -0.09 |
 
-The settling figure is mostly tracking lag. The ramp settles to within a few tenths of a mV of `vres` in about 0.3 ns, and then follows the recovering reservoir about 20 ps behind it. The lag is proportional to the reservoir's slope and so nearly linear in the code.
+A run takes about 2 CPU-minutes at tt.
 
-The injection is read as the change of `ramp` minus `vres` from the share falling edge to the `ramp_on` rising edge, so it contains the steering kick that starts within that time as well. It is 3.4 to 7.2 mV over the corners and codes.
+The settling figure is mostly tracking lag. The ramp settles to within a few tenths of a mV of `vres` in about 0.3 ns, and then follows the recovering reservoir about 20 ps behind it. The lag is proportional to the reservoir's slope, which is steepest at ff.
 
-The preamp rest is read against two more ramp cores in the testbench, held static just below and just above the expected start voltage, interpolated at the measured one. The preamp is still 9 to 14 mV from rest at code 0 when `ramp_on` rises. The switch opens only about 0.1 ns before `ramp_on`, and the injection step reaches the preamp input inside that time.
+The injection is read as the change of `ramp` minus `vres` from the share falling edge to the `ramp_on` rising edge, so it contains the steering kick that starts within that time as well. It is 5 to 7.6 mV over the corners and codes. At ss it falls from 7.6 mV at code 0 to 6.3 mV at code 255 and bends by 0.34 mV at code 128. At turn-off MBST stays on until MXP has lifted `xg` from `bot`, which sits at `vres`, so the switch opens a little later at the low codes.
 
-`vstart_bend_lsb` is the start voltage of code 128 against the line through codes 0 and 255, as taps of 0.739, 0.4685 and 0.200 V give them. It carries no row. It holds everything between the tap and the ramp start (buffer, sharing, injection and the hold level), and we have not separated these. Runs with a smaller ramp capacitor (8.65 um) read 1.09 LSB at ss, so it depends on the ramp slope, which points at the hold level.
+The preamp rest is read against two more ramp cores in the testbench, held static just below and just above the expected start voltage, interpolated at the measured one.
 
-### ramp_cv
-
-From `ramp_cv` on a scratch copy of the testbench with the comparator's new `eq` port tied to VSS (the testbench itself does not run, see below):
-
-| Corner | delta_ff | ramp_node_ff |
-|---|---|---|
-| tt | 3.39 | 185.6 |
-| ss | 3.80 | 209.6 |
-| ff | 3.25 | 163.1 |
-
-The switch's n+ junction on the ramp is now small, so the figure is mostly the steering drain (about +2.9 fF) and the comparator gate (about +1.4 fF) rising with the ramp, against about 1 fF lost in the switch. By (dC/C) x 255/8 it bends the transfer by about 0.58 LSB at tt. A balancing junction must now lose capacitance as the ramp rises: an n+ to p-substrate diode on the ramp, which at about 1 fF/um2 (zero bias) loses roughly a quarter of its capacitance from 0.2 to 0.8 V, so about 13 um2 would cancel 3.4 fF. It would add about 13 fF to the node, which the MIM capacitor would give back.
+`vstart_bend_lsb` is the start voltage of code 128 against the line through codes 0 and 255, as taps of 0.739, 0.4685 and 0.200 V give them. It carries no row. It holds everything between the tap and the ramp start (buffer, sharing, injection and the hold level).
 
 ### Design failures met
 
 - A first cut with a 5 um switch left the ramp 0.17 LSB from `vres` at tt and 0.15 LSB at ss, because the ramp trails the recovering reservoir by its time constant. The switch is now 8 um.
-- With `xg` pulled to `bot` by one NMOS gated by `share`, `xg` fell while `share_b` still held the `boost` pull-down on, so MBST and the pull-down fought and drained the capacitor. The `on` inverter now holds MXNA off until `share_b` has fallen.
+- With `xg` pulled to `bot` by one NMOS gated by `share`, `xg` fell while `share_b` still held the `boost` pull-down on, so MBST and the pull-down fought and drained the capacitor. An `on` inverter then held MXNA off until `share_b` had fallen. It went out again later, see below, because the whole circuit needed the faster turn-on more than the charge.
 - `boost` takes its first charge from the floating capacitor before MIN conducts, so `top` and `bot` fell together and `bot` reached -0.44 V at ss. MXNB and MXNA then saw up to 0.26 V over VDD. A second inverter that held MBOT on a little longer removed the dip, but its weak output was pushed 0.2 V over VDD by its own input. CBOT (about 70 fF) on `bot` now holds the dip to about -0.1 V.
 - With CBOT, a weak MBOT (W = 0.84 um) let `top` stay near 1.9 V after `boost` had fallen at turn-off, so MCHG saw 0.3 V over VDD. MBOT is now 4 um.
-- With `xg` held only by MXP, it floated once `share` rose and was kicked to 0.19 V over VDD at ss by the `on` edge. MXPH now holds it until MXNA conducts, which brought the peak to 0.14 V over VDD. The rest is open.
+- With `xg` held only by MXP, it floated once `share` rose and was kicked to 0.19 V over VDD at ss by the `on` edge. A second PMOS (MXPH) then held it until MXNA conducted, which brought the peak to 0.14 V over VDD.
+- In the whole circuit at ss the switch closed 0.5 ns into the 0.78 ns share window, behind `share_b`, the `on` inverter, two 1 um series NMOS and a 2 um MBST. The ramp fell below `vth` only 0.25 ns before CLK rise, `cmp` stayed high past it, and the fired latch skipped every other ramp at codes 0 to 128 (`transfer`, ss, 21 errors). MXNA is now gated by `share` itself and MBST is 4 um. The pull-down overlap this allows is about 0.1 ns and costs a few percent of the capacitor's charge, and the switch closes about 0.1 ns sooner at ss.
+- Gating MXNA by `share` made the `xg` kick worse with two 2 um NMOS in series (0.10 V over VDD at ss). One 1 um NMOS has half the overlap and brought it to 0.05 V. MXPH, the `on` inverter and MXNB went out with the change.
+- With MXP at 0.42 um, MBST stayed on for a while at turn-off while `xg` rose from `vres`, so the switch opened later at the low codes and the injection bent by 0.28 LSB at ss. MXP is now 0.84 um, which gives 0.18 LSB.
 
 ### Open items at the share switch
 
-- `bootstrap_stress` is unmet at every corner. The largest term is MBST's gate to drain while `boost` is still at VSS: `xg` is pushed about 0.14 V over VDD at `share` rise by the edges coupled through MXP, MXNA and the `on` inverter, and `boost` dips about 0.05 V below VSS through MOFF's overlap. MCHG at turn-off and MXNA near the `bot` dip follow at about 0.06 to 0.12 V.
-- `share_settle` holds at ff with little margin (0.097 LSB), because the ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion.
-- The switch opens only about 0.1 ns before `ramp_on` rises at ss, because `ramp_on` follows `share` by one gate in the phase generator of this tree.
-- `vstart_bend_lsb` is 2.35 LSB at ss and has not been traced.
+- `bootstrap_stress` is 52.8 mV at ss against 50 mV. The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS.
+- `share_settle` is 0.167 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion and add injection.
+- `share_injection` is 0.183 LSB at ss, from the turn-off order described above.
 - The internal nets of the cell carry no wire-load estimate, and the MIM bottom plate's capacitance to the substrate is not in the kit model.
 
 ## Comparator
 
-The preamp is a low-Vt NMOS pair (W = 2 um, L = 0.15 um) on a 40 uA tail, with diode loads. A 5 uA bleeder on each load keeps it from starving while the ramp is far below `vth`. The second stage mirrors both loads at twice their current into a push-pull node (`out2`), and an inverter on VDDT drives `cmp`. The pair is as small as the tail allows: at ss, -40 C the tail node sits at 0.12 V at the crossing (a 1 um pair left only 0.08 V). Four NMOS gates of W = 10 um, L = 5 um decouple `vth` with 1.5 pF.
+The preamp is a low-Vt NMOS pair (W = 2 um, L = 0.15 um) on a 40 uA tail, with diode loads. A 5 uA bleeder on each load keeps it from starving while the ramp is far below `vth`. The second stage mirrors both loads at twice their current into a push-pull node (`out2`). The pair is as small as the tail allows: at ss, -40 C the tail node sits at 0.12 V at the crossing (a 1 um pair left only 0.08 V). Four NMOS gates of W = 10 um, L = 5 um decouple `vth` with 1.5 pF.
+
+`cmp` carries about 45 fF of phase generator inputs, and one inverter took 0.3 ns to lift it. So `out2` drives a chain of low-Vt inverters on `vddt_out`, a 16 um standard-Vt header from VDDT that opens in power-down. A light first inverter (`out3`) keeps the load on `out2` small. `out4` falls on a 3 um NMOS and drives two outputs in parallel: `cmp` (6 um PMOS) for the phase generator, and `stop` (3 um PMOS), which only drives an 8 um NMOS that pulls `g_dump` to `vcas` in `ramp_steer_drv`. The dump device therefore conducts while `cmp` is still pulling `ramp_on` down, and the hand-over at the stop is make-before-break.
+
+Two resets bring the comparator back for the next ramp. A 4 um standard-Vt PMOS holds `out2` at `vdda`, its rest with the ramp below `vth`, for the whole share window (gate on `share_b`), and a 1 um NMOS pulls `out3` low while `eq` is high. A minimum NMOS (`MEQ`) shorts `d1` and `d2` while `eq` is high. `cmp` then falls about 0.55 ns after `share` rises at ss, before the next CLK rise, instead of waiting for the preamp to recover. The reset PMOS is standard-Vt because its gate only reaches VDDT, and a low-Vt device would leak into `out2` at ff.
+
+From the ramp crossing to `cmp` takes about 0.6 ns at ss (scratch block testbench with the real ramp core, phase generator, buffer and timing filter, code 255, schematic), against the 0.50 ns of the plan's ss budget.
 
 ## Power-down
 
@@ -138,34 +134,23 @@ With en low and enb high the header opens, the bias nodes are pulled off, `vcas`
 
 ## Measured figures
 
-`ramp_cv` (signoff sim, schematic). The ramp is held by a source at 13 points from 0.2 to 0.8 V in the ramp-phase state and the capacitance is read from a 100 MHz AC current:
+`ramp_cv` (`signoff sim`, schematic, the final ramp core). The ramp is held by a source at 13 points from 0.2 to 0.8 V in the ramp-phase state and the capacitance is read from a 100 MHz AC current:
 
 | Corner | delta_ff | ramp_node_ff | ramp_current_ua | current_change_pct | com_shift_mv |
 |---|---|---|---|---|---|
-| tt | 3.41 | 186.2 | 76.56 | 0.19 | 22.4 |
-| ss | 4.67 | 206.5 | 74.64 | 0.34 | 22.1 |
-| ff | 3.07 | 166.5 | 77.94 | 0.08 | 22.5 |
+| tt | 2.84 | 185.5 | 76.56 | 0.18 | 23.6 |
+| ss | 2.77 | 209.4 | 74.64 | 0.33 | 23.1 |
+| ff | 3.04 | 163.0 | 77.93 | 0.09 | 23.8 |
 
-The run takes 1.9 CPU seconds at tt.
-
-Block testbench (scratch, `build/work/ramp/blk.sp`, schematic, ideal supplies, `ramp_on` from a kit NOR2 of `share` and `cmp`, reservoir as 1 kOhm and 4 pF, third cycle). The delay is from `ramp_on` rising to `cmp` rising. The reservoir source is set to 0.20, 0.50 and 0.77 V, the reservoir settles at about 0.24, 0.53 and 0.79 V because of the share current in the 1 kOhm, and the slope is taken against the settled values:
-
-| Corner | delay at vstart 0.20 / 0.50 / 0.77 V (ps) | slope (ps/V) | largest residual of a line fit (ps) | middle point against the end-point line (ps) | ramp at 0.9 V to cmp (ps) |
-|---|---|---|---|---|---|
-| tt | 2078 / 1421 / 826 | 2299 | 1.1 | +1.7 | 356 / 356 / 352 |
-| ss | 2253 / 1573 / 938 | 2421 | 7.0 | +10.5 | 381 / 381 / 381 |
-| ff | 1990 / 1338 / 767 | 2240 | 5.4 | -8.2 | 343 / 343 / 335 |
-
-At tt the slope is 5.1 ps per 2.235 mV LSB. The supply current at tt is 282 to 317 uA (VDD and VDDT, including the bench's 10 uA bias source), and `vth` moves 0.26 mV peak to peak each cycle. One run of the three start voltages takes about 40 CPU seconds.
+The run takes about 2 CPU seconds at tt.
 
 ## Open items
 
-- `ramp_cv` misses its 0.5 fF limit at every corner (3.1 to 4.7 fF). The share cell loses 6.9 fF from 0.2 to 0.8 V at tt (n+ junctions of the 24 um switch and the fading channel of the dummy), while the steering drain gains about 2.9 fF and the comparator input about 1.4 fF at the top. A p+ balance junction of 16 um2 brought the figure to 1.8 to 2.1 fF, but it made the delay line worse (tt +3.9 ps, ss +13.3 ps at the middle), because the share injection bends the delay the other way. We left it out.
-- The delay is not straight enough at ss and ff (about 2 LSB at the middle). At ss the cause is the share switch. Its injected charge, after the dummy, falls from 11 mV to 0 over the code range and bends by 3.2 mV at the middle (scratch injection run), because the switch nears cut-off at the top of the range. At ff the comparator fires 8 ps early at vstart 0.77 V, because the pair is already partly on 0.11 V below `vth` at 105 C. A constant-Vgs (bootstrapped) share gate would remove both the ss on-resistance problem and most of the injection bend, but it changes the share switch interface and needs a review first.
-- `vth` kickback is 0.26 mV peak to peak against the 0.1 mV aim, with 1.5 pF and a 3 kOhm source.
-- The supply current is 280 to 320 uA at tt (with the bench's 10 uA bias source) against a budget of about 205 uA. The second stage takes up to 100 uA and the `vcas` generator 30 uA.
-- The comparator delay is 340 to 380 ps. Code 255 at ss reaches `cmp` 2.25 ns after `ramp_on`, before the phase generator's own delays.
-- With 20 mV peak to peak at 10 MHz on VDD (VDDT and `vth` clean, vstart 0.5 V, 26 cycles after settling, scratch ripple run), the delay moves 2.8 ps peak to peak at tt, 4.8 ps at ss and 1.9 ps at ff, against 3 ps for the ramp current and the comparator front end together. At ss 4.0 ps of it is already in the ramp crossing, so the current source is the part to fix. Held at 0.5 V without switching, the ramp current moves only 0.12 % peak to peak (about 1.8 ps), so most of it comes from the switching kicks on `vcas` and `vdda` meeting the ripple. Longer `vcas_ref` sinks and decoupling on `vcas_ref` or `vbn` were tried and did not help.
+- `ramp_cv` misses its 0.5 fF limit at every corner (2.8 to 3.0 fF). The steering drain and the comparator gate gain capacitance as the ramp rises, and the small share switch no longer offsets them. A balancing n+ junction of about 13 um2 is the planned fix.
+- The comparator takes about 0.6 ns from the crossing to `cmp` at ss, against 0.50 ns in the plan's budget, so the ramp holds 0.26 to 0.30 V above `vth` (row `hold_level`, at most 0.25 V) and the share delay had to grow. Its second stage slews `out2` over most of the supply on about 50 uA.
+- The preamp is 16 to 45 mV (differential) from its rest when `ramp_on` rises (`share` bench), far from the 1 mV aim, because the off side of the preamp settles on its 5 uA bleeder.
+- `vth` kickback was 0.26 mV peak to peak with the first comparator, against the 0.1 mV aim. It has not been measured again.
+- With 20 mV peak to peak at 10 MHz on VDD the first ramp core's delay moved 1.9 to 4.8 ps (scratch ripple run), most of it from switching kicks on `vcas` and `vdda` meeting the ripple.
 
 ## Design failures met
 
