@@ -34,9 +34,9 @@ First review
      - high
      - A low-Vt PMOS input pair reaches only about 0.80 V at ss, -40 C, so codes near 0
        would lose buffer loop gain with a 0.85 V top of range.
-     - ``vth`` is a string tap at about 0.90 V and the DAC range is about 0.20 to 0.77 V.
-       Every device that handles the signal range is low-Vt.
-     - Own row ``headroom`` (bench ``headroom``) at every corner: 82.3, 84.2 and 75.9 dB at
+     - ``vth`` is a string tap at 0.959 V and the DAC range is 0.200 to 0.739 V at the
+       buffer input. Every device that handles the signal range is low-Vt.
+     - Own row ``headroom`` (bench ``headroom``) at every corner: 81.8, 83.8 and 75.1 dB at
        tt, ss and ff (``headroom``, schematic).
    * - F3
      - high
@@ -88,23 +88,24 @@ First review
      - medium
      - At code 255 and ss, OUT would be high for only about 0.3 ns, too short for the
        divider's reset flop.
-     - The share delay d tracks process (about 1.0 ns at ss, 0.45 ns at ff), so OUT stays
-       high for at least 0.5 ns at every code and corner.
-     - Row ``function`` counts OUT_DIV2 errors at codes 0 and 255 at every corner. The
-       ``phase_gen`` block testbench gives d of 0.88 ns and OUT high for 0.92 ns at ss.
+     - The share delay d is built from standard-Vt cells and tracks process, so OUT stays
+       high until the share window has pulled the ramp under ``vth``.
+     - Row ``function`` counts OUT_DIV2 errors at every code of ``transfer`` at every corner:
+       none at tt, ss and ff.
    * - F10
      - high
      - At ff, 105 C near code 255 an NMOS mirror load leaves the PMOS pair under 0.13 V, so
        the buffer loses its gain.
      - Folded-cascode first stage with the low-Vt PMOS pair in its own well.
-     - Own row ``headroom`` at ff: 75.9 dB (``headroom``, ff, schematic).
+     - Own row ``headroom`` at ff: 75.1 dB (``headroom``, ff, schematic).
    * - F11
      - medium
      - A transmission-gate share switch has a PMOS half that stops conducting inside the code
        range, which injects a hinge of about 0.6 LSB.
-     - The share switch is a low-Vt NMOS with a half-size dummy. Transmission gates stay in
-       the tree.
-     - ``inl`` at every corner.
+     - The share switch is a bootstrapped low-Vt NMOS (see F14), without a dummy.
+       Transmission gates stay in the tree.
+     - Own row ``share_injection``: 0.009, 0.183 and 0.027 LSB (``share``), unmet at ss,
+       and ``inl``.
    * - F12
      - medium
      - A 9 uA string and slow tree switches give a path time constant near 1 ns, so the gain
@@ -163,3 +164,104 @@ Second review
      - IBIAS is zero until EN rises and reaches 10 uA over 50 ns, the start-up time that the
        port table allows the generator. The 50 ns is counted within the 500 ns.
      - Row ``wakeup`` (bench ``wakeup``) at every corner.
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first circuit was read as netlists, notes and waveforms, and whole-circuit runs at tt and
+ss found the causes in F13 to F18. A reading of the revised plan found F19 to F23. F16, F17 and
+F20 concern the selection, the self-test path and supply ripple, which the next stage of the
+design answers, so their fixes are not built yet. Figures are schematic figures from
+``signoff sim`` on the named bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - F13
+     - high
+     - With ngspice's default tolerances a whole-circuit delay was off by up to 6 ps, and KLU
+       against Sparse differed by up to 3 ps from cycle to cycle. The first INL figure of
+       2.61 LSB had jumps at single codes that were numerical.
+     - Every transient bench runs KLU at reltol = 1e-4 (set once in ``benches/fixture.inc``).
+       The ``numerics`` bench runs the whole circuit at codes 0 and 255 with KLU, with Sparse
+       and with KLU at half the reltol.
+     - Own row ``numerics``. Unmet at ss and ff: KLU at 1e-4 against 5e-5 differs by
+       0.087 LSB at tt, 0.26 LSB at ss and 0.13 LSB at ff. Listed in ``signoff/pending``.
+   * - F14
+     - high
+     - At ss the rail-driven share NMOS is below threshold at code 0, the ramp stays above
+       ``vth``, and 19 edges are missed at codes 0 and 1.
+     - A bootstrapped low-Vt NMOS share switch (``ramp_share``, 8 um), whose gate sits about
+       0.9 VDD above ``vres`` while ``share`` is high, without a dummy. ``vth`` is a 0.959 V
+       tap. The comparator's output is held reset for the whole share window, so ``cmp``
+       falls before the next CLK rise at ss.
+     - Row ``function``: no errors at tt, ss and ff (``transfer``). Own rows ``share_settle``
+       (0.088, 0.066 and 0.167 LSB, unmet at ff) and ``bootstrap_stress`` (30.9, 52.8 and
+       19.8 mV, unmet at ss), bench ``share``. The planted fault ``bootstrap_cap_tenth``
+       reads 270 LSB of ``share_settle`` at ss.
+   * - F15
+     - high
+     - At ss code 255 was still charging when the share window opened, so the window and not
+       the comparator stopped the top codes.
+     - ``cmp`` enters the ``ramp_on`` gate directly, a lightly loaded copy (``stop``) pulls
+       the dump gate one stage after the comparator, and the share delay grew to three
+       standard-Vt delay cells and three small inverters.
+     - Own row ``stop_margin``: 0.290, 0.289 and 0.405 ns (``transfer``). Own row
+       ``hold_level``: 0.270, 0.266 and 0.293 V against 0.25 V, unmet, because the comparator
+       takes about 0.6 ns at ss. Listed.
+   * - F16
+     - high
+     - The binary tree kicks the string by the level that a step toggles, so the toggle gain
+       reads 0.816 at pairs 0/1 and 254/255 against 0.871 at 127/128.
+     - Not built yet. A two-level one-hot selection replaces the tree in the next stage.
+     - Own row ``toggle``, listed.
+   * - F17
+     - medium
+     - The ripple figure held numerical error and a settling drift.
+     - ``ripple`` runs at the ``numerics`` tolerances from a settled start and takes out a
+       linear drift fitted together with the 10 MHz sine. The split between blocks and the fix
+       come in the next stage.
+     - Row ``supply_ripple``, listed.
+   * - F18
+     - medium
+     - Parent blocks were listed as cells, which would hide a drawn leaf's layout.
+     - ``[library] cells`` lists leaf cells only, and ``spice/jamtic.spice`` includes the
+       hand-written blocks above them.
+     - Every whole-circuit bench runs through that include.
+   * - F19
+     - high
+     - A wake-up run of 400 ns can end before a design that settles at 420 ns has settled.
+     - Each wake-up run must go on for at least 100 ns past the settling it shows, and the post
+       script fails a run that ends unsettled.
+     - Row ``wakeup``. The bench runs outside CI (``make long``), see the README. Listed.
+   * - F20
+     - high
+     - A 25 uA string and NMOS-only switches give a path time constant of up to 1.1 ns at ss.
+     - Not built yet. The stiffer string and the one-hot selection come in the next stage.
+     - Own row ``toggle``, listed.
+   * - F21
+     - medium
+     - The plan's bench cost was sized at default tolerances.
+     - Benches are sized in cycles at the accurate cost. A whole-circuit cycle costs 25 to
+       30 CPU-seconds with the machine loaded, so ``inl`` and ``wakeup`` run outside CI.
+     - README, simulation cost table. Listed as ``whole_circuit_run_time``.
+   * - F22
+     - medium
+     - At ff the share current through ``R_iso`` lifts the start voltage and leaves a pedestal
+       of 0.17 V.
+     - Code taps of 0.200 to 0.739 V at the buffer input and ``vth`` at 0.959 V.
+     - The ``share`` bench reads a code-0 start voltage of 0.730 V at every corner, a pedestal
+       of 0.23 V. Row ``function`` at ff: no errors.
+   * - F23
+     - medium
+     - An equaliser released at ramp start leaves the preamp settling at the code-0 crossing.
+     - ``eq`` is high during the first 0.27 to 0.29 ns of ``share`` (block testbench) and
+       shorts the preamp outputs.
+     - The ``share`` bench prints the preamp's distance from rest at ``ramp_on`` rise: 16 to
+       45 mV (differential), far from the 1 mV aim. No row carries it.

@@ -67,7 +67,7 @@ drivers are 0.35 um long because pfet_01v8 at 0.15 um leaks about 0.1 uA per um 
 `dac_opamp` is a folded cascode with a low-Vt PMOS input pair in its own well (W = 20 um,
 L = 0.5 um, 20 uA each), NMOS folding sinks of 40 uA with low-Vt cascodes, and a low-voltage
 cascoded PMOS mirror as the load. The second stage is a low-Vt NMOS common source of
-W = 80 um, L = 0.3 um with a 120 uA PMOS source. The Miller capacitor is 0.3 pF of MIM with a
+W = 80 um, L = 0.3 um with an 80 uA PMOS source. The Miller capacitor is 0.3 pF of MIM with a
 6 kOhm nulling resistor in series. Every bias comes from the 10 uA that the bias block sinks out
 of `ib_buf`, through a PMOS diode. The NMOS cascode bias is a low-Vt diode, so the folding nodes
 sit near 0.2 V at every corner and the cascodes keep their saturation with the first-stage
@@ -113,14 +113,16 @@ From `signoff sim`, schematic:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `buffer_loop.phase_margin_deg` | 77.3 | 78.0 | 67.4 | at least 60 |
-| `buffer_loop.ugb_mhz` | 89.7 | 113.6 | 67.7 | at least 50 |
-| `buffer_loop.cin_ff` | 1.9 | 2.6 | 2.3 | at most 20 |
-| `buffer_loop.idd_ua` | 234 | 233 | 235 | about 250 at tt |
-| `headroom.loop_gain_db` | 82.3 | 84.2 | 75.9 | at least 70 |
+| `buffer_loop.phase_margin_deg` | 75.7 | 78.6 | 64.0 | at least 60 |
+| `buffer_loop.ugb_mhz` | 77.7 | 101.6 | 62.1 | at least 50 |
+| `buffer_loop.idd_ua` | 196 | 195 | 197 | |
+| `headroom.loop_gain_db` | 81.8 | 83.8 | 75.1 | at least 70 |
 
-The toggle bench has not yet finished inside the 30-minute limit of `signoff sim` (at tt it
-was stopped at 30 minutes). The figures below come from the same deck cut down to three pairs
+These are for the 80 uA output stage. The whole macro drew 1.515 mW at tt with the first
+120 uA stage (`transfer`, tt, schematic), over the 1.5 mW row, so the source went from 12 to
+8 units. With 120 uA the figures were 77.4 / 78.4 / 67.5 degrees and 82.3 / 84.2 / 75.9 dB.
+
+The figures below come from the same deck cut down to three pairs
 (k = 0, 127, 254), run with ngspice directly on the sign-off header of each corner and
 post-processed by `jamtic_meas.toggle`. Each of these runs took about 400 s of CPU.
 
@@ -130,7 +132,8 @@ post-processed by `jamtic_meas.toggle`. Each of these runs took about 400 s of C
 | magnitude, k = 0 / 127 / 254 | 0.936 / 0.962 / 0.984 | 0.993 / 0.966 / 0.938 | 0.925 / 0.960 / 1.011 |
 | `spread_pct` | 6.6 | 20.7 | 9.7 |
 
-The limit is 0.1 %, so this row is far from met.
+The limit is 0.1 %, so this row is far from met. The toggle bench itself runs in CI (45-minute
+limit).
 
 At the fast and hot corner with the low supply (ff, 105 C, 1.62 V, `--at vdd=1.62`) the loop
 gain is 75.7 dB and the phase margin 65.9 degrees at 66.7 MHz.

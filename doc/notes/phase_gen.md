@@ -20,8 +20,8 @@ delayed by about d.
   to `vcas` one gate ahead of `cmp` (see the stop path below).
 - `share` is `NOR(CLK, clk_delayed, enb)`, one gate with 4.2 um NMOS straight off the CLK pin, so
   it rises at CLK fall plus d and falls at the next CLK rise, 30 to 60 ps before `ramp_on` rises
-  (70 and 112 ps after CLK rise at tt). `share_b` is `share` inverted by an x4 inverter, so the
-  dummy closes just after the main switch opens. The NOR3 is also a static gate with the enable
+  (70 and 112 ps after CLK rise at tt). `share_b` is `share` inverted by an x4 inverter. It drives
+  the bootstrap pull-downs of the share switch and the comparator's `out2` reset. The NOR3 is also a static gate with the enable
   on one input, so CLK moves no node behind it in power-down.
 - The `fired` latch is two NOR gates, set by `cmp` and cleared by `share`. If `cmp` is still
   high while `share` is high (the reservoir above `vth` at wake-up), `fired` is set as soon as
@@ -39,10 +39,11 @@ delayed by about d.
 - `clk_code` is `clkb_gated` buffered, so it rises at CLK fall and the tree switches during the
   hold and share phases. CLK_SEQ is CLK in phase, gated by `en`.
 
-The share delay d is three `pg_dly` cells (two standard-Vt inverters each, L = 0.35 um) and an
-x2 standard-Vt inverter on VDD, plus the slow rise of the NOR3 through its three series PMOS.
-Three cells put the share start about 0.25 ns after the code-255 stop at ss and still leave a
-share window of 0.78 ns there.
+The share delay d is three `pg_dly` cells (two standard-Vt inverters each, L = 0.35 um), two
+x1 standard-Vt inverters and an x1 standard-Vt driver on VDD, plus the slow rise of the NOR3
+through its three series PMOS. In the whole circuit this puts the share start 0.29 ns after the
+latest stop at tt and ss and 0.41 ns after it at ff (`stop_margin`, `transfer`), and leaves a
+share window of about 0.65 ns at ss.
 Standard-Vt devices were chosen on purpose: their delay grows about 1.4 to 1.6 times from tt to
 ss, which is what the divider needs, while low-Vt gates move only about 10 %. Only the start of
 the share window depends on d, so its supply sensitivity does not reach the delay.
@@ -166,9 +167,11 @@ inputs). The other lifts `stop` (3 um PMOS), which only drives an 8 um NMOS in
 1.5 um PMOS and finishes the hand-over. The order is make-before-break at both edges, and the
 ramp device is cut off about 0.1 ns after `g_dump` has passed mid swing.
 
-While `eq` is high the comparator also lifts `out2` to `vdda` (a 4 um standard-Vt PMOS on
-`eq_b`). `out2` rests there with the ramp below `vth`, so the reset costs nothing at rest and
-makes `cmp` fall inside the share window instead of waiting for the slow recovery of the preamp.
+During the whole share window the comparator also holds `out2` at `vdda` (a 4 um standard-Vt
+PMOS on `share_b`), and while `eq` is high it pulls `out3` low. `out2` rests at `vdda` with the
+ramp below `vth`, so the reset costs nothing at rest and makes `cmp` fall inside the share
+window instead of waiting for the slow recovery of the preamp. The block testbench figures
+below were taken before this change, with the reset on `eq` alone.
 
 Block testbench in build/work/h2 (scratch, not a sign-off bench): `bias`, the real `dac_buffer`
 (opamp and `dac_load`) fed from the code tap through 3 kOhm, `ramp_source`, `ramp_steer_drv`,
@@ -266,33 +269,32 @@ the `out2` reset and the extra output inverters, and nothing was taken out elsew
   Miller charge slowed that node, and the comparator lost about 50 ps.
 - `eq` started from the loaded `share_b` came 0.12 to 0.16 ns after `share`, so its high time
   was only 0.12 to 0.17 ns for a 0.32 ns fall. A local inverter on `share` now starts it.
+- In the whole circuit at ss (`transfer`, ss, schematic) with the bootstrapped share switch,
+  21 cycles at codes 0 to 128 had no OUT edge. The switch closed 0.5 ns into the share window,
+  the `eq` pulse and its `out2` reset were over before the ramp had fallen below `vth`, and the
+  preamp pulled `out2` down again. `cmp` then fell after `share`, and the `fired` latch skipped
+  the next ramp. `out2` is now held for the whole window, `out3` is pulled low during `eq`, and
+  the switch closes sooner (see the ramp core notes). `transfer` at ss now has no errors.
+- In the same run the code-255 stop came within 0.014 ns of the share start at ss, because
+  the comparator took about 0.6 ns there instead of the 0.5 ns of the budget. Two x1 inverters
+  were added to d and its driver went to x1, which moved the share start about 0.2 ns later at
+  ss and gave a stop margin of 0.29 ns.
 
 ## Open points
 
-- The hold level is 0.28 to 0.32 V above `vth` against 0.25 V, and the comparator takes 0.49 to
-  0.62 ns from the crossing to `cmp`. Most of the time is the slew of `out2` from its rest near
-  `vdda` down to the trip point of the first output inverter. A faster front end needs more
-  current, which the power budget does not give.
-- `com` still rises by 50 to 71 mV at the stop, against a few tens of mV. `g_dump` has to swing
-  about 1 V before the dump device conducts, while `g_ramp` only has to rise about 0.3 V to cut
-  the ramp device off.
-- At ss `cmp` falls at CLK rise, only 75 ps before `share` falls (the previous cut had 70 to
-  125 ps). A later `cmp` sets the `fired` latch and loses a ramp.
-- The preamp is not within 1 mV of rest at `ramp_on` rise. `d1`, the off side, still moves 2 to
-  5 mV in the last 100 ps, because it settles on its 5 uA bleeder. `d2` differs from the
-  operating point by 7 to 17 mV although it moves less than 1 mV in the last 100 ps, so part of
-  that figure is the reference run (ideal supplies and `vth`), not settling.
-- `eq` falls 0.41 ns after `share` rises at ss, just above the 0.3 to 0.4 ns aimed for, and
-  leaves 0.49 ns to the ramp start there. Its high time is 0.27 to 0.29 ns, because it starts
-  55 to 120 ps after `share`.
-- The supply current is about 7 uA above the previous cut at tt, and nothing has been taken out
-  elsewhere yet.
+- The hold level is 0.27 V above `vth` at tt and ss and 0.29 V at ff (`transfer`) against
+  0.25 V, and the comparator takes about 0.6 ns from the crossing to `cmp` at ss. Most of the
+  time is the slew of `out2` from its rest near `vdda` down to the trip point of the first
+  output inverter. A faster front end needs more current, which the power budget does not give.
+- `com` still rises by 50 to 71 mV at the stop (block testbench), against a few tens of mV.
+  `g_dump` has to swing about 1 V before the dump device conducts, while `g_ramp` only has to
+  rise about 0.3 V to cut the ramp device off.
+- At ss `cmp` falls close to CLK rise, about 0.1 ns before `share` falls (scratch block
+  testbench with the real ramp core). A later `cmp` sets the `fired` latch and loses a ramp.
+- The preamp is 16 to 45 mV (differential) from rest at `ramp_on` rise (`share` bench), because
+  `d1`, the off side, settles on its 5 uA bleeder.
 - The low-Vt `ramp_on` inverter in `ramp_steer_drv` sits on VDDT, which is not switched off in
-  power-down. A scratch run at ff with EN low (3 ns after the operating point) drew 0.13 uA
-  from VDDT into the ramp core and 1 nA from VDD. The cell should still move behind a rail
-  switch or to standard-Vt devices, and the `powerdown` bench was not run.
-- The figures come from a stand-in share switch. They must be repeated with the bootstrapped
-  switch and confirmed in `transfer` at ss, which was not run.
+  power-down. The macro still draws 0.064 uA at ff with EN low (`powerdown`, ff).
 
 - The timing gates draw about 125 uA from VDDT, four times the plan's estimate, so VDDT sits
   85 to 130 mV below VDD. The ramp core's VDDT circuits and the share switch gate drive see

@@ -18,3 +18,14 @@ These add to the kit notes the project started from. Each cost a run or more.
   unless `--samples 0` is given. Two runs of the same bench at once need their own `--out`.
 - A row in `signoff/pending` under which nothing fails is itself a failure
   (`pending/ROW`), so the list must follow the last run exactly.
+- In a `.control` block `eq`, `ne`, `gt`, `lt`, `ge`, `le`, `and`, `or` and `not` are operators,
+  so `v(eq)` of a net called `eq` is a syntax error and `wrdata` writes nothing. Probe such a net
+  through another name or leave it out.
+- `reset` reloads the deck's options, so an `option` given before it is lost. Once `option
+  sparse` has been set, a later run in the same deck cannot go back to KLU.
+- A whole-circuit time point costs about 38 ms when ngspice runs alone and 85 to 100 ms when
+  eight whole-circuit runs share the machine (transfer and numerics at tt, ss and ff at once).
+  Plan a sign-off run by that loaded cost, not by the core count.
+- `signoff` inlines a deck's `.include` files, including the ones they include in turn, and
+  drops the copies of listed cells. The top level can therefore include the hand-written blocks
+  while only leaf cells are listed.
