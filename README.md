@@ -130,13 +130,13 @@ the machine. Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the cells and runs the typical transfer bench (`signoff sim`) |
-| `make test` | runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
+| `make sim` | installs the pinned Python packages of `requirements.txt` if one is missing, netlists the cells and runs the typical transfer bench (`signoff sim`) |
+| `make test` | installs the same packages if needed and runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 
-`make signoff` runs the whole sign-off, `make long BENCH=inl CORNER=tt` runs one of the
-benches that are over the 30-minute run limit outside CI, and `bash .ci/run` does what CI does: it installs the
-Python packages (numpy, scipy, pytest, matplotlib from PyPI), builds every netlist from
-source, runs the tests and the whole sign-off, and prints the open items.
+`make signoff` runs the whole sign-off. `make long BENCH=inl CORNER=tt` runs one of the benches
+that are over the CI time budget (`inl` and `wakeup`, listed in `benches/long.toml`) with a
+150-minute limit. `bash .ci/run` does what CI does: it installs the Python packages, builds every
+netlist from source, runs the tests and the whole sign-off, and prints the open items.
 
 ## Layout of the repository
 
@@ -144,7 +144,7 @@ source, runs the tests and the whole sign-off, and prints the open items.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted by `make cells` into `build/cells/` |
 | `spice/` | hand-written blocks above them and the top level `jamtic` |
-| `benches/` | plain ngspice decks, one per sign-off bench, and their shared fixture |
+| `benches/` | plain ngspice decks, one per sign-off bench, their shared fixture, and `long.toml`, the benches run outside CI |
 | `jamtic_meas/` | delay extraction, endpoint INL and the benches' post scripts |
 | `tools/` | generators of netlists and bench sources (their outputs say so) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -122,9 +122,13 @@ the numerical scatter means that something other than the ripple moves the delay
   1.23 ns to fall, so every other cycle counted as an error although the divider toggled once
   per OUT edge. The check now asks for exactly one toggle before the next OUT rise, which is
   what the self-test needs, and a unit test holds a divider 1.3 ns behind OUT.
-- **Code 0 and 1 miss edges at ss (open).** `transfer` at ss has 19 cycles without an OUT edge
-  in the first 30 cycles, all at codes 0 and 1, and none once the code is 64 or more. The
-  pattern (one edge, then one or two cycles without) fits a comparator that has not fallen
-  back when the next ramp starts, so `fired` is set at once and the ramp is skipped. At code 0
-  the start voltage is only 0.13 V under `vth`, and at -40 C the comparator may not recover
-  within the 1.40 ns share window. This is not yet confirmed on the comparator's own nodes.
+- **Code 0 and 1 missed edges at ss.** The first circuit's `transfer` at ss had 19 cycles
+  without an OUT edge at codes 0 and 1. On the nodes the rail-driven share switch was below
+  threshold at -40 C, the ramp stayed above `vth`, `cmp` stayed high and `fired` skipped the
+  next ramp. With the bootstrapped switch and the comparator resets, `transfer` has no errors
+  at tt, ss and ff.
+- **The INL and wake-up benches do not fit CI.** A whole-circuit cycle costs 25 to
+  30 CPU-seconds at reltol = 1e-4 with eight runs sharing the machine, so eight `inl` runs of
+  205 cycles and three `wakeup` runs of 200 cycles alone would take over two hours of wall
+  time. Both benches moved to `benches/long.toml`, run by `make long`, and their rows stand in
+  `signoff/pending`.
