@@ -3,7 +3,7 @@
 * code_sched (the code as a number, for the post script), the VREF source into vref_src
 * and the IBIAS source into IBIAS.
 
-* Tolerances for 0.1 LSB of numerical error on a delay (the numerics bench holds it).
+* Tolerances aimed at 0.1 LSB of numerical error on a delay (the numerics bench measures it).
 .options klu reltol=1e-4
 
 * driver supply, never counted
