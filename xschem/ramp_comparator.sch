@@ -191,7 +191,7 @@ C {lab_pin.sym} 1580 1610 0 0 {name=lMSTOPOFFg lab=enb}
 C {lab_pin.sym} 1620 1610 0 0 {name=lMSTOPOFFb lab=VSS}
 C {lab_pin.sym} 1620 1580 0 0 {name=lMSTOPOFFd lab=stop}
 C {lab_pin.sym} 1620 1640 0 0 {name=lMSTOPOFFs lab=VSS}
-T {vth decoupling, 1.5 pF of gate oxide, inverted at 0.9 V} 1520 -260 0 0 0.2 0.2 {}
+T {vth decoupling, 1.5 pF of gate oxide, inverted at 0.96 V} 1520 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MVTH1 L=5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -150 0 0 {name=l97 lab=vth}
 C {lab_pin.sym} 1620 -150 0 0 {name=l98 lab=VSS}

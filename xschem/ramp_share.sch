@@ -40,7 +40,7 @@ C {lab_pin.sym} 780 10 0 0 {name=l19 lab=boost}
 C {lab_pin.sym} 820 10 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 820 -20 0 0 {name=l21 lab=vres}
 C {lab_pin.sym} 820 40 0 0 {name=l22 lab=bot}
-T {boost PMOS: MXNA joins its gate to the bottom plate, so it sees exactly the capacitor voltage. MXNA is gated by share, so the boost node starts to rise while share_b still holds it down for some 0.1 ns; that costs a few percent of the capacitor charge and closes the switch about 0.1 ns sooner at ss. MXNA is 1 um because its gate overlap kicks xg above VDD as share rises} 1120 -260 0 0 0.2 0.2 {}
+T {boost PMOS: MXNA joins its gate to the bottom plate, so it sees exactly the capacitor voltage. MXNA is gated by share, so the boost node starts to rise while share_b still holds it down for some 0.1 ns; that costs a few percent of the capacitor charge and closes the switch about 0.1 ns sooner at ss. MXNA is 1 um because its gate overlap kicks xg above VDD as share rises. MBST is 4 um so the boost node rises in about 0.1 ns at ss} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MBST L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l23 lab=xg}
 C {lab_pin.sym} 1220 -150 0 0 {name=l24 lab=top}
