@@ -54,7 +54,8 @@ Vbit7 code_in7 0 pwl(0.0000n 0 413.5000n 0 413.5500n {vdd})
 .ic v(Xdut.VDDT)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
 + v(Xdut.Xphase.vddt_gated)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
 
-.tran 50p 822n
+* one cycle past the schedule, so the last code keeps six whole cycles
+.tran 50p 826n
 
 .control
 set num_threads=1

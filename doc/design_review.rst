@@ -191,8 +191,9 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - Every transient bench runs KLU at reltol = 1e-4 (set once in ``benches/fixture.inc``).
        The ``numerics`` bench runs the whole circuit at codes 0 and 255 with KLU, with Sparse
        and with KLU at half the reltol.
-     - Own row ``numerics``. Unmet at ss and ff: KLU at 1e-4 against 5e-5 differs by
-       0.087 LSB at tt, 0.26 LSB at ss and 0.13 LSB at ff. Listed in ``signoff/pending``.
+     - Own row ``numerics``, unmet: 0.112, 0.32 and 0.170 LSB at tt, ss and ff, most of it
+       between reltol 1e-4 and 5e-5 (KLU against Sparse 0.042, 0.21 and 0.076 LSB). Listed in
+       ``signoff/pending``.
    * - F14
      - high
      - At ss the rail-driven share NMOS is below threshold at code 0, the ramp stays above

@@ -204,6 +204,11 @@ def solvers_in_log(path):
     return re.findall(r"^Using (\w+).* as Direct Linear Solver", text, re.MULTILINE)
 
 
+# The CLK edge at the macro pin comes through a kit buffer and moves by up to 1.4 ps between
+# valid runs at ss, so cycles are matched within 20 ps, far below a clock period.
+CLOCK_ALIGNMENT = 20e-12
+
+
 def numerics(runs, vdd, skip=NUMERIC_WARMUP):
     """Largest delay difference among runs of the same deck, in LSB.
 
@@ -226,7 +231,7 @@ def numerics(runs, vdd, skip=NUMERIC_WARMUP):
     for name in NUMERIC_RUNS[1:]:
         other = delays[name]
         if (other.shape != reference.shape or np.any(other[:, 1] != reference[:, 1])
-                or np.max(np.abs(other[:, 0] - reference[:, 0])) > 1e-12):
+                or np.max(np.abs(other[:, 0] - reference[:, 0])) > CLOCK_ALIGNMENT):
             raise WaveformError(f"numerics: runs klu and {name} do not have the same cycles")
 
     def difference(first, second):

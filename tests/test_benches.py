@@ -72,8 +72,9 @@ def test_missing_share_or_ramp_fails():
 LSB = 5e-12
 
 
-def write_numerics_run(path, shift=None, lsb=LSB):
-    """Twelve cycles at code 0 and twelve at code 255, with an extra delay in some cycles."""
+def write_numerics_run(path, shift=None, lsb=LSB, clock_shift=0.0):
+    """Twelve cycles at code 0 and twelve at code 255, with an extra delay in some cycles and
+    the whole run moved in time by ``clock_shift``."""
     codes = [0] * 12 + [255] * 12
     delays = np.array([1.0e-9 + code * lsb for code in codes])
     for cycle, extra in (shift or {}).items():
@@ -81,7 +82,7 @@ def write_numerics_run(path, shift=None, lsb=LSB):
     time, clk, out, div2, code = macro_waves(list(delays), codes)
     columns = []
     for vector in (clk, out, div2, code, np.full_like(time, VDD)):
-        columns += [time, vector]
+        columns += [time + clock_shift, vector]
     np.savetxt(path, np.column_stack(columns))
     return path
 
@@ -123,6 +124,18 @@ def test_numerics_leaves_out_the_warm_up_cycles(tmp_path):
     assert figures["half_reltol_lsb"] == pytest.approx(0.1 / 5, abs=1e-4)
     assert figures["solver_lsb"] == pytest.approx(0.15 / 5, abs=1e-4)
     assert post.numerics(runs, VDD, skip=3)["diff_lsb"] == pytest.approx(2 / 5, abs=1e-4)
+
+
+def test_numerics_matches_cycles_whose_clock_edge_moved(tmp_path):
+    runs = {"klu": write_numerics_run(tmp_path / "klu.txt"),
+            "half": write_numerics_run(tmp_path / "half.txt", {9: 0.2e-12}, clock_shift=1.5e-12),
+            "sparse": write_numerics_run(tmp_path / "sparse.txt", {13: -0.1e-12})}
+    figures = post.numerics(runs, VDD)
+    assert figures["diff_lsb"] == pytest.approx(0.2e-12 / LSB, rel=0.05)
+
+    runs["half"] = write_numerics_run(tmp_path / "far.txt", {9: 0.2e-12}, clock_shift=40e-12)
+    with pytest.raises(WaveformError):
+        post.numerics(runs, VDD)
 
 
 def test_numerics_identical_missing_or_short_runs_fail(tmp_path):

@@ -78,23 +78,23 @@ The MIM ramp capacitor is 9.05 um square. With the 8 um switch in place of the 2
 
 ### Share switch figures
 
-From `signoff sim signoff/jamtic.toml share` at each corner (schematic, one run a corner, the final cell). The testbench drives the ramp core with the real phase generator, DAC buffer and timing supply filter, codes 0, 128 and 255 for six cycles each, and measures the last cycle:
+From the `share` bench in the whole `signoff run` of this design (schematic, one run a corner). The testbench drives the ramp core with the real phase generator, DAC buffer and timing supply filter, codes 0, 128 and 255 for six cycles each, and measures the last cycle:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `share_settle_lsb` | 0.1 | 0.088 | 0.066 | 0.167, unmet |
-| `bootstrap_stress_mv` | 50 | 30.9 | 52.8, unmet | 19.8 |
-| `share_injection_lsb` | 0.1 | 0.009 | 0.183, unmet | 0.027 |
-| `switch_gate_peak_v` (above VDD) | | 0.597 | 0.633 | 0.529 |
-| `preamp_rest_mv` (codes 0 / 128 / 255) | | 20.2 / 18.0 / 16.1 | 45.4 / 38.9 / 31.9 | 38.6 / 35.2 / 34.0 |
-| `lsb_mv` at the ramp | | 1.938 | 1.892 | 1.970 |
-| `vstart_bend_lsb` | | -0.18 | -0.45 | -0.09 |
+| `share_settle_lsb` | 0.1 | 0.089 | 0.064 | 0.165, unmet |
+| `bootstrap_stress_mv` | 50 | 31.1 | 53.5, unmet | 19.8 |
+| `share_injection_lsb` | 0.1 | 0.003 | 0.172, unmet | 0.003 |
+| `switch_gate_peak_v` (above VDD) | | 0.596 | 0.633 | 0.528 |
+| `preamp_rest_mv` (codes 0 / 128 / 255) | | 20.4 / 17.8 / 16.1 | 45.5 / 38.8 / 31.9 | 38.6 / 35.0 / 34.0 |
+| `lsb_mv` at the ramp | | 1.938 | 1.891 | 1.970 |
+| `vstart_bend_lsb` | | -0.17 | -0.46 | -0.13 |
 
 A run takes about 2 CPU-minutes at tt.
 
 The settling figure is mostly tracking lag. The ramp settles to within a few tenths of a mV of `vres` in about 0.3 ns, and then follows the recovering reservoir about 20 ps behind it. The lag is proportional to the reservoir's slope, which is steepest at ff.
 
-The injection is read as the change of `ramp` minus `vres` from the share falling edge to the `ramp_on` rising edge, so it contains the steering kick that starts within that time as well. It is 5 to 7.6 mV over the corners and codes. At ss it falls from 7.6 mV at code 0 to 6.3 mV at code 255 and bends by 0.34 mV at code 128. At turn-off MBST stays on until MXP has lifted `xg` from `bot`, which sits at `vres`, so the switch opens a little later at the low codes.
+The injection is read as the change of `ramp` minus `vres` from the share falling edge to the `ramp_on` rising edge, so it contains the steering kick that starts within that time as well. It is 5 to 7.6 mV over the corners and codes. At ss it falls from 7.6 mV at code 0 to 6.3 mV at code 255 and bends by 0.33 mV at code 128. At turn-off MBST stays on until MXP has lifted `xg` from `bot`, which sits at `vres`, so the switch opens a little later at the low codes.
 
 The preamp rest is read against two more ramp cores in the testbench, held static just below and just above the expected start voltage, interpolated at the measured one.
 
@@ -109,13 +109,13 @@ The preamp rest is read against two more ramp cores in the testbench, held stati
 - With `xg` held only by MXP, it floated once `share` rose and was kicked to 0.19 V over VDD at ss by the `on` edge. A second PMOS (MXPH) then held it until MXNA conducted, which brought the peak to 0.14 V over VDD.
 - In the whole circuit at ss the switch closed 0.5 ns into the 0.78 ns share window, behind `share_b`, the `on` inverter, two 1 um series NMOS and a 2 um MBST. The ramp fell below `vth` only 0.25 ns before CLK rise, `cmp` stayed high past it, and the fired latch skipped every other ramp at codes 0 to 128 (`transfer`, ss, 21 errors). MXNA is now gated by `share` itself and MBST is 4 um. The pull-down overlap this allows is about 0.1 ns and costs a few percent of the capacitor's charge, and the switch closes about 0.1 ns sooner at ss.
 - Gating MXNA by `share` made the `xg` kick worse with two 2 um NMOS in series (0.10 V over VDD at ss). One 1 um NMOS has half the overlap and brought it to 0.05 V. MXPH, the `on` inverter and MXNB went out with the change.
-- With MXP at 0.42 um, MBST stayed on for a while at turn-off while `xg` rose from `vres`, so the switch opened later at the low codes and the injection bent by 0.28 LSB at ss. MXP is now 0.84 um, which gives 0.18 LSB.
+- With MXP at 0.42 um, MBST stayed on for a while at turn-off while `xg` rose from `vres`, so the switch opened later at the low codes and the injection bent by 0.28 LSB at ss. MXP is now 0.84 um, which gave 0.18 LSB in that run.
 
 ### Open items at the share switch
 
-- `bootstrap_stress` is 52.8 mV at ss against 50 mV. The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS.
-- `share_settle` is 0.167 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion and add injection.
-- `share_injection` is 0.183 LSB at ss, from the turn-off order described above.
+- `bootstrap_stress` is 53.5 mV at ss against 50 mV. The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS.
+- `share_settle` is 0.165 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion and add injection.
+- `share_injection` is 0.172 LSB at ss, from the turn-off order described above.
 - The internal nets of the cell carry no wire-load estimate, and the MIM bottom plate's capacitance to the substrate is not in the kit model.
 
 ## Comparator
@@ -148,7 +148,7 @@ The run takes about 2 CPU seconds at tt.
 
 - `ramp_cv` misses its 0.5 fF limit at every corner (2.8 to 3.0 fF). The steering drain and the comparator gate gain capacitance as the ramp rises, and the small share switch no longer offsets them. A balancing n+ junction of about 13 um2 is the planned fix.
 - The comparator takes about 0.6 ns from the crossing to `cmp` at ss, against 0.50 ns in the plan's budget, so the ramp holds 0.26 to 0.30 V above `vth` (row `hold_level`, at most 0.25 V) and the share delay had to grow. Its second stage slews `out2` over most of the supply on about 50 uA.
-- The preamp is 16 to 45 mV (differential) from its rest when `ramp_on` rises (`share` bench), far from the 1 mV aim, because the off side of the preamp settles on its 5 uA bleeder.
+- The preamp is 16 to 46 mV (differential) from its rest when `ramp_on` rises (`share` bench), far from the 1 mV aim, because the off side of the preamp settles on its 5 uA bleeder.
 - `vth` kickback was 0.26 mV peak to peak with the first comparator, against the 0.1 mV aim. It has not been measured again.
 - With 20 mV peak to peak at 10 MHz on VDD the first ramp core's delay moved 1.9 to 4.8 ps (scratch ripple run), most of it from switching kicks on `vcas` and `vdda` meeting the ripple.
 
