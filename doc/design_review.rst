@@ -27,9 +27,9 @@ First review
      - Every gate between CLK and OUT is an own low-Vt gate (``pg_*`` cells) on VDDT, which
        ``vddt_filter`` takes from VDD through about 1 kOhm and 30 pF. The fired latch only
        stops the ramp and is not in the delay path.
-     - Row ``supply_ripple`` (bench ``ripple``) at every corner. Unmet: 23.6, 18.1 and 19.0 ps
-       at tt, ss and ff (``ripple``, schematic). The ramp core's own block testbench puts 4 ps
-       of it at ss in the ramp current, and the rest is not yet split between blocks.
+     - Row ``supply_ripple`` (bench ``ripple``) at every corner. Unmet: 18.6, 39.6 and 14.1 ps
+       at tt, ss and ff (``ripple``, schematic). The first ramp core's own block testbench put
+       4 ps of it at ss in the ramp current, and the rest is not yet split between blocks.
    * - F2
      - high
      - A low-Vt PMOS input pair reaches only about 0.80 V at ss, -40 C, so codes near 0
@@ -44,33 +44,33 @@ First review
        the self-test rate drifts 0.5 to 1.2 % over the code walk and bows the self-test INL.
      - ``R_iso`` of about 1 kOhm between the opamp output and the 4 pF reservoir, so a
        linear RC sets the response. Feedback is taken at the opamp output.
-     - Own row ``toggle`` (bench ``toggle``) at every corner. Unmet: the spread is 47 to 60 %
+     - Own row ``toggle`` (bench ``toggle``) at every corner. Unmet: the spread is 50 to 71 %
        over the 11 pairs (``toggle``, schematic).
    * - F4
      - high
      - An INL run with wake-up and ten cycles a code would take about 13 CPU-minutes and
        overrun CI.
-     - The ``inl`` bench starts at code 0, settles for 16 cycles and then holds each of the
-       33 codes for 7 cycles. CPU times are recorded in the README.
-     - Bench ``inl``, CPU time in the README. Unmet: the whole circuit needs about 80 to
-       110 ms a time point against the 4.5 ms the plan assumed, so an INL run takes about an
-       hour.
+     - The ``inl`` bench starts at code 0, settles for 13 cycles and then holds each of the
+       other 32 codes for 6 cycles. CPU times are recorded in the README.
+     - Bench ``inl``, CPU time in the README. Unmet: the whole circuit needs 38 ms a time point
+       alone and 85 to 100 ms loaded, against the 4.5 ms the plan assumed, so an INL run takes
+       about 90 CPU-minutes and the bench runs outside CI (see F21).
    * - F5
      - high
      - A clock-gating latch cell and a bench clock buffer on the measured supply would add
        up to 9 uA in power-down.
      - The first gate on CLK is a static NAND with EN. The ``powerdown`` bench runs its
        clock driver from a supply that is not counted.
-     - Row ``powerdown_current`` (bench ``powerdown``) at ff: 0.08 uA with 24 kit reset flops
+     - Row ``powerdown_current`` (bench ``powerdown``) at ff: 0.064 uA with 24 kit reset flops
        standing in for the sequencer (``powerdown``, ff, schematic).
    * - F6
      - medium
      - Junction capacitance on the ramp node changes 16 to 28 % over the range, so 10 fF of
        junction bends the transfer by about 0.35 LSB.
-     - Not met yet. The share switch had to grow to 24 um to settle at ss, and its junction
-       now loses 6.9 fF over the range. A p+ balance junction brought the change to about
-       2 fF but made the delay line worse, so it was left out.
-     - Own row ``ramp_cv`` (bench ``ramp_cv``): 3.4, 4.7 and 3.1 fF at tt, ss and ff.
+     - Not met yet. The bootstrapped share switch is 8 um and adds little junction, so the
+       steering drain and the comparator gate, which gain capacitance as the ramp rises, are
+       left. The balancing n+ junction comes in the next stage.
+     - Own row ``ramp_cv`` (bench ``ramp_cv``): 2.84, 2.77 and 3.04 fF at tt, ss and ff.
    * - F7
      - medium
      - Keeping 10 uA in IBIAS during power-down either counts 10 uA or hides it.
@@ -138,7 +138,7 @@ Second review
        codes then switch one level, and every node moves by at most one tap.
      - Own row ``toggle`` with the pairs 63/64 and 127/128 added. Unmet: the string itself
        recovers slowly after each step and the select edges still inject charge, so the
-       spread is 47 to 60 %.
+       spread is 50 to 71 %.
    * - S2
      - high
      - The self-test has no set dwell per code pair and no marker of a new pair, so the
@@ -205,7 +205,8 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - Row ``function``: no errors at tt, ss and ff (``transfer``). Own rows ``share_settle``
        (0.088, 0.066 and 0.167 LSB, unmet at ff) and ``bootstrap_stress`` (30.9, 52.8 and
        19.8 mV, unmet at ss), bench ``share``. The planted fault ``bootstrap_cap_tenth``
-       reads 270 LSB of ``share_settle`` at ss.
+       reads 270 LSB of ``share_settle`` at ss, but the fault check cannot judge it while
+       the row already fails at ff, so it is listed.
    * - F15
      - high
      - At ss code 255 was still charging when the share window opened, so the window and not

@@ -62,59 +62,72 @@ at code 255 after the switch's injection, from taps of 0.739 and 0.200 V).
 ## Results
 
 Every figure below is a schematic figure: the blocks are transistors with junction areas
-and estimated wire loads, and nothing is drawn yet. Each comes from `signoff sim` on the named
-bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and
-capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not built yet, are
-listed in `signoff/pending` with their reasons.
+and estimated wire loads, and nothing is drawn yet. Unless the row says otherwise, each comes
+from the whole `signoff run` of a clean clone on this machine (`bash .ci/run`, 63 minutes of wall
+time) on the named bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high
+resistors and capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not
+built yet, are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function (cycles in error) | 0 | 0 | 19, unmet | 0 | `transfer` |
-| full-scale span | 1.0 to 1.6 ns | 1.218 ns | not measured | 1.066 ns | `transfer` |
-| LSB | about 5 ps | 4.78 ps | | 4.18 ps | `transfer` |
-| active power at 250 MHz | 1.5 mW at tt | 1.38 mW | 1.09 mW | 1.74 mW | `transfer` |
-| INL, endpoint fit, 33 codes | 1 LSB | 2.61 LSB, unmet (outside CI) | not run | not run | `inl` |
-| supply ripple, code 128 | 8 ps | 23.6 ps, unmet | 18.1 ps, unmet | 19.0 ps, unmet | `ripple` |
-| power-down current | 5 uA at ff | | | 0.08 uA | `powerdown` |
-| wake-up, codes 0 and 255 | 500 ns | not finished | not finished | not finished | `wakeup` |
-| buffer phase margin | 60 deg | 77.3 deg | 78.0 deg | 67.4 deg | `buffer_loop` |
-| buffer unity-gain frequency | 50 MHz | 89.7 MHz | 113.6 MHz | 67.7 MHz | `buffer_loop` |
-| buffer loop gain, codes 0 and 255 | 70 dB | 82.3 dB | 84.2 dB | 75.9 dB | `headroom` |
-| ramp node capacitance change | 0.5 fF | 3.4 fF, unmet | 4.7 fF, unmet | 3.1 fF, unmet | `ramp_cv` |
-| toggle gain spread, 11 pairs | 0.1 % | 47.7 %, unmet | 47.2 %, unmet | 60.1 %, unmet | `toggle` |
-| random jitter, estimate from .noise (stretch) | 0.5 ps | 3.2 ps | 3.5 ps | 3.0 ps | `jitter` |
+| function (cycles in error) | 0 | 0 | 0 | 0 | `transfer` |
+| full-scale span | 1.0 to 1.6 ns | 1.174 ns | 1.361 ns | 1.022 ns | `transfer` |
+| LSB | about 5 ps | 4.60 ps | 5.34 ps | 4.01 ps | `transfer` |
+| active power at 250 MHz | 1.5 mW at tt | 1.446 mW | 1.145 mW | 1.856 mW | `transfer` |
+| INL, endpoint fit, 33 codes | 1 LSB | 1.85 LSB, unmet (outside CI) | not run | not run | `inl` |
+| supply ripple, code 128 | 8 ps | 18.6 ps, unmet | 39.6 ps, unmet | 14.1 ps, unmet | `ripple` |
+| power-down current | 5 uA at ff | | | 0.064 uA | `powerdown` |
+| wake-up, codes 0 and 255 | 500 ns | 336 ns, run too short (outside CI) | not run | not run | `wakeup` |
+| buffer phase margin | 60 deg | 75.7 deg | 78.6 deg | 64.0 deg | `buffer_loop` |
+| buffer unity-gain frequency | 50 MHz | 77.7 MHz | 101.6 MHz | 62.1 MHz | `buffer_loop` |
+| buffer loop gain, codes 0 and 255 | 70 dB | 81.8 dB | 83.8 dB | 75.1 dB | `headroom` |
+| numerical agreement of three solver runs | 0.1 LSB | 0.112 LSB, unmet | 0.32 LSB, unmet | 0.170 LSB, unmet | `numerics` |
+| stop margin before the share window | 0.1 ns | 0.290 ns | 0.288 ns | 0.406 ns | `transfer` |
+| hold level above `vth` | 0.25 V | 0.270 V, unmet | 0.266 V, unmet | 0.293 V, unmet | `transfer` |
+| ramp settling in the share window | 0.1 LSB | 0.089 LSB | 0.064 LSB | 0.165 LSB, unmet | `share` |
+| bootstrap stress above VDD | 50 mV | 31.1 mV | 53.5 mV, unmet | 19.8 mV | `share` |
+| non-linear share injection | 0.1 LSB | 0.003 LSB | 0.172 LSB, unmet | 0.003 LSB | `share` |
+| ramp node capacitance change | 0.5 fF | 2.84 fF, unmet | 2.77 fF, unmet | 3.04 fF, unmet | `ramp_cv` |
+| toggle gain spread, 11 pairs | 0.1 % | 57.2 %, unmet | 49.7 %, unmet | 71.1 %, unmet | `toggle` |
+| random jitter, estimate from .noise (stretch) | 0.5 ps | 3.8 ps | 8.8 ps | 3.2 ps | `jitter` |
 
-The jitter figure is an estimate from three .noise runs (ramp current over the longest ramp,
-kT/C of the ramp when the share switch opens, and the comparator preamp at its trip point,
-integrated from 1 kHz), because ngspice has no periodic noise analysis. The power-down figure
-counts VDD, VREF and IBIAS with 24 kit reset flops standing in for the sequencer.
+The INL and wake-up rows come from one run each at tt outside CI (`make long`), made beside the
+CI run. The INL bench's post script failed that run as unsettled at code 255, because the deck
+ended one cycle early at the last code (mended since), and the figure is the endpoint fit of
+the last cycle of each code. The wake-up figure is the later of the two codes (308 ns at code 0),
+but the 402 ns run leaves only 60 ns of settled delay after it, so the post script fails it.
+The numerics figure at ss comes from the CI run's waveforms with the mended post script, because
+in that run the CLK edge itself moved by 1.4 ps between the three solver runs and the post
+script of the time stopped. The jitter figure is an estimate from three .noise runs (ramp
+current over the longest ramp, kT/C of the ramp when the share switch opens, and the
+comparator preamp at its trip point, integrated from 1 kHz), because ngspice has no periodic
+noise analysis. The power-down figure counts VDD, VREF and IBIAS with 24 kit reset flops
+standing in for the sequencer.
 
 ### Simulation cost
 
-CPU time of each bench at tt on this machine (one ngspice thread, `signoff sim`). ngspice
-spends about 65 to 75 s expanding the kit's subcircuits before the first time point of a
-whole-circuit bench, which is included. The time per point is the transient time over the
-accepted points.
+CPU time of each bench in the CI run above (one ngspice thread a run, eight runs and the two
+runs outside CI sharing the 8 cores). The analysis time is ngspice's own figure and leaves out
+the 65 to 75 s it spends expanding the kit's subcircuits; where a deck does not report it, the
+wall time of the run is given. A whole-circuit time point costs about 38 ms when ngspice runs
+alone and 85 to 100 ms with the machine loaded.
 
-| Bench | Simulated | CPU time | Time points | ms per point |
+| Bench | Simulated | Time at tt | Time points | ms per point |
 |---|---|---|---|---|
-| `transfer` | 306 ns | 1139 s | 9517 | 112 |
-| `transfer` (profile of the first 40 ns, `rusage`) | 40 ns | 173 s | 1232 | 70 |
-| `ripple` (at ss) | 352 ns | 835 s | 10024 | 76 |
-| `inl` (outside CI, beside other runs) | 962 ns | 3998 s | 30022 | 131 |
-| `wakeup` | 2 x 600 ns | over 2900 s, stopped | | |
-| `powerdown` (at ff) | 60 ns | 201 s | | |
-| `toggle` | 1584 ns of the DAC path | under 1800 s (finished within the run limit in CI) | | about 20 |
-| `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | 1.6 to 2.8 s each | | |
+| `transfer` | 60 cycles | 1835 s | 19340 | 95 |
+| `ripple` | 60 cycles | 1762 s | 18672 | 94 |
+| `numerics` | 3 x 24 cycles | 1801 s | 25782 | 70 |
+| `inl` (outside CI) | 205 cycles | 5347 s | 65246 | 82 |
+| `wakeup` (outside CI) | 2 x 100 cycles | 4637 s | 59617 | 78 |
+| `toggle` | 1584 ns of the DAC path | 2037 s wall | | |
+| `powerdown` (at ff) | 60 ns | 139 s wall | | |
+| `share` | 3 x 6 cycles of the ramp core | 147 s wall | | |
+| `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | a few seconds each | | |
 
-The whole circuit holds about 1,700 MOSFETs, 1,020 of them in the DAC tree, so it runs 15 to 25
-times slower a point than the 4.5 ms the plan assumed. The INL bench therefore misses its
-5 CPU-minute budget, and `inl` and `wakeup` do not finish within the 30-minute run limit of
-a sign-off run, while `toggle` only just does. They stay in `signoff/pending`. The INL figure comes from one run
-at tt outside CI with a 150-minute limit (`make long BENCH=inl CORNER=tt`), and the wake-up
-run at tt was stopped after 48 CPU-minutes without a figure. A whole `signoff run` on 8 cores
-takes about 87 minutes of wall time (5128 s in its spec check), most of it in the benches that
-run into the limit, against the 30 minutes CI aims at.
+The whole `signoff run` took 3680 s in its spec check and 94 s in its fault check. `inl` at
+three corners and five mismatch samples (eight runs of about 90 CPU-minutes) and `wakeup` at
+three corners would add about 16 CPU-hours, which does not fit the two-hour CI limit, so both
+run outside CI and their rows stay in `signoff/pending`.
 
 ## Sign-off
 
