@@ -26,7 +26,6 @@ Vbit7 code_in7 0 {vdd}
 * operating point sees no switching current and the filter settles with a 40 ns constant.
 .ic v(Xdut.VDDT)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
 + v(Xdut.Xphase.vddt_gated)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
-+ v(Xdut.Xphase.vddt_gated)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
 
 .tran 50p 242n
 
