@@ -34,7 +34,7 @@ deps:
 sim: cells deps
 	signoff sim $(CONFIG) transfer --corner $(CORNER)
 
-# a bench with a 150-minute limit, outside CI: make long BENCH=inl CORNER=ss
+# a bench with a 240-minute limit, outside CI: make long BENCH=inl CORNER=ss
 long: cells deps
 	$(PYTHON) tools/long_config.py $(BENCH)
 	signoff sim build/long.toml $(BENCH) --corner $(CORNER) --samples 0

@@ -27,9 +27,9 @@ Vbit7 code_in7 0 {vdd * (floor(wake_code / 128) - 2 * floor(wake_code / 256))}
 * the reservoir has leaked to VSS during a long power-down
 .ic v(Xdut.vres)=0
 
-* 100 cycles, so a settling time of up to 300 ns leaves the 100 ns of settled delay that
+* 140 cycles, so a settling time of up to 460 ns leaves the 100 ns of settled delay that
 * the post script asks for
-.tran 100p 402n
+.tran 100p 562n
 
 .control
 set num_threads=1

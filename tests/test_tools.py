@@ -30,9 +30,9 @@ deck = "benches/ripple.sp"
 def test_long_config_replaces_or_adds_the_limit():
     text = long_config.lengthen(CONFIG, "inl")
     assert text.count("minutes") == 1
-    assert 'name = "inl"\ndeck = "benches/inl.sp"\nminutes = 150\n' in text
+    assert 'name = "inl"\ndeck = "benches/inl.sp"\nminutes = 240\n' in text
     text = long_config.lengthen(text, "ripple")
-    assert text.endswith('name = "ripple"\ndeck = "benches/ripple.sp"\nminutes = 150\n')
+    assert text.endswith('name = "ripple"\ndeck = "benches/ripple.sp"\nminutes = 240\n')
     assert 'deck = "benches/inl_long.sp"\n\n' in text
 
 

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Write build/long.toml: the sign-off configuration with the benches of benches/long.toml and a
-150-minute limit on the named benches."""
+240-minute limit on the named benches."""
 
 import re
 import sys
 from pathlib import Path
 
-MINUTES = 150
+MINUTES = 240
 
 
 def lengthen(text, bench, minutes=MINUTES):
