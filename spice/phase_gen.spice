@@ -48,7 +48,6 @@ xdelay3 delay2 delay3 VDD VSS pg_dly
 xdelay4 delay3 delay4 VDD VSS pg_inv1_svt
 xdelay5 delay4 delay5 VDD VSS pg_inv1_svt
 xdelay_drv delay5 clk_delayed VDD VSS pg_inv1_svt
-xdelay_b_drv clk_delayed clkb_delayed VDD VSS pg_inv2_svt
 
 * share window, CLK fall + d to CLK rise
 * share comes straight from CLK, so the switch opens before ramp_on rises.
@@ -68,10 +67,13 @@ xeq share_late eq_share_b eq vddt_gated VSS pg_nor2
 xfired_set cmp fired fired_b vddt_gated VSS pg_nor2
 xfired_clear share fired_b fired vddt_gated VSS pg_nor2
 
-* ramp steering
-* cmp also enters the gate directly, so the stop does not wait for the fired latch. The latch
-* keeps ramp_on low if cmp drops back before the share window.
-xramp clkb_gated clkb_delayed fired cmp ramp_on vddt_gated VSS pg_aoi211
+* ramp steering, ramp_on = NOT(share OR fired OR cmp)
+* ramp_on rises as share falls at CLK rise, so the switch is open before the ramp starts, and
+* share has no edge while a ramp runs. A clock input here would move at CLK fall, in the middle
+* of the ramps of the upper codes, and kick ramp_on through the gate's inner node (design note
+* of the phase generator). cmp also enters the gate directly, so the stop does not wait for the
+* fired latch. The latch keeps ramp_on low if cmp drops back before the share window.
+xramp share fired cmp ramp_on vddt_gated VSS pg_ramp_gate
 
 * output driver
 xout_pre cmp cmp_n vddt_gated VSS pg_invfall

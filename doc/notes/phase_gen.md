@@ -10,11 +10,12 @@ Gray code for the DAC tree.
 
 A static NAND takes CLK and `en` (`xgate`, on the switched timing rail), so with `en` low its
 output sits still and nothing behind it toggles. Its output `clkb_gated` is the inverted clock.
-The share delay runs from `clkb_gated` and gives `clk_delayed` and `clkb_delayed`, the clock
-delayed by about d.
+The share delay runs from `clkb_gated` and gives `clk_delayed`, the clock delayed by about d.
 
-- `ramp_on` comes from one AOI211 gate, `NOT((clkb_gated AND clkb_delayed) OR fired OR cmp)`.
-  It rises two gates after CLK rise and falls one gate after `cmp` rises. The `fired` latch is
+- `ramp_on` comes from one NOR3 gate (`pg_ramp_gate`), `NOT(share OR fired OR cmp)`, with the
+  `share` PMOS next to the output. It rises one gate after `share` falls at CLK rise and falls
+  one gate after `cmp` rises. `share` has no edge while a ramp runs, so no input of the gate
+  moves between the ramp start and the stop. The `fired` latch is
   not in the stop path. It keeps `ramp_on` low if `cmp` drops back before the share window.
   The steering itself does not wait for `ramp_on`: the comparator's `stop` output pulls `g_dump`
   to `vcas` one gate ahead of `cmp` (see the stop path below).
@@ -58,7 +59,7 @@ PMOS, and `pg_dffr` is standard-Vt throughout.
 |---|---|---|---|
 | `pg_nand2x4` | clock gate | 3.36 in series | 5.04 |
 | `pg_nor3` | `share` | 4.2 | 10.08 in series |
-| `pg_aoi211` | `ramp_on` | 0.84 in series, 0.42, 2.52 (`cmp`) | 5.04 each, 7.56, 3.78 in series |
+| `pg_ramp_gate` | `ramp_on` | 0.84 (`share`), 0.42, 2.52 (`cmp`) | 5.04, 3.78, 7.56 in series |
 | `pg_nor2` | `fired` latch | 0.42 | 2.52 in series |
 | `pg_inv4` | `share_b` | 1.68 | 5.04 |
 | `pg_invfall`, `pg_invrise` | OUT driver | 1.68, 1.68 | 1.26, 12.6 |
@@ -279,6 +280,21 @@ the `out2` reset and the extra output inverters, and nothing was taken out elsew
   the comparator took about 0.6 ns there instead of the 0.5 ns of the budget. Two x1 inverters
   were added to d and its driver went to x1, which moved the share start about 0.2 ns later at
   ss and gave a stop margin of 0.29 ns.
+
+- **The clock fall kicked the running ramps.** `ramp_on` came from an AOI211,
+  `NOT((clkb_gated AND clkb_delayed) OR fired OR cmp)`, with the `clkb_gated` NMOS next to the
+  output. At CLK rise plus d, `clkb_delayed` fell and left the inner node of that series pair
+  at VSS; at CLK fall `clkb_gated` rose and shared that node with the high `ramp_on`. The dip
+  reached the steering gates and slowed every ramp still running at CLK fall, the codes above
+  about 110 at tt. In a bench of the ramp core with the phase generator, the buffer and an
+  ideal tap source (17 start voltages, 6 cycles each, tt, reltol 1e-4) the comparator delay
+  moved by -0.52 to +0.42 LSB between codes 112 and 144, and the whole-circuit `inl` run had its
+  0.43 LSB step between codes 120 and 128. With CLK high for 2.45 ns instead of 1.95 ns the
+  feature moved to codes 224 to 240, and with an ideal timing supply on the ramp core it
+  stayed, so the path was the gate and not the supply. `ramp_on` now comes from
+  `NOT(share OR fired OR cmp)`, whose inputs do not move while a ramp runs, and the
+  `clkb_delayed` inverter went. The same bench then shows a smooth bow of 0.58 LSB with no
+  step, against 1.05 LSB before.
 
 ## Open points
 
