@@ -32,6 +32,7 @@ xclamp_eq eq enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=
 xclamp_out OUT enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_eq_share_b eq_share_b enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_eq_delay_mid eq_delay_mid enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_share_r share_r enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_share_late share_late enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock gate
@@ -67,13 +68,16 @@ xeq share_late eq_share_b eq vddt_gated VSS pg_nor2
 xfired_set cmp fired fired_b vddt_gated VSS pg_nor2
 xfired_clear share fired_b fired vddt_gated VSS pg_nor2
 
-* ramp steering, ramp_on = NOT(share OR fired OR cmp)
-* ramp_on rises as share falls at CLK rise, so the switch is open before the ramp starts, and
-* share has no edge while a ramp runs. A clock input here would move at CLK fall, in the middle
+* ramp steering, ramp_on = NOT(share_r OR fired OR cmp), share_r being share_b inverted
+* ramp_on rises three gates after CLK rise, after share has fallen, so the switch is open before
+* the ramp starts, and share_r has no edge while a ramp runs. share_r is its own copy of share,
+* because the ramp gate's 5 um PMOS on share itself slowed the bootstrap drive and raised the
+* bootstrap stress at ss from 54 to 102 mV. A clock input here would move at CLK fall, in the middle
 * of the ramps of the upper codes, and kick ramp_on through the gate's inner node (design note
 * of the phase generator). cmp also enters the gate directly, so the stop does not wait for the
 * fired latch. The latch keeps ramp_on low if cmp drops back before the share window.
-xramp share fired cmp ramp_on vddt_gated VSS pg_ramp_gate
+xshare_r share_b share_r vddt_gated VSS pg_invfall
+xramp share_r fired cmp ramp_on vddt_gated VSS pg_ramp_gate
 
 * output driver
 xout_pre cmp cmp_n vddt_gated VSS pg_invfall

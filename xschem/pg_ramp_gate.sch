@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {A is share, next to Y, so B and C keep the upper stack charged and ramp_on rises as share falls; 5.04 um as the one clock PMOS that raised ramp_on before; C is 3.78 um to keep the cmp load small. share has no edge while a ramp runs, so no gate input of ramp_on moves between its rise and the stop} -40 -110 0 0 0.2 0.2 {}
+T {A is share_r (share_b inverted), next to Y, so B and C keep the upper stack charged and ramp_on rises as share_r falls; 5.04 um as the one clock PMOS that raised ramp_on before; C is 3.78 um to keep the cmp load small. share_r has no edge while a ramp runs, so no gate input of ramp_on moves between its rise and the stop} -40 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA L=0.35 W=5.04 nf=1 mult=1 ad=1.4616 pd=10.66 as=1.4616 ps=10.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=Y}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=mid2}

@@ -12,10 +12,12 @@ A static NAND takes CLK and `en` (`xgate`, on the switched timing rail), so with
 output sits still and nothing behind it toggles. Its output `clkb_gated` is the inverted clock.
 The share delay runs from `clkb_gated` and gives `clk_delayed`, the clock delayed by about d.
 
-- `ramp_on` comes from one NOR3 gate (`pg_ramp_gate`), `NOT(share OR fired OR cmp)`, with the
-  `share` PMOS next to the output. It rises one gate after `share` falls at CLK rise and falls
-  one gate after `cmp` rises. `share` has no edge while a ramp runs, so no input of the gate
-  moves between the ramp start and the stop. The `fired` latch is
+- `ramp_on` comes from one NOR3 gate (`pg_ramp_gate`), `NOT(share_r OR fired OR cmp)`, with
+  the `share_r` PMOS next to the output. `share_r` is `share_b` inverted by a `pg_invfall`, a
+  copy of `share` that loads neither `share` nor the bootstrap drive. `ramp_on` rises three
+  gates after CLK rise, after `share` has fallen, and falls one gate after `cmp` rises.
+  `share_r` has no edge while a ramp runs, so no input of the gate moves between the ramp
+  start and the stop. The `fired` latch is
   not in the stop path. It keeps `ramp_on` low if `cmp` drops back before the share window.
   The steering itself does not wait for `ramp_on`: the comparator's `stop` output pulls `g_dump`
   to `vcas` one gate ahead of `cmp` (see the stop path below).
@@ -62,7 +64,7 @@ PMOS, and `pg_dffr` is standard-Vt throughout.
 | `pg_ramp_gate` | `ramp_on` | 0.84 (`share`), 0.42, 2.52 (`cmp`) | 5.04, 3.78, 7.56 in series |
 | `pg_nor2` | `fired` latch | 0.42 | 2.52 in series |
 | `pg_inv4` | `share_b` | 1.68 | 5.04 |
-| `pg_invfall`, `pg_invrise` | OUT driver | 1.68, 1.68 | 1.26, 12.6 |
+| `pg_invfall`, `pg_invrise` | OUT driver, `share_r` | 1.68, 1.68 | 1.26, 12.6 |
 | `pg_dly` | share delay, two stages, L = 0.35 um | 0.42 | 0.84 |
 | `pg_invslow` | equaliser delay, low-Vt, L = 0.45 um | 0.42 | 0.84 |
 | `pg_inv1_svt` to `pg_inv8_svt` | enables, clocks, delay buffers | 0.42 to 3.36 | 1.26 to 10.08 |
@@ -295,6 +297,12 @@ the `out2` reset and the extra output inverters, and nothing was taken out elsew
   `NOT(share OR fired OR cmp)`, whose inputs do not move while a ramp runs, and the
   `clkb_delayed` inverter went. The same bench then shows a smooth bow of 0.58 LSB with no
   step, against 1.05 LSB before.
+- **The ramp gate on `share` raised the bootstrap stress.** Its 5 um PMOS on `share` slowed the
+  edge that drives the bootstrap, and `bootstrap_stress` at ss went from 54 to 102 mV (`share`,
+  ss); a 2.52 um or 1.26 um PMOS gave 77 or 55 mV but let `ramp_on` rise 160 to 240 ps after
+  the window's end. The gate now takes `share_r`, `share_b` inverted by its own `pg_invfall`:
+  54.7, 31.7 and 21.3 mV at ss, tt and ff, with `ramp_on` rising 150 to 220 ps after the
+  window's end (`share` bench).
 
 ## Open points
 
