@@ -267,3 +267,28 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
        shorts the preamp outputs.
      - The ``share`` bench prints the preamp's distance from rest at ``ramp_on`` rise: 16 to
        45 mV (differential), far from the 1 mV aim. No row carries it.
+
+Found while closing the corners
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - F24
+     - high
+     - The clock fall kicked every ramp still running at that moment. ``ramp_on`` came from an
+       AOI211 with ``clkb_gated`` next to its output, and at CLK fall the inner node of the
+       clock pair, left at VSS, was shared with the high ``ramp_on``. The dip slowed the ramps
+       of the codes above about 110 at tt, a step of about 0.5 LSB in the transfer, which
+       moved with the clock's duty cycle.
+     - ``ramp_on`` is ``NOT(share_r OR fired OR cmp)``, where ``share_r`` is ``share_b``
+       inverted by its own gate, so no input of the gate moves while a ramp runs.
+     - Bench ``core_linearity`` (outside CI, ``make long``): a smooth bow with no step. The
+       phase generator notes give the runs before and after.
+

@@ -144,6 +144,27 @@ With en low and enb high the header opens, the bias nodes are pulled off, `vcas`
 
 The run takes about 2 CPU seconds at tt.
 
+## Core linearity
+
+`benches/core_linearity.sp` runs the ramp core with its phase generator and a stiff reservoir
+(20 Ohm and 2 pF from an ideal tap source) at 33 start taps from 0.739 to 0.200 V, four cycles
+each, and reads the last cycle. `core_inl_lsb` is the time from `ramp_on` rise to `cmp` rise
+against the measured start voltage, endpoint fit, in the LSB of its own span; `vstart_bend_lsb`
+is the start voltage against the line through the end taps. It has no row yet (the drawn core's
+configuration will carry one) and runs outside CI: `make long BENCH=core_linearity CORNER=tt`,
+about 6 CPU-minutes.
+
+| Run (tt, schematic) | `core_inl_lsb` | `vstart_bend_lsb` | `lsb_ps` |
+|---|---|---|---|
+| final core | 0.257 | 0.306 | 4.943 |
+| share switch body on `vres` (not kept) | 0.478 | 0.330 | 4.938 |
+
+The start voltage falls about 39 mV after `share` falls, while `boost` is pulled from about
+2.1 V to VSS over some 150 ps and the switch's channel charge and overlap kick the ramp. With a
+stiff reservoir that droop bends by 0.31 LSB over the range. Its cause is not found yet. Putting
+the switch's body on `vres` (a deep n-well device) to remove the body effect left the bend at
+0.33 LSB and made the core's own bend worse, because the drain junction then sees the code.
+
 ## Open items
 
 - `ramp_cv` misses its 0.5 fF limit at every corner (2.8 to 3.0 fF). The steering drain and the comparator gate gain capacitance as the ramp rises, and the small share switch no longer offsets them. A balancing n+ junction of about 13 um2 is the planned fix.
