@@ -172,3 +172,25 @@ string draws 5 nA from VREF, the tree 5 nA and the buffer 0.7 nA from VDD.
   drives about 1 kOhm at those frequencies, so its gain there is small and the loop follows
   gm1 / Cc only once gm2 is well above 1 mS. The output device was widened to 80 um and the
   capacitor cut to 0.3 pF, and the nulling resistor raised from 2.5 to 6 kOhm for phase margin.
+
+## The tap and the reservoir in the running circuit
+
+A scratch whole-circuit run at tt (schematic, before the ramp gate change of the phase
+generator) held codes 0, 64, 128, 192 and 255 for 13, 6, 6, 6 and 6 cycles with `vdac`, `vres`,
+`vth`, the ramp and the timing signals saved (37 cycles, 850 s of CPU, 69 ms a point with the
+machine loaded). What it showed:
+
+- The tap at the buffer input is not where the string puts it. Over the last cycle of each
+  code, `vdac` averaged 0.29, 0.90, 0.75, 0.34 and 0.17 mV above the ideal string at the
+  measured VREF (998.8 mV) for codes 0, 64, 128, 192 and 255: a bow of about 0.6 mV, or
+  0.3 LSB, highest mid-range, where the string's Thevenin resistance is highest (about 8 kOhm at
+  the ends and 10.5 kOhm in the middle, by estimate from the unit count). The string alone is
+  linear within 10 uV, so about 0.1 uA flows on average into the selected tap while the
+  circuit runs. Its source (the buffer input, the tree's off switches) is not found yet. The
+  stiffer string of the next stage cuts this bow with its resistance.
+- `vdac` also carries a ripple of 1.4 mV peak to peak at code 0 and 3.1 mV at code 255 within
+  each cycle: the share kick reaching the buffer input through the loop.
+- The reservoir settles with R_iso times C_res, 4 ns. After each 64-code step `vres` covered
+  about 60 % of what was left in each cycle, so the `inl` bench needs six cycles a code. A
+  500 Ohm R_iso would halve that, but the buffer's phase margin at ff falls to 55.6 degrees
+  (`buffer_loop`, ff, scratch copy), under the 60 degree row, so R_iso stays at 1 kOhm.
