@@ -57,13 +57,13 @@ C {lab_pin.sym} 1220 330 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 1220 360 0 0 {name=l37 lab=xg}
 C {lab_pin.sym} 1220 300 0 0 {name=l38 lab=VDD}
 T {xg is pulled to VDD by MXP while share is low, so it never floats; standard-Vt, so a gate at VDDT leaves it off} 1120 400 0 0 0.2 0.2 {}
-T {boost pull-down: the cascode gate on VDD keeps the lower device within VDD when the node is boosted} 1520 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MCAS L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {boost pull-down: the cascode gate on VDD keeps the lower device within VDD when the node is boosted. 4 um over 2 um, so boost falls in well under 0.15 ns and the switch opens at nearly the same moment at every code; half that size bent the start voltage by 0.31 LSB over the range, this size by 0.15 LSB} 1520 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MCAS L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -150 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1620 -150 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 1620 -180 0 0 {name=l45 lab=boost}
 C {lab_pin.sym} 1620 -120 0 0 {name=l46 lab=mid}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 10 0 0 {name=MOFF L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 10 0 0 {name=MOFF L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 10 0 0 {name=l47 lab=share_b}
 C {lab_pin.sym} 1620 10 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 1620 -20 0 0 {name=l49 lab=mid}

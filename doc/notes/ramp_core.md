@@ -62,7 +62,7 @@ The devices, as in the schematic:
 | MBST | pfet_01v8, 4 / 0.15, n-well on `top` | joins `top` to `boost` while `xg` is low |
 | MXNA | nfet_01v8_lvt, 1 / 0.15 | pulls `xg` to `bot` while `share` is high, so MBST sees exactly the capacitor voltage |
 | MXP | pfet_01v8, 0.84 / 0.15 | holds `xg` at VDD while `share` is low |
-| MCAS, MOFF | nfet_01v8_lvt, 2 / 0.15 and 1 / 0.15 | pull `boost` to VSS while `share_b` is high; the cascode gate on VDD keeps MOFF within VDD |
+| MCAS, MOFF | nfet_01v8_lvt, 4 / 0.15 and 2 / 0.15 | pull `boost` to VSS while `share_b` is high; the cascode gate on VDD keeps MOFF within VDD |
 
 The cell keeps its ports (VDD, VSS, `share`, `share_b`, `ramp`, `vres`), so `ramp_core` is unchanged apart from the cell's content. The standard-Vt PMOS see a gate at VDDT (about 0.1 V under VDD) as off, and in power-down (`share` and `share_b` clamped to VSS) every path from VDD ends in an off standard-Vt or low-Vt NMOS, so no low-Vt PMOS leaks from VDD. The power-down current has not been simulated with this cell.
 
@@ -156,14 +156,23 @@ about 6 CPU-minutes.
 
 | Run (tt, schematic) | `core_inl_lsb` | `vstart_bend_lsb` | `lsb_ps` |
 |---|---|---|---|
-| final core | 0.257 | 0.306 | 4.943 |
-| share switch body on `vres` (not kept) | 0.478 | 0.330 | 4.938 |
+| `boost` pull-down 2 / 1 um (MCAS / MOFF) | 0.257 | 0.306 | 4.943 |
+| as above, share switch body on `vres` (not kept) | 0.478 | 0.330 | 4.938 |
+| as above, MXP 1.68 um (not kept) | 0.262 | 0.319 | 4.941 |
+| `boost` pull-down 4 / 2 um, final | 0.292 | 0.150 | 4.953 |
+| `boost` pull-down 8 / 4 um (not kept) | 0.244 | 0.178 | |
 
 The start voltage falls about 39 mV after `share` falls, while `boost` is pulled from about
 2.1 V to VSS over some 150 ps and the switch's channel charge and overlap kick the ramp. With a
-stiff reservoir that droop bends by 0.31 LSB over the range. Its cause is not found yet. Putting
-the switch's body on `vres` (a deep n-well device) to remove the body effect left the bend at
-0.33 LSB and made the core's own bend worse, because the drain junction then sees the code.
+stiff reservoir that droop bent by 0.31 LSB over the range with the first `boost` pull-down.
+Putting the switch's body on `vres` (a deep n-well device) to remove the body effect left the
+bend at 0.33 LSB and made the core's own bend worse, because the drain junction then sees the
+code, and a wider MXP changed nothing. The bend comes from the turn-off itself: the switch
+opens when `boost` has fallen to about `vres` plus a threshold, which it reaches sooner at the
+high codes, so the split of its channel charge moves with the code. A pull-down of twice the
+width halved the bend. With it the `share` bench reads `share_injection` of 0.021, 0.008 and
+0.054 LSB at tt, ss and ff (0.080, 0.075 and 0.092 before), with `share_settle` and
+`bootstrap_stress` as before (scratch copies, `signoff sim`, schematic).
 
 ## Open items
 
