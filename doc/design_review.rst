@@ -258,8 +258,9 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - At ff the share current through ``R_iso`` lifts the start voltage and leaves a pedestal
        of 0.17 V.
      - Code taps of 0.200 to 0.739 V at the buffer input and ``vth`` at 0.959 V.
-     - The ``share`` bench reads a code-0 start voltage of 0.730 V at every corner, a pedestal
-       of 0.23 V. Row ``function`` at ff: no errors.
+     - The ``share`` bench reads code-0 start voltages of 0.697, 0.709 and 0.687 V at tt, ss
+       and ff, pedestals of 0.26, 0.25 and 0.27 V below ``vth``. Row ``function`` at ff: no
+       errors.
    * - F23
      - medium
      - An equaliser released at ramp start leaves the preamp settling at the code-0 crossing.

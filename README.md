@@ -56,8 +56,8 @@ switch opens, 75 uA is steered onto the ramp, and the comparator fires when the 
 `vth` (a string tap at 0.96 V). The comparator then steers the current to a dump, and the ramp
 holds until the share window, which starts a delay d after CLK falls and ends at the next CLK
 rise. A bootstrapped switch, whose gate sits one supply above the reservoir, shares the ramp
-with the 4 pF reservoir and so sets the next start voltage (about 0.73 V at code 0 and 0.24 V
-at code 255 after the switch's injection, from taps of 0.739 and 0.200 V).
+with the 4 pF reservoir and so sets the next start voltage (about 0.70 V at code 0 and 0.21 V
+at code 255 at tt after the switch's injection, from taps of 0.739 and 0.200 V).
 
 ## Results
 
