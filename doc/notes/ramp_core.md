@@ -113,7 +113,7 @@ The preamp rest is read against two more ramp cores in the testbench, held stati
 
 ### Open items at the share switch
 
-- `bootstrap_stress` is 53.5 mV at ss against 50 mV. The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS.
+- `bootstrap_stress` is about 54 mV at ss against 50 mV. The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS. Three attempts are recorded: the first cut read 117 to 144 mV, gating MXNA by `share` with one 1 um device gave 53.5 mV, and a third, MXP back at 0.42 um with the stronger `boost` pull-down, gave 53.9 mV at ss (scratch copy, `share`, schematic). That third run also read `share_settle` of 0.109 LSB at ff (0.150 with MXP at 0.84 um) but `share_injection` of 0.091 LSB at ff (0.054), so MXP stayed at 0.84 um.
 - `share_settle` is 0.165 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion and add injection.
 - `share_injection` is 0.172 LSB at ss, from the turn-off order described above.
 - The internal nets of the cell carry no wire-load estimate, and the MIM bottom plate's capacitance to the substrate is not in the kit model.
