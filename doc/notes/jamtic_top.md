@@ -64,7 +64,7 @@ voltage.
 | `transfer` | 60 | codes 0, 1, 64, 127, 128, 192, 254, 255 | `errors`, `span_ns`, `lsb_ps`, `power_mw`, `stop_margin_ns`, `hold_level_v` |
 | `inl` | 206 | code 0 for 13 cycles, then the other 32 test codes for 6 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
 | `numerics` | 3 x 24 | codes 0 and 255 for 12 cycles each | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
-| `wakeup` | 2 x 100 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
+| `wakeup` | 2 x 140 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
 | `ripple` | 60 | code 128, 10 mV at 10 MHz on VDD from 41 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
 
 `errors` counts the cycles without exactly one OUT edge, the cycles with a wrong OUT_DIV2
@@ -82,14 +82,26 @@ In `inl` a code counts as settled when its last two cycles differ by at most 0.1
 the bench fails otherwise. After an 8-code step the first circuit's delay moved by about 18,
 11.5, 5, 1.7 and 0.3 ps in the following cycles, so each cycle takes at most about a third
 of what is left. At 0.1 LSB between the last two cycles, the rest is then about 0.05 LSB and
-the mean of the last two stays within 0.1 LSB of the settled value. Six cycles a code (five
-of them at the new code) are enough for that, which `settle_change_lsb` shows for every run.
+the mean of the last two stays within 0.1 LSB of the settled value. Six cycles a code were
+meant to be enough for that.
+
+They are not for this circuit. In the three runs with the clock-free ramp gate (`make long`,
+tt, ss and ff, about 87 CPU-minutes each) the step of 8 codes reached the delay over two
+cycles (about 16 and 14 ps at tt, 12 and 20 ps at ss) and then settled by about half of what
+was left each cycle, so the last two cycles of a code still differed by a median of 0.19 LSB
+at tt and ff and 0.27 LSB at ss, and every run failed the rule. At ss code 0 was still moving
+by 7 ps a cycle after its 11 cycles from the operating point. The slow parts are the reservoir
+(R_iso times C_res, 4 ns) and, at ss, the tree path (see the DAC notes). Read from the last
+cycle of each code, unsettled, the endpoint fit gave 1.69 LSB at tt (a bow highest near code
+112), 4.47 LSB at ss, where the unsettled code-0 endpoint tilts the whole line, and 0.87 LSB at
+ff. The ramp core alone bends by 0.29 LSB (`core_linearity`, tt), so most of the bow comes
+from the DAC side and from the unsettled ends.
 
 `wakeup` raises EN at 1.5 ns while CLK is high, with the reservoir at 0 V and IBIAS ramping
 from 0 to 10 uA over the next 50 ns. The settling time is measured from EN to the end of the
 last cycle whose delay is missing or more than 1 LSB from the mean of the last three cycles.
-The run must go on for at least 100 ns after that, or it fails as unsettled. A run of 100
-cycles can show up to about 300 ns, and a slower design needs a longer run.
+The run must go on for at least 100 ns after that, or it fails as unsettled. A run of 140
+cycles can show up to about 460 ns, and a slower design needs a longer run.
 
 `ripple` fits an offset, a linear drift and a 10 MHz sine to the delays of the two ripple
 periods by least squares. `delay_pp_ps` is the peak-to-peak of the delays once the offset and
@@ -129,6 +141,11 @@ the numerical scatter means that something other than the ripple moves the delay
   at tt, ss and ff.
 - **The INL and wake-up benches do not fit CI.** A whole-circuit cycle costs 25 to
   30 CPU-seconds at reltol = 1e-4 with eight runs sharing the machine, so eight `inl` runs of
-  205 cycles and three `wakeup` runs of 200 cycles alone would take over two hours of wall
+  205 cycles and three `wakeup` runs of 280 cycles alone would take over two hours of wall
   time. Both benches moved to `benches/long.toml`, run by `make long`, and their rows stand in
   `signoff/pending`.
+- **The first wake-up deck was too short.** 100 cycles a code left only 60 ns of settled delay
+  after the 336 ns it showed at tt, under the 100 ns the post script asks for. The deck now runs
+  140 cycles a code. On the circuit before the ramp gate change it read 343.6, 287.7 and
+  387.6 ns at tt, ss and ff (the later of codes 0 and 255; code 0 at 311.6, 267.7 and
+  343.6 ns), about 95 CPU-minutes a corner (`make long BENCH=wakeup`).
