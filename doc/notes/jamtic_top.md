@@ -62,7 +62,7 @@ voltage.
 | Bench | Cycles | Stimulus | Figures |
 |---|---|---|---|
 | `transfer` | 60 | codes 0, 1, 64, 127, 128, 192, 254, 255 | `errors`, `span_ns`, `lsb_ps`, `power_mw`, `stop_margin_ns`, `hold_level_v` |
-| `inl` | 206 | code 0 for 13 cycles, then the other 32 test codes for 6 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
+| `inl` | 346 | code 0 for 25 cycles, then the other 32 test codes for 10 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
 | `numerics` | 3 x 24 | codes 0 and 255 for 12 cycles each | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
 | `wakeup` | 2 x 140 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
 | `ripple` | 60 | code 128, 10 mV at 10 MHz on VDD from 41 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
