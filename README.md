@@ -63,42 +63,45 @@ at code 255 at tt after the switch's injection, from taps of 0.739 and 0.200 V).
 
 Every figure below is a schematic figure: the blocks are transistors with junction areas
 and estimated wire loads, and nothing is drawn yet. Unless the row says otherwise, each comes
-from the whole `signoff run` of a clean clone on this machine (`bash .ci/run`, 63 minutes of wall
-time) on the named bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high
-resistors and capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not
-built yet, are listed in `signoff/pending` with their reasons.
+from the whole `signoff run` of a clean clone on this machine (`bash .ci/run`, 65 minutes of wall
+time, on the commit that took `share_injection` off the pending list) on the named bench at the
+named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and capacitors, ff
+1.98 V and 105 C with low ones). Rows that are not met, or not built yet, are listed in
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | function (cycles in error) | 0 | 0 | 0 | 0 | `transfer` |
-| full-scale span | 1.0 to 1.6 ns | 1.174 ns | 1.361 ns | 1.022 ns | `transfer` |
-| LSB | about 5 ps | 4.60 ps | 5.34 ps | 4.01 ps | `transfer` |
-| active power at 250 MHz | 1.5 mW at tt | 1.446 mW | 1.145 mW | 1.856 mW | `transfer` |
-| INL, endpoint fit, 33 codes | 1 LSB | 1.85 LSB, unmet (outside CI) | not run | not run | `inl` |
-| supply ripple, code 128 | 8 ps | 18.6 ps, unmet | 39.6 ps, unmet | 14.1 ps, unmet | `ripple` |
-| power-down current | 5 uA at ff | | | 0.064 uA | `powerdown` |
-| wake-up, codes 0 and 255 | 500 ns | 336 ns, run too short (outside CI) | not run | not run | `wakeup` |
+| full-scale span | 1.0 to 1.6 ns | 1.176 ns | 1.356 ns | 1.026 ns | `transfer` |
+| LSB | about 5 ps | 4.61 ps | 5.32 ps | 4.02 ps | `transfer` |
+| active power at 250 MHz | 1.5 mW at tt | 1.434 mW | 1.137 mW | 1.839 mW | `transfer` |
+| INL, endpoint fit, 33 codes | 1 LSB | 1.69 LSB, not settled (outside CI) | 4.47 LSB, not settled (outside CI) | 0.87 LSB, not settled (outside CI) | `inl` |
+| supply ripple, code 128 | 8 ps | 17.2 ps, unmet | 26.4 ps, unmet | 13.8 ps, unmet | `ripple` |
+| power-down current | 5 uA at ff | | | 0.072 uA | `powerdown` |
+| wake-up, codes 0 and 255 | 500 ns | 343.6 ns (outside CI) | 287.7 ns (outside CI) | 387.6 ns (outside CI) | `wakeup` |
 | buffer phase margin | 60 deg | 75.7 deg | 78.6 deg | 64.0 deg | `buffer_loop` |
 | buffer unity-gain frequency | 50 MHz | 77.7 MHz | 101.6 MHz | 62.1 MHz | `buffer_loop` |
 | buffer loop gain, codes 0 and 255 | 70 dB | 81.8 dB | 83.8 dB | 75.1 dB | `headroom` |
-| numerical agreement of three solver runs | 0.1 LSB | 0.112 LSB, unmet | 0.32 LSB, unmet | 0.170 LSB, unmet | `numerics` |
-| stop margin before the share window | 0.1 ns | 0.290 ns | 0.288 ns | 0.406 ns | `transfer` |
-| hold level above `vth` | 0.25 V | 0.270 V, unmet | 0.266 V, unmet | 0.293 V, unmet | `transfer` |
-| ramp settling in the share window | 0.1 LSB | 0.089 LSB | 0.064 LSB | 0.165 LSB, unmet | `share` |
-| bootstrap stress above VDD | 50 mV | 31.1 mV | 53.5 mV, unmet | 19.8 mV | `share` |
-| non-linear share injection | 0.1 LSB | 0.003 LSB | 0.172 LSB, unmet | 0.003 LSB | `share` |
+| numerical agreement of three solver runs | 0.1 LSB | 0.255 LSB, unmet | 0.204 LSB, unmet | 0.185 LSB, unmet | `numerics` |
+| stop margin before the share window | 0.1 ns | 0.150 ns | 0.129 ns | 0.278 ns | `transfer` |
+| hold level above `vth` | 0.25 V | 0.266 V, unmet | 0.264 V, unmet | 0.286 V, unmet | `transfer` |
+| ramp settling in the share window | 0.1 LSB | 0.079 LSB | 0.059 LSB | 0.150 LSB, unmet | `share` |
+| bootstrap stress above VDD | 50 mV | 31.8 mV | 54.4 mV, unmet | 21.7 mV | `share` |
+| non-linear share injection | 0.1 LSB | 0.021 LSB | 0.008 LSB | 0.054 LSB | `share` |
 | ramp node capacitance change | 0.5 fF | 2.84 fF, unmet | 2.77 fF, unmet | 3.04 fF, unmet | `ramp_cv` |
 | toggle gain spread, 11 pairs | 0.1 % | 57.2 %, unmet | 49.7 %, unmet | 71.1 %, unmet | `toggle` |
-| random jitter, estimate from .noise (stretch) | 0.5 ps | 3.8 ps | 8.8 ps | 3.2 ps | `jitter` |
+| random jitter, estimate from .noise (stretch) | 0.5 ps | 3.8 ps | 8.9 ps | 3.2 ps | `jitter` |
 
-The INL and wake-up rows come from one run each at tt outside CI (`make long`), made beside the
-CI run. The INL bench's post script failed that run as unsettled at code 255, because the deck
-ended one cycle early at the last code (mended since), and the figure is the endpoint fit of
-the last cycle of each code. The wake-up figure is the later of the two codes (308 ns at code 0),
-but the 402 ns run leaves only 60 ns of settled delay after it, so the post script fails it.
-The numerics figure at ss comes from the CI run's waveforms with the mended post script, because
-in that run the CLK edge itself moved by 1.4 ps between the three solver runs and the post
-script of the time stopped. The jitter figure is an estimate from three .noise runs (ramp
+The INL and wake-up rows come from runs outside CI (`make long`), one a corner, on earlier
+commits of this circuit. The wake-up runs (140 cycles a code) come from the circuit before the
+ramp gate changed; each shows more than 100 ns of settled delay after its figure. The INL runs
+come from the circuit with the new ramp gate but before the stronger share switch pull-down,
+with six cycles a code: the post script failed all three as unsettled, because the last two
+cycles of a code still differed by a median of 0.19 to 0.27 LSB, and the figures are the
+endpoint fit of the last cycle of each code. At ss the code-0 endpoint was still moving by 7 ps
+a cycle, which tilts the whole line. The deck now holds code 0 for 25 cycles and each code for
+10. The numerics figures are mostly the step from reltol 1e-4 to 5e-5 (KLU against Sparse:
+0.119, 0.070 and 0.052 LSB). The jitter figure is an estimate from three .noise runs (ramp
 current over the longest ramp, kT/C of the ramp when the share switch opens, and the
 comparator preamp at its trip point, integrated from 1 kHz), because ngspice has no periodic
 noise analysis. The power-down figure counts VDD, VREF and IBIAS with 24 kit reset flops
@@ -106,28 +109,29 @@ standing in for the sequencer.
 
 ### Simulation cost
 
-CPU time of each bench in the CI run above (one ngspice thread a run, eight runs and the two
-runs outside CI sharing the 8 cores). The analysis time is ngspice's own figure and leaves out
+CPU time of each bench in the CI run above (one ngspice thread a run, eight runs sharing the
+8 cores) and of the runs outside CI. The analysis time is ngspice's own figure and leaves out
 the 65 to 75 s it spends expanding the kit's subcircuits; where a deck does not report it, the
 wall time of the run is given. A whole-circuit time point costs about 38 ms when ngspice runs
-alone and 85 to 100 ms with the machine loaded.
+alone and 65 to 105 ms with the machine loaded.
 
 | Bench | Simulated | Time at tt | Time points | ms per point |
 |---|---|---|---|---|
-| `transfer` | 60 cycles | 1835 s | 19340 | 95 |
-| `ripple` | 60 cycles | 1762 s | 18672 | 94 |
-| `numerics` | 3 x 24 cycles | 1801 s | 25782 | 70 |
-| `inl` (outside CI) | 205 cycles | 5347 s | 65246 | 82 |
-| `wakeup` (outside CI) | 2 x 100 cycles | 4637 s | 59617 | 78 |
-| `toggle` | 1584 ns of the DAC path | 2037 s wall | | |
-| `powerdown` (at ff) | 60 ns | 139 s wall | | |
-| `share` | 3 x 6 cycles of the ramp core | 147 s wall | | |
+| `transfer` | 60 cycles | 1985 s | 19094 | 104 |
+| `ripple` | 60 cycles | 1823 s | 18518 | 98 |
+| `numerics` | 3 x 24 cycles | 1904 s | 25596 | 74 |
+| `inl` (outside CI, six cycles a code) | 205 cycles | 5210 s | 64866 | 80 |
+| `wakeup` (outside CI) | 2 x 140 cycles | 5653 s | 85001 | 67 |
+| `toggle` | 1584 ns of the DAC path | 1974 s wall | | |
+| `powerdown` (at ff) | 60 ns | 171 s wall | | |
+| `share` | 3 x 6 cycles of the ramp core | 107 s wall | | |
+| `core_linearity` (outside CI) | 33 x 4 cycles of the ramp core | about 6 minutes wall | | |
 | `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | a few seconds each | | |
 
-The whole `signoff run` took 3680 s in its spec check and 94 s in its fault check. `inl` at
-three corners and five mismatch samples (eight runs of about 90 CPU-minutes) and `wakeup` at
-three corners would add about 16 CPU-hours, which does not fit the two-hour CI limit, so both
-run outside CI and their rows stay in `signoff/pending`.
+The whole `signoff run` took 3745 s in its spec check and 134 s in its fault check. `inl` at
+three corners and five mismatch samples (eight runs, now 346 cycles each) and `wakeup` at three
+corners would add over 20 CPU-hours, which does not fit the CI time limit, so both run outside
+CI and their rows stay in `signoff/pending`.
 
 ## Sign-off
 
@@ -147,8 +151,9 @@ the machine. Two commands do all set-up:
 | `make test` | installs the same packages if needed and runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 
 `make signoff` runs the whole sign-off. `make long BENCH=inl CORNER=tt` runs one of the benches
-that are over the CI time budget (`inl` and `wakeup`, listed in `benches/long.toml`) with a
-150-minute limit. `bash .ci/run` does what CI does: it installs the Python packages, builds every
+kept out of CI (`inl` and `wakeup`, over the CI time budget, and the design bench
+`core_linearity` of the ramp core, which has no row yet; all listed in `benches/long.toml`) with
+a 240-minute limit. `bash .ci/run` does what CI does: it installs the Python packages, builds every
 netlist from source, runs the tests and the whole sign-off, and prints the open items.
 
 ## Layout of the repository
