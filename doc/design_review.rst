@@ -191,8 +191,8 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - Every transient bench runs KLU at reltol = 1e-4 (set once in ``benches/fixture.inc``).
        The ``numerics`` bench runs the whole circuit at codes 0 and 255 with KLU, with Sparse
        and with KLU at half the reltol.
-     - Own row ``numerics``, unmet: 0.112, 0.32 and 0.170 LSB at tt, ss and ff, most of it
-       between reltol 1e-4 and 5e-5 (KLU against Sparse 0.042, 0.21 and 0.076 LSB). Listed in
+     - Own row ``numerics``, unmet: 0.255, 0.204 and 0.185 LSB at tt, ss and ff, most of it
+       between reltol 1e-4 and 5e-5 (KLU against Sparse 0.119, 0.070 and 0.052 LSB). Listed in
        ``signoff/pending``.
    * - F14
      - high
@@ -203,10 +203,11 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
        tap. The comparator's output is held reset for the whole share window, so ``cmp``
        falls before the next CLK rise at ss.
      - Row ``function``: no errors at tt, ss and ff (``transfer``). Own rows ``share_settle``
-       (0.088, 0.066 and 0.167 LSB, unmet at ff) and ``bootstrap_stress`` (30.9, 52.8 and
-       19.8 mV, unmet at ss), bench ``share``. The planted fault ``bootstrap_cap_tenth``
-       reads 270 LSB of ``share_settle`` at ss, but the fault check cannot judge it while
-       the row already fails at ff, so it is listed.
+       (0.079, 0.059 and 0.150 LSB, unmet at ff), ``bootstrap_stress`` (31.8, 54.4 and
+       21.7 mV, unmet at ss) and ``share_injection`` (0.021, 0.008 and 0.054 LSB), bench
+       ``share``. The planted fault ``bootstrap_cap_tenth`` reads 792 LSB of ``share_settle``
+       at ss, but the fault check cannot judge it while the row already fails at ff, so it is
+       listed.
    * - F15
      - high
      - At ss code 255 was still charging when the share window opened, so the window and not
@@ -214,9 +215,10 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - ``cmp`` enters the ``ramp_on`` gate directly, a lightly loaded copy (``stop``) pulls
        the dump gate one stage after the comparator, and the share delay grew to three
        standard-Vt delay cells and three small inverters.
-     - Own row ``stop_margin``: 0.290, 0.289 and 0.405 ns (``transfer``). Own row
-       ``hold_level``: 0.270, 0.266 and 0.293 V against 0.25 V, unmet, because the comparator
-       takes about 0.6 ns at ss. Listed.
+     - Own row ``stop_margin``: 0.150, 0.129 and 0.278 ns (``transfer``); the ramp gate of
+       F24 starts the ramps about 0.1 ns later than before. Own row ``hold_level``: 0.266,
+       0.264 and 0.286 V against 0.25 V, unmet, because the comparator takes about 0.6 ns at
+       ss. Listed.
    * - F16
      - high
      - The binary tree kicks the string by the level that a step toggles, so the toggle gain

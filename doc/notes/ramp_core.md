@@ -82,15 +82,16 @@ From the `share` bench in the whole `signoff run` of this design (schematic, one
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `share_settle_lsb` | 0.1 | 0.089 | 0.064 | 0.165, unmet |
-| `bootstrap_stress_mv` | 50 | 31.1 | 53.5, unmet | 19.8 |
-| `share_injection_lsb` | 0.1 | 0.003 | 0.172, unmet | 0.003 |
-| `switch_gate_peak_v` (above VDD) | | 0.596 | 0.633 | 0.528 |
-| `preamp_rest_mv` (codes 0 / 128 / 255) | | 20.4 / 17.8 / 16.1 | 45.5 / 38.8 / 31.9 | 38.6 / 35.0 / 34.0 |
-| `lsb_mv` at the ramp | | 1.938 | 1.891 | 1.970 |
-| `vstart_bend_lsb` | | -0.17 | -0.46 | -0.13 |
+| `share_settle_lsb` | 0.1 | 0.079 | 0.059 | 0.150, unmet |
+| `bootstrap_stress_mv` | 50 | 31.8 | 54.4, unmet | 21.7 |
+| `share_injection_lsb` | 0.1 | 0.021 | 0.008 | 0.054 |
+| `switch_gate_peak_v` (above VDD) | | 0.551 | 0.609 | 0.454 |
+| `preamp_rest_mv` (codes 0 / 255) | | 20.3 / 6.9 | 32.5 / 13.3 | 36.6 / 10.5 |
+| `lsb_mv` at the ramp | | 1.925 | 1.886 | 1.952 |
+| `vstart_bend_lsb` | | -0.09 | -0.03 | -0.18 |
+| `vstart0_v` / `vstart255_v` | | 0.697 / 0.206 | 0.709 / 0.228 | 0.687 / 0.189 |
 
-A run takes about 2 CPU-minutes at tt.
+A run takes under 2 CPU-minutes at tt.
 
 The settling figure is mostly tracking lag. The ramp settles to within a few tenths of a mV of `vres` in about 0.3 ns, and then follows the recovering reservoir about 20 ps behind it. The lag is proportional to the reservoir's slope, which is steepest at ff.
 
@@ -114,8 +115,8 @@ The preamp rest is read against two more ramp cores in the testbench, held stati
 ### Open items at the share switch
 
 - `bootstrap_stress` is about 54 mV at ss against 50 mV. The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS. Three attempts are recorded: the first cut read 117 to 144 mV, gating MXNA by `share` with one 1 um device gave 53.5 mV, and a third, MXP back at 0.42 um with the stronger `boost` pull-down, gave 53.9 mV at ss (scratch copy, `share`, schematic). That third run also read `share_settle` of 0.109 LSB at ff (0.150 with MXP at 0.84 um) but `share_injection` of 0.091 LSB at ff (0.054), so MXP stayed at 0.84 um.
-- `share_settle` is 0.165 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion and add injection.
-- `share_injection` is 0.172 LSB at ss, from the turn-off order described above.
+- `share_settle` is 0.150 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion and add injection.
+- `share_injection` was 0.172 LSB at ss from the turn-off order described above. With `ramp_on` later than the switch's turn-off and the stronger `boost` pull-down it is 0.021, 0.008 and 0.054 LSB.
 - The internal nets of the cell carry no wire-load estimate, and the MIM bottom plate's capacitance to the substrate is not in the kit model.
 
 ## Comparator
