@@ -95,7 +95,7 @@ A run takes under 2 CPU-minutes at tt.
 
 The settling figure is mostly tracking lag. The ramp settles to within a few tenths of a mV of `vres` in about 0.3 ns, and then follows the recovering reservoir about 20 ps behind it. The lag is proportional to the reservoir's slope, which is steepest at ff.
 
-The injection is read as the change of `ramp` minus `vres` from the share falling edge to the `ramp_on` rising edge, so it contains the steering kick that starts within that time as well. It is 5 to 7.6 mV over the corners and codes. At ss it falls from 7.6 mV at code 0 to 6.3 mV at code 255 and bends by 0.33 mV at code 128. At turn-off MBST stays on until MXP has lifted `xg` from `bot`, which sits at `vres`, so the switch opens a little later at the low codes.
+The injection is read as the change of `ramp` minus `vres` from the share falling edge to the `ramp_on` rising edge, so it contains the steering kick that starts within that time as well. Now that `ramp_on` rises after the switch has opened, it holds the whole turn-off droop: 36.9, 34.3 and 31.7 mV at codes 0, 128 and 255 at tt, 28.8 to 24.0 mV at ss and 46.4 to 40.1 mV at ff (CI run). Before, `ramp_on` rose while `boost` was still falling, so only part of the droop was in it (5 to 7.6 mV) and the ramp current ran into the reservoir for a moment. At turn-off MBST stays on until MXP has lifted `xg` from `bot`, which sits at `vres`, and the switch opens once `boost` has fallen to about `vres` plus a threshold, so the droop moves with the code; its straight part only moves the gain.
 
 The preamp rest is read against two more ramp cores in the testbench, held static just below and just above the expected start voltage, interpolated at the measured one.
 
