@@ -144,7 +144,11 @@ taken over the last 40 ns of a 231 ns run, after VDDT has settled.
 | VDDT ripple at 250 MHz, peak to peak | 5.6 mV | 4.6 mV | 6.1 mV |
 | Gray code registered correctly | yes | yes | yes |
 
-The tt run takes 186 s of CPU time.
+The tt run takes 186 s of CPU time. The figures of this table and the next predate the
+ramp gate without a clock input: `ramp_on` now rises after `share_b` and `share_r`, about
+0.1 ns later than the table gives and 150 to 220 ps after the share window's end (`share`
+bench), and the stop margin in the whole circuit fell accordingly (`transfer`: 0.150, 0.129 and
+0.278 ns at tt, ss and ff).
 
 Power-down leakage of `phase_gen`, `vddt_filter` and `code_reg` together at ff, 105 C,
 1.98 V, from an operating point with EN low (scratch run): 12.5 nA from VDD and 0.35 nA
@@ -163,7 +167,7 @@ counts.
 
 The comparator's `out2` drives a chain of inverters on `vddt_out`, its own headed VDDT rail:
 a light first inverter (`out3`), then `out4` on a 3 um NMOS, and from `out4` two drivers in
-parallel. One lifts `cmp` (6 um PMOS, about 45 fF of AOI211, `fired` latch and OUT driver
+parallel. One lifts `cmp` (6 um PMOS, about 45 fF of ramp gate, `fired` latch and OUT driver
 inputs). The other lifts `stop` (3 um PMOS), which only drives an 8 um NMOS in
 `ramp_steer_drv` that pulls `g_dump` to `vcas`. So the dump device starts to conduct while
 `cmp` is still pulling `ramp_on` down, and `ramp_on` falling then lifts `g_ramp` through a
