@@ -163,6 +163,17 @@ about 6 CPU-minutes.
 | `boost` pull-down 4 / 2 um, final | 0.292 | 0.150 | 4.953 |
 | `boost` pull-down 8 / 4 um (not kept) | 0.244 | 0.178 | |
 
+The final core at the three corners (`make long BENCH=core_linearity`, one run a corner):
+
+| Corner | `core_inl_lsb` | `vstart_bend_lsb` | `lsb_ps` | start voltages, code 0 / 255 |
+|---|---|---|---|---|
+| tt | 0.292 | 0.150 | 4.953 | 0.697 / 0.164 V |
+| ss | 0.375 | 0.082 | 5.740 | 0.707 / 0.172 V |
+| ff | 0.059 | 0.247 | 4.260 | 0.686 / 0.155 V |
+
+With the stiff reservoir of this bench the start voltages sit lower than in the whole circuit,
+where the share current lifts the reservoir.
+
 The start voltage falls about 39 mV after `share` falls, while `boost` is pulled from about
 2.1 V to VSS over some 150 ps and the switch's channel charge and overlap kick the ramp. With a
 stiff reservoir that droop bent by 0.31 LSB over the range with the first `boost` pull-down.
