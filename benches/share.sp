@@ -5,59 +5,16 @@
 .include ../spice/dac_buffer.spice
 .include ../spice/vddt_filter.spice
 
-.options klu reltol=1e-4
+.include core_fixture.inc
 
 * code taps at the buffer input, codes 0, 128 and 255
 .param tap0=0.739 tap128=0.4685 tap255=0.200
 
-* supplies, the drivers on their own
-Vdd VDD 0 {vdd}
-Vdrv vdrv 0 {vdd}
-Xfilter VDD 0 VDDT vddt_filter
-
-* clock and enable through kit buffers
-Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-Ven en_src 0 {vdd}
-Xclk_drv clk_src 0 0 vdrv vdrv CLK sky130_fd_sc_hd__buf_4
-Xen_drv en_src 0 0 vdrv vdrv EN sky130_fd_sc_hd__buf_2
-
-* bias sinks as the bias block makes them
-Ibias VDD nbias {ibias}
-Xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmirror_ramp ib_ramp nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmirror_cmp ib_cmp nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmirror_buf ib_buf nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* code tap and vth tap through string-like source resistances
+* code tap through a string-like source resistance, the buffer and its bias sink
 Vtap tap 0 {tap0}
 Rtap tap vdac 10k
-Vvth vth_tap 0 0.959
-Rvth vth_tap vth 3.5k
-
-* the block and its neighbours
-Xphase VDD VDDT 0 CLK EN cmp ramp_on share share_b eq en_core enb_core clk_code OUT OUT_DIV2
-+ CLK_SEQ phase_gen
-Xramp VDD VDDT 0 en_core enb_core ib_ramp ib_cmp vres vth ramp_on share share_b eq cmp ramp_core
+Xmirror_buf ib_buf nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbuffer VDD 0 en_core enb_core ib_buf vdac vres dac_buffer
-
-* wire loads as in the top level
-Cw_vdac vdac 0 8f
-Cw_vres vres 0 10f
-Cw_vth vth 0 12f
-Cw_cmp cmp 0 3f
-Cw_ramp_on ramp_on 0 4f
-Cw_share share 0 4f
-Cw_share_b share_b 0 4f
-Cw_eq eq 0 3f
-Cw_en en_core 0 30f
-Cw_enb enb_core 0 30f
-
-* output loads
-Xout_load OUT 0 0 vdrv vdrv out_buffered sky130_fd_sc_hd__buf_2
-Xdiv2_load OUT_DIV2 0 0 vdrv vdrv div2_buffered sky130_fd_sc_hd__buf_2
-Cout OUT 0 20f
-Cdiv2 OUT_DIV2 0 20f
-Cclk_seq CLK_SEQ 0 30f
 
 * comparator rest references
 * Two more ramp cores sit with the share switch closed and the ramp off, their ramps held
@@ -77,11 +34,6 @@ Xrest_lo VDD VDDT 0 en_core enb_core ib_rest_lo icmp_rest_lo vres_lo vth_rest 0 
 + ramp_core
 Xrest_hi VDD VDDT 0 en_core enb_core ib_rest_hi icmp_rest_hi vres_hi vth_rest 0 VDDT 0 0 cmp_hi
 + ramp_core
-
-* Start the timing supply near its loaded level, because the operating point sees no
-* switching current and the filter settles with a 40 ns constant.
-.ic v(VDDT)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
-+ v(Xphase.vddt_gated)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
 
 .control
 set num_threads=1
