@@ -94,7 +94,7 @@ named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and 
 
 The INL and wake-up rows come from runs outside CI (`make long`), one a corner, on earlier
 commits of this circuit. The wake-up runs (140 cycles a code) come from the circuit before the
-ramp gate changed; each shows more than 100 ns of settled delay after its figure. The INL runs
+ramp gate changed; each shows more than 100 ns of settled delay after its figure. On the final circuit the code-255 halves of the same deck read 339.6, 291.7 and 383.6 ns, judged with the LSB of the CI transfer run (the code-0 halves had not ended when these figures were taken). The INL runs
 come from the circuit with the new ramp gate but before the stronger share switch pull-down,
 with six cycles a code: the post script failed all three as unsettled, because the last two
 cycles of a code still differed by a median of 0.19 to 0.27 LSB, and the figures are the

@@ -148,4 +148,5 @@ the numerical scatter means that something other than the ripple moves the delay
   after the 336 ns it showed at tt, under the 100 ns the post script asks for. The deck now runs
   140 cycles a code. On the circuit before the ramp gate change it read 343.6, 287.7 and
   387.6 ns at tt, ss and ff (the later of codes 0 and 255; code 0 at 311.6, 267.7 and
-  343.6 ns), about 95 CPU-minutes a corner (`make long BENCH=wakeup`).
+  343.6 ns), about 95 CPU-minutes a corner (`make long BENCH=wakeup`). On the final circuit the
+  code-255 halves read 339.6, 291.7 and 383.6 ns, judged with the LSB of the CI transfer run.
