@@ -100,7 +100,8 @@ with six cycles a code: the post script failed all three as unsettled, because t
 cycles of a code still differed by a median of 0.19 to 0.27 LSB, and the figures are the
 endpoint fit of the last cycle of each code. At ss the code-0 endpoint was still moving by 7 ps
 a cycle, which tilts the whole line. The deck now holds code 0 for 25 cycles and each code for
-10. The numerics figures are mostly the step from reltol 1e-4 to 5e-5 (KLU against Sparse:
+10; at ss that run on the final circuit nearly settles (three codes over the 0.1 LSB rule) and reads
+2.11 LSB, rising steeply over codes 0 to 40. The numerics figures are mostly the step from reltol 1e-4 to 5e-5 (KLU against Sparse:
 0.119, 0.070 and 0.052 LSB). The jitter figure is an estimate from three .noise runs (ramp
 current over the longest ramp, kT/C of the ramp when the share switch opens, and the
 comparator preamp at its trip point, integrated from 1 kHz), because ngspice has no periodic
