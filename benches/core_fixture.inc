@@ -3,7 +3,9 @@
 * ib_buf's sink where it has a buffer.
 
 * Tolerances aimed at 0.1 LSB of numerical error on a delay (the numerics bench measures it).
-.options klu reltol=1e-4
+* With the default trtol of 7, reltol 1e-4 and 5e-5 differed by up to 1.2 ps at tt. A trtol
+* of 3 tightens the step control for about 1.4 times the time points.
+.options klu reltol=1e-4 trtol=3
 
 * supplies, the drivers on their own
 Vdd VDD 0 {vdd}

@@ -10,24 +10,30 @@ Ribias IBIAS 0 10Meg
 
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
-* code sources written by tools/code_schedule.py 0:12 255:12
-Vcode code_sched 0 pwl(0.0000n 0 49.5000n 0 49.5010n 255)
-Vbit0 code_in0 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd})
-Vbit1 code_in1 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd})
-Vbit2 code_in2 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd})
-Vbit3 code_in3 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd})
-Vbit4 code_in4 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd})
-Vbit5 code_in5 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd})
-Vbit6 code_in6 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd})
-Vbit7 code_in7 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd})
-* schedule ends at 97.5 ns
+* code sources written by tools/code_schedule.py 0:8 255:10
+Vcode code_sched 0 pwl(0.0000n 0 33.5000n 0 33.5010n 255)
+Vbit0 code_in0 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
+Vbit1 code_in1 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
+Vbit2 code_in2 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
+Vbit3 code_in3 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
+Vbit4 code_in4 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
+Vbit5 code_in5 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
+Vbit6 code_in6 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
+Vbit7 code_in7 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
+* schedule ends at 73.5 ns
+* code register holding the first code at the operating point
+.ic v(Xdut.Xcode.xreg0.a_761_289#)=0 v(Xdut.Xcode.xreg0.a_543_47#)={vdd} v(Xdut.Xcode.xreg0.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg1.a_761_289#)=0 v(Xdut.Xcode.xreg1.a_543_47#)={vdd} v(Xdut.Xcode.xreg1.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg2.a_761_289#)=0 v(Xdut.Xcode.xreg2.a_543_47#)={vdd} v(Xdut.Xcode.xreg2.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg3.a_761_289#)=0 v(Xdut.Xcode.xreg3.a_543_47#)={vdd} v(Xdut.Xcode.xreg3.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg4.a_761_289#)=0 v(Xdut.Xcode.xreg4.a_543_47#)={vdd} v(Xdut.Xcode.xreg4.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg5.a_761_289#)=0 v(Xdut.Xcode.xreg5.a_543_47#)={vdd} v(Xdut.Xcode.xreg5.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg6.a_761_289#)=0 v(Xdut.Xcode.xreg6.a_543_47#)={vdd} v(Xdut.Xcode.xreg6.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg7.a_761_289#)=0 v(Xdut.Xcode.xreg7.a_543_47#)={vdd} v(Xdut.Xcode.xreg7.a_1108_47#)=0
 
-* Start the timing supply near its loaded level, about 0.1 V under VDD, because the
-* operating point sees no switching current and the filter settles with a 40 ns constant.
-.ic v(Xdut.VDDT)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
-+ v(Xdut.Xphase.vddt_gated)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
+.include start_state.inc
 
-.tran 50p 98n
+.tran 50p 74n
 
 .control
 set num_threads=1

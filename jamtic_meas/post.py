@@ -118,8 +118,8 @@ def inl(cycles, settled_lsb=SETTLED_LSB):
             "lsb_ps": lsb * 1e12, "settle_change_lsb": max(change.values())}
 
 
-# the ripple bench starts its 10 MHz sine at 41 ns, after ten cycles of settling
-RIPPLE_START = 41e-9
+# the ripple bench starts its 10 MHz sine at 21 ns, after five cycles of settling
+RIPPLE_START = 21e-9
 RIPPLE_FREQUENCY = 10e6
 
 
@@ -191,8 +191,8 @@ NUMERIC_RUNS = ("klu", "half", "sparse")
 NUMERIC_SOLVERS = ("KLU", "KLU", "SPARSE")
 
 # Cycles left out while the delay settles from the operating point, which no other bench
-# measures. The runs differ most there, up to 0.15 LSB at tt.
-NUMERIC_WARMUP = 8
+# measures. The runs differ most there.
+NUMERIC_WARMUP = 4
 
 
 def solvers_in_log(path):

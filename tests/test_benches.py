@@ -118,8 +118,8 @@ def test_numerics_takes_the_largest_pair_and_the_smaller_lsb(tmp_path):
 
 def test_numerics_leaves_out_the_warm_up_cycles(tmp_path):
     runs = {"klu": write_numerics_run(tmp_path / "klu.txt"),
-            "half": write_numerics_run(tmp_path / "half.txt", {7: 2e-12, 8: 0.1e-12}),
-            "sparse": write_numerics_run(tmp_path / "sparse.txt", {5: -2e-12, 20: 0.15e-12})}
+            "half": write_numerics_run(tmp_path / "half.txt", {3: 2e-12, 4: 0.1e-12}),
+            "sparse": write_numerics_run(tmp_path / "sparse.txt", {1: -2e-12, 20: 0.15e-12})}
     figures = post.numerics(runs, VDD)
     assert figures["half_reltol_lsb"] == pytest.approx(0.1 / 5, abs=1e-4)
     assert figures["solver_lsb"] == pytest.approx(0.15 / 5, abs=1e-4)

@@ -56,6 +56,20 @@ def test_code_schedule_writes_one_source_a_bit(tmp_path):
     assert lines[1] == "Vbit0 code_in0 0 pwl(0.0000n 0 9.5000n 0 9.5500n {vdd})"
     assert lines[2] == "Vbit1 code_in1 0 pwl(0.0000n 0)"
     assert lines[3] == "Vbit2 code_in2 0 pwl(0.0000n 0 9.5000n 0 9.5500n {vdd})"
-    assert lines[-1] == "* schedule ends at 17.5 ns"
+    assert lines[9] == "* schedule ends at 17.5 ns"
+    assert len([line for line in lines if line.startswith(".ic ")]) == 8
     assert subprocess.run([sys.executable, str(ROOT / "tools/code_schedule.py")],
                           capture_output=True).returncode != 0
+
+
+def test_register_start_holds_the_gray_code_of_the_first_code():
+    # code 5 is Gray 7: bits 0 to 2 high, the rest low
+    lines = code_schedule.register_start(5).splitlines()[1:]
+    high = [bit for bit, line in enumerate(lines) if "a_761_289#)={vdd}" in line]
+    assert high == [0, 1, 2]
+    assert "xreg2.a_543_47#)=0" in lines[2] and "xreg3.a_543_47#)={vdd}" in lines[3]
+    assert all(f"xreg{bit}.a_1108_47#)=" + ("{vdd}" if bit in high else "0") in line
+               for bit, line in enumerate(lines))
+    # code 128 is Gray 192
+    lines = code_schedule.register_start(128).splitlines()[1:]
+    assert [bit for bit, line in enumerate(lines) if "a_761_289#)={vdd}" in line] == [6, 7]

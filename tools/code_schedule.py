@@ -4,7 +4,7 @@
 The schedule starts at t = 0 with the first code, and each later code takes over 0.5 ns after
 a CLK rise (CLK rises at 1 ns + 4 ns k). It writes one PWL source for the schedule as a
 number (read back by the post script) and one for each code bit, with 50 ps edges, for the
-bench's kit buffers.
+bench's kit buffers, and the initial conditions that start the code register at the first code.
 """
 
 import sys
@@ -54,7 +54,26 @@ def main(argv):
             previous = code
         print(pwl_line(f"Vbit{bit}", f"code_in{bit}", points))
     print(f"* schedule ends at {end * 1e9:.1f} ns")
+    print(register_start(first))
     return 0
+
+
+def register_start(code):
+    """Initial conditions that load the code register with ``code`` at the operating point.
+
+    CLK is low at t = 0, so each sky130_fd_sc_hd__dfrtp_1 is clocked high and its Q follows
+    the master latch (a_761_289#, with a_543_47# its inverse) through the slave node
+    a_1108_47#. Without them the latches settle in any state, and the reservoir starts
+    several hundred mV from the first code."""
+    gray = code ^ (code >> 1)
+    lines = ["* code register holding the first code at the operating point"]
+    for bit in range(8):
+        high = (gray >> bit) & 1
+        q, qb = ("{vdd}", "0") if high else ("0", "{vdd}")
+        cell = f"Xdut.Xcode.xreg{bit}"
+        lines.append(f".ic v({cell}.a_761_289#)={q} v({cell}.a_543_47#)={qb} "
+                     f"v({cell}.a_1108_47#)={q}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

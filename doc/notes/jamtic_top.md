@@ -23,11 +23,29 @@ the operating point are left out while the logic states resolve.
 
 One LSB is about 5 ps, and ngspice's default tolerances leave several picoseconds of
 numerical error on a whole-circuit delay. The fixture therefore sets `.options klu
-reltol=1e-4` for every bench that includes it. KLU costs about half of what Sparse does for
-the same points. It is not used for `.noise`, and `jitter` does not include the fixture.
+reltol=1e-4 trtol=3` for every bench that includes it, and so does the ramp core's fixture.
+KLU costs about half of what Sparse does for the same points. It is not used for `.noise`,
+and `jitter` does not include the fixture. The configuration's `method=gear` stays.
 
-The `numerics` bench shows that the setting is good enough. It runs codes 0 and 255 (12
-cycles each) three times in one deck: KLU, KLU at half the reltol, and Sparse. `diff_lsb` is
+The setting comes from scratch runs of the whole circuit at tt, 45 ns at code 0 from the
+operating point, compared cycle by cycle from the third cycle on against a run at reltol = 1e-5
+(8426 points, 424 s):
+
+| Setting | Largest difference | Time points | Analysis time |
+|---|---|---|---|
+| reltol 1e-4 | 1.26 ps | 3559 | 216 s |
+| reltol 5e-5 | 0.26 ps | 4618 | 275 s |
+| reltol 2.5e-5 | 0.18 ps | 5981 | 328 s |
+| reltol 1e-4, trtol 3 | 0.18 ps | 4894 | 297 s |
+| reltol 1e-4, trtol 1 | 0.11 ps | 7366 | 368 s |
+| reltol 1e-4, trapezoidal | 0.46 ps | 2550 | 170 s |
+
+Most of the error is the step control, not the Newton tolerance, so trtol buys accuracy more
+cheaply than reltol. With trtol = 3 the three runs that `numerics` compares (KLU, KLU at half
+the reltol, Sparse) differed by at most 0.20 ps in the same scratch run.
+
+The `numerics` bench shows that the setting is good enough. It runs codes 0 and 255 (8 and
+10 cycles) three times in one deck: KLU, KLU at half the reltol, and Sparse. `diff_lsb` is
 the largest delay difference between any two of the runs over the compared cycles, in the
 smaller LSB of the two, where each run's LSB comes from its own settled code-0 and code-255
 delays. `solver_lsb` and `half_reltol_lsb` give the two parts. The solver pair shows the
@@ -40,32 +58,29 @@ switched back to KLU in the same deck, so the Sparse run comes last. The post sc
 the solver line that ngspice writes for every analysis (KLU, KLU, SPARSE) and fails on two
 identical runs.
 
-The first eight cycles of each run are left out of the comparison. They settle from the
-operating point, which no figure uses, and there the runs differ most. At tt the KLU run at
-reltol = 1e-4 and the one at 5e-5 differ by up to 0.65 ps (0.15 LSB) in those cycles, by at
-most 0.39 ps (0.087 LSB) after them, in the step from code 0 to 255, and by about 0.2 ps
-once settled. The bias is nearly the same at both codes, so it hardly moves the LSB. The
-margin to 0.1 LSB is small, and a corner that misses it needs reltol = 5e-5, which costs
-about 25 % more points.
+The first four cycles of each run are left out of the comparison. They settle from the
+operating point, which no figure uses, and there the runs differ most.
 
 ## Benches
 
-Every whole-circuit bench is sized in clock cycles. The run starts at the first code of its
-schedule, with the reservoir at its operating point and the timing supply at its loaded
-level. The delay still moves for about 12 cycles from there (at tt, code 0, from 1633 ps in
-cycle 3 through 1279 ps to within 0.1 LSB of 1342 ps by cycle 10), so `transfer` and `inl`
-hold code 0 for 13 cycles, and the ripple starts after 10 cycles with its drift fitted out.
+Every whole-circuit bench is sized in clock cycles. The run starts from the operating point
+at the first code of its schedule. `tools/code_schedule.py` writes initial conditions that
+hold the code register at that code (without them the register's latches settle in any
+state, and at code 0 the reservoir started near 0.38 V and took about 60 ns to arrive), and
+`benches/start_state.inc` starts VDDT and the gated timing rail at their loaded levels. The
+reservoir then takes up its share current within a few cycles, so `transfer` holds code 0
+for 7 cycles and the ripple starts after 5.
 Note that a new code reaches the delay one cycle after it is applied, because the register
 takes it at the next CLK rise and the share window at the end of that cycle sets the start
 voltage.
 
 | Bench | Cycles | Stimulus | Figures |
 |---|---|---|---|
-| `transfer` | 60 | codes 0, 1, 64, 127, 128, 192, 254, 255 | `errors`, `span_ns`, `lsb_ps`, `power_mw`, `stop_margin_ns`, `hold_level_v` |
-| `inl` | 346 | code 0 for 25 cycles, then the other 32 test codes for 10 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
-| `numerics` | 3 x 24 | codes 0 and 255 for 12 cycles each | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
+| `transfer` | 47 | codes 0, 1, 64, 127, 128, 192, 254, 255 | `errors`, `span_ns`, `lsb_ps`, `power_mw`, `stop_margin_ns`, `hold_level_v` |
+| `inl` | 333 | code 0 for 12 cycles, then the other 32 test codes for 10 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
+| `numerics` | 3 x 18 | code 0 for 8 cycles, then 255 for 10 | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
 | `wakeup` | 2 x 140 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
-| `ripple` | 60 | code 128, 10 mV at 10 MHz on VDD from 41 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
+| `ripple` | 55 | code 128, 10 mV at 10 MHz on VDD from 21 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
 
 `errors` counts the cycles without exactly one OUT edge, the cycles with a wrong OUT_DIV2
 toggle, and the code steps whose settled delay does not rise. Power is the mean over the
@@ -120,10 +135,14 @@ the numerical scatter means that something other than the ripple moves the delay
   stand-in macro stopped with "timestep too small" at a CLK edge. Gear integration ran
   through, so the configuration sets `method=gear` for every bench.
 - **The timing supply starts unloaded.** The operating point sees no switching current, so
-  VDDT starts at VDD and droops by about 0.1 V with a 40 ns time constant once the clock runs.
-  `transfer`, `inl` and `ripple` set an initial condition on VDDT and on the gated timing rail
-  at VDD less 0.103 V (less 0.114 V for each volt of VDD above 1.8 V), a fit to the
-  `phase_gen` block testbench at the three corners.
+  VDDT starts at VDD and droops with a 40 ns time constant once the clock runs. The first
+  benches set VDDT at VDD less 0.103 V (less 0.114 V for each volt of VDD above 1.8 V), a fit
+  to the `phase_gen` block testbench. In the present circuit the timing gates draw more, and
+  code-0 runs of 160 to 200 ns settled 42, 40 and 97 mV lower at tt, ss and ff (exponential
+  fit of the cycle means, scratch runs). The delay follows VDDT by -0.47, -1.2 and -0.32 ps/mV,
+  so `inl` at ss still found code 0 rising by about 0.9 ps a cycle after 25 cycles, and every
+  bench measured its first codes on a drifting rail. `benches/start_state.inc` now starts both
+  timing rails at the settled levels, and the code register starts at the first code.
 - **Simulation cost is far above the plan.** The plan assumed 4.5 ms a time point. A profile
   of `transfer` at tt (40 ns, ngspice `rusage`) is given in the README: the whole circuit
   has about 1,700 MOSFETs, 1,020 of them in the DAC tree, and ngspice spends about 65 s

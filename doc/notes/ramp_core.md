@@ -115,7 +115,7 @@ The preamp rest is read against two more ramp cores in the testbench, held stati
 ### Open items at the share switch
 
 - `bootstrap_stress` is about 54 mV at ss against 50 mV. The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS. Three attempts are recorded: the first cut read 117 to 144 mV, gating MXNA by `share` with one 1 um device gave 53.5 mV, and a third, MXP back at 0.42 um with the stronger `boost` pull-down, gave 53.9 mV at ss (scratch copy, `share`, schematic). That third run also read `share_settle` of 0.109 LSB at ff (0.150 with MXP at 0.84 um) but `share_injection` of 0.091 LSB at ff (0.054), so MXP stayed at 0.84 um.
-- `share_settle` is 0.150 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. A wider switch would cut the lag in proportion and add injection.
+- `share_settle` is 0.150 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. Three attempts are recorded: the first cut's 5 um switch (0.17 LSB at tt), MXP at 0.42 um (0.109 LSB at ff, see above) and a 12 um switch in place of the 8 um one (scratch copy, `share`, schematic), which read 0.125 LSB at ff, with `share_injection` up from 0.054 to 0.093 LSB at ff and `bootstrap_stress` up from 54.4 to 56.5 mV at ss. The lag fell by less than the width ratio, and the injection nearly reached its limit, so MSW stayed at 8 um.
 - `share_injection` was 0.172 LSB at ss from the turn-off order described above. With `ramp_on` later than the switch's turn-off and the stronger `boost` pull-down it is 0.021, 0.008 and 0.054 LSB.
 - The internal nets of the cell carry no wire-load estimate, and the MIM bottom plate's capacitance to the substrate is not in the kit model.
 
