@@ -296,4 +296,18 @@ Found while closing the corners
        inverted by its own gate, so no input of the gate moves while a ramp runs.
      - Bench ``core_linearity`` (outside CI, ``make long``): a smooth bow with no step. The
        phase generator notes give the runs before and after.
-
+   * - F25
+     - medium
+     - Every whole-circuit bench started from an operating point with the code register in an
+       arbitrary state (the reservoir near 0.38 V for a code-0 start) and VDDT 40 to 97 mV
+       above its loaded level. The delay follows VDDT by 0.3 to 1.2 ps/mV with a 37 to 49 ns
+       constant, so the first codes of ``transfer`` and ``numerics`` were measured on a
+       drifting rail, and in ``inl`` at ss code 0 still rose by about 0.9 ps a cycle after
+       25 cycles.
+     - ``tools/code_schedule.py`` writes initial conditions that hold the code register at
+       the first code, and ``benches/start_state.inc`` starts VDDT and the gated timing rail at
+       the levels that long code-0 runs settle to at tt, ss and ff. The warm-up at the first
+       code is 7 cycles in ``transfer``, 8 in ``numerics`` and 12 in ``inl``.
+     - Scratch runs of five cycles at code 0 from the new start: the delay moved by 0.49,
+       0.35 and 0.71 ps from the fourth to the fifth cycle at tt, ss and ff (the post scripts
+       leave the first three out). Rows ``span`` and ``numerics`` in CI.

@@ -163,7 +163,7 @@ netlist from source, runs the tests and the whole sign-off, and prints the open 
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted by `make cells` into `build/cells/` |
 | `spice/` | hand-written blocks above them and the top level `jamtic` |
-| `benches/` | plain ngspice decks, one per bench, their shared fixtures (`fixture.inc` around the whole macro, `core_fixture.inc` around the ramp core), and `long.toml`, the benches run outside CI |
+| `benches/` | plain ngspice decks, one per bench, their shared fixtures (`fixture.inc` around the whole macro, `core_fixture.inc` around the ramp core, `start_state.inc` for the loaded timing rails at the start), and `long.toml`, the benches run outside CI |
 | `jamtic_meas/` | delay extraction, endpoint INL and the benches' post scripts |
 | `tools/` | generators of netlists and bench sources (their outputs say so) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -89,7 +89,11 @@ standard-Vt devices with a 0.35 um PMOS, which leaks a few pA per um at ff and 1
 capacitors of 30 um by 10 um (about 40 pF) and five 30 um by 30 um MIM capacitors (about 9 pF).
 The resistor is below the 1 kOhm of the plan because the timing gates draw about 125 uA at
 250 MHz with the ramp core's 24 um share switch, so VDDT sits 85 to 130 mV below VDD. The capacitors
-are raised to keep the corner under 5 MHz at ff.
+are raised to keep the corner under 5 MHz at ff. In the present whole circuit the timing gates
+draw more: in code-0 runs of 160 to 200 ns, VDDT settles 145, 123 and 180 mV below VDD at tt,
+ss and ff (cycle means, exponential fit, scratch runs), with time constants of 43, 49 and
+37 ns, and the gated rail another 5 to 6 mV lower. `benches/start_state.inc` starts the benches
+there.
 
 | Figure (scratch run of `vddt_filter` alone, 100 uA load) | tt | ss | ff |
 |---|---|---|---|

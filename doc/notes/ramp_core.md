@@ -82,14 +82,18 @@ From the `share` bench in the whole `signoff run` of this design (schematic, one
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `share_settle_lsb` | 0.1 | 0.079 | 0.059 | 0.150, unmet |
-| `bootstrap_stress_mv` | 50 | 31.8 | 54.4, unmet | 21.7 |
-| `share_injection_lsb` | 0.1 | 0.021 | 0.008 | 0.054 |
-| `switch_gate_peak_v` (above VDD) | | 0.551 | 0.609 | 0.454 |
-| `preamp_rest_mv` (codes 0 / 255) | | 20.3 / 6.9 | 32.5 / 13.3 | 36.6 / 10.5 |
-| `lsb_mv` at the ramp | | 1.925 | 1.886 | 1.952 |
-| `vstart_bend_lsb` | | -0.09 | -0.03 | -0.18 |
+| `share_settle_lsb` | 0.1 | 0.079 | 0.058 | 0.152, unmet |
+| `bootstrap_stress_mv` | 50 | 32.1 | 55.6, unmet | 21.7 |
+| `share_injection_lsb` | 0.1 | 0.011 | 0.009 | 0.065 |
+| `switch_gate_peak_v` (above VDD) | | 0.556 | 0.611 | 0.459 |
+| `preamp_rest_mv` (codes 0 / 255) | | 20.3 / 6.9 | 32.4 / 13.4 | 36.5 / 10.5 |
+| `lsb_mv` at the ramp | | 1.926 | 1.886 | 1.952 |
+| `vstart_bend_lsb` | | -0.11 | -0.04 | -0.19 |
 | `vstart0_v` / `vstart255_v` | | 0.697 / 0.206 | 0.709 / 0.228 | 0.687 / 0.189 |
+
+These figures are at trtol = 3. At the default trtol the same circuit read 0.150 LSB of
+settling at ff, 54.4 mV of stress at ss and 0.021, 0.008 and 0.054 LSB of injection, so the
+step control alone moves the stress by about 1 mV and the injection by about 0.01 LSB.
 
 A run takes under 2 CPU-minutes at tt.
 
@@ -114,8 +118,8 @@ The preamp rest is read against two more ramp cores in the testbench, held stati
 
 ### Open items at the share switch
 
-- `bootstrap_stress` is about 54 mV at ss against 50 mV. The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS. Three attempts are recorded: the first cut read 117 to 144 mV, gating MXNA by `share` with one 1 um device gave 53.5 mV, and a third, MXP back at 0.42 um with the stronger `boost` pull-down, gave 53.9 mV at ss (scratch copy, `share`, schematic). That third run also read `share_settle` of 0.109 LSB at ff (0.150 with MXP at 0.84 um) but `share_injection` of 0.091 LSB at ff (0.054), so MXP stayed at 0.84 um.
-- `share_settle` is 0.150 LSB at ff, because the short ff share window ends while the reservoir still recovers quickly. Three attempts are recorded: the first cut's 5 um switch (0.17 LSB at tt), MXP at 0.42 um (0.109 LSB at ff, see above) and a 12 um switch in place of the 8 um one (scratch copy, `share`, schematic), which read 0.125 LSB at ff, with `share_injection` up from 0.054 to 0.093 LSB at ff and `bootstrap_stress` up from 54.4 to 56.5 mV at ss. The lag fell by less than the width ratio, and the injection nearly reached its limit, so MSW stayed at 8 um.
+- `bootstrap_stress` is about 55 mV at ss against 50 mV (55.6 mV at trtol = 3, 54.4 mV at the default). The largest term is MBST's gate to drain as `share` rises: `xg` is pushed about 0.05 V over VDD through the overlaps of MXP and MXNA while `boost` is still at VSS. Three attempts are recorded: the first cut read 117 to 144 mV, gating MXNA by `share` with one 1 um device gave 53.5 mV, and a third, MXP back at 0.42 um with the stronger `boost` pull-down, gave 53.9 mV at ss (scratch copy, `share`, schematic). That third run also read `share_settle` of 0.109 LSB at ff (0.150 with MXP at 0.84 um) but `share_injection` of 0.091 LSB at ff (0.054), so MXP stayed at 0.84 um.
+- `share_settle` is 0.152 LSB at ff (0.150 at the default trtol), because the short ff share window ends while the reservoir still recovers quickly. Three attempts are recorded: the first cut's 5 um switch (0.17 LSB at tt), MXP at 0.42 um (0.109 LSB at ff, see above) and a 12 um switch in place of the 8 um one (scratch copy, `share`, schematic), which read 0.125 LSB at ff, with `share_injection` up from 0.054 to 0.093 LSB at ff and `bootstrap_stress` up from 54.4 to 56.5 mV at ss. The lag fell by less than the width ratio, and the injection nearly reached its limit, so MSW stayed at 8 um.
 - `share_injection` was 0.172 LSB at ss from the turn-off order described above. With `ramp_on` later than the switch's turn-off and the stronger `boost` pull-down it is 0.021, 0.008 and 0.054 LSB.
 - The internal nets of the cell carry no wire-load estimate, and the MIM bottom plate's capacitance to the substrate is not in the kit model.
 
