@@ -188,12 +188,12 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - With ngspice's default tolerances a whole-circuit delay was off by up to 6 ps, and KLU
        against Sparse differed by up to 3 ps from cycle to cycle. The first INL figure of
        2.61 LSB had jumps at single codes that were numerical.
-     - Every transient bench runs KLU at reltol = 1e-4 (set once in ``benches/fixture.inc``).
-       The ``numerics`` bench runs the whole circuit at codes 0 and 255 with KLU, with Sparse
-       and with KLU at half the reltol.
-     - Own row ``numerics``, unmet: 0.255, 0.204 and 0.185 LSB at tt, ss and ff, most of it
-       between reltol 1e-4 and 5e-5 (KLU against Sparse 0.119, 0.070 and 0.052 LSB). Listed in
-       ``signoff/pending``.
+     - Every transient bench runs KLU at reltol = 1e-4 and trtol = 3 (set once in
+       ``benches/fixture.inc`` and ``benches/core_fixture.inc``). The ``numerics`` bench runs
+       the whole circuit at codes 0 and 255 with KLU, with Sparse and with KLU at half the
+       reltol. At the default trtol it read 0.255, 0.204 and 0.185 LSB.
+     - Own row ``numerics``: 0.056, 0.087 and 0.076 LSB at tt, ss and ff, most of it between
+       reltol 1e-4 and 5e-5 (KLU against Sparse 0.040, under 0.001 and 0.049 LSB).
    * - F14
      - high
      - At ss the rail-driven share NMOS is below threshold at code 0, the ramp stays above
@@ -203,8 +203,8 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
        tap. The comparator's output is held reset for the whole share window, so ``cmp``
        falls before the next CLK rise at ss.
      - Row ``function``: no errors at tt, ss and ff (``transfer``). Own rows ``share_settle``
-       (0.079, 0.059 and 0.150 LSB, unmet at ff), ``bootstrap_stress`` (31.8, 54.4 and
-       21.7 mV, unmet at ss) and ``share_injection`` (0.021, 0.008 and 0.054 LSB), bench
+       (0.079, 0.058 and 0.152 LSB, unmet at ff), ``bootstrap_stress`` (32.1, 55.6 and
+       21.7 mV, unmet at ss) and ``share_injection`` (0.011, 0.009 and 0.065 LSB), bench
        ``share``. The planted fault ``bootstrap_cap_tenth`` reads 792 LSB of ``share_settle``
        at ss, but the fault check cannot judge it while the row already fails at ff, so it is
        listed.
@@ -215,9 +215,9 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - ``cmp`` enters the ``ramp_on`` gate directly, a lightly loaded copy (``stop``) pulls
        the dump gate one stage after the comparator, and the share delay grew to three
        standard-Vt delay cells and three small inverters.
-     - Own row ``stop_margin``: 0.150, 0.129 and 0.278 ns (``transfer``); the ramp gate of
-       F24 starts the ramps about 0.1 ns later than before. Own row ``hold_level``: 0.266,
-       0.264 and 0.286 V against 0.25 V, unmet, because the comparator takes about 0.6 ns at
+     - Own row ``stop_margin``: 0.149, 0.128 and 0.277 ns (``transfer``); the ramp gate of
+       F24 starts the ramps about 0.1 ns later than before. Own row ``hold_level``: 0.267,
+       0.265 and 0.287 V against 0.25 V, unmet, because the comparator takes about 0.6 ns at
        ss. Listed.
    * - F16
      - high
@@ -254,8 +254,10 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
    * - F21
      - medium
      - The plan's bench cost was sized at default tolerances.
-     - Benches are sized in cycles at the accurate cost. A whole-circuit cycle costs 25 to
-       30 CPU-seconds with the machine loaded, so ``inl`` and ``wakeup`` run outside CI.
+     - Benches are sized in cycles at the accurate cost. A whole-circuit cycle costs about
+       25 CPU-seconds with the machine loaded, so ``inl`` and ``wakeup`` run outside CI. The
+       start state of F25 shortened the warm-up, which paid for the tighter step control of
+       F13: the whole CI run on a clean clone took 53 minutes.
      - README, simulation cost table. Listed as ``whole_circuit_run_time``.
    * - F22
      - medium

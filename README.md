@@ -63,46 +63,53 @@ at code 255 at tt after the switch's injection, from taps of 0.739 and 0.200 V).
 
 Every figure below is a schematic figure: the blocks are transistors with junction areas
 and estimated wire loads, and nothing is drawn yet. Unless the row says otherwise, each comes
-from the whole `signoff run` of a clean clone on this machine (`bash .ci/run`, 65 minutes of wall
-time, on the commit that took `share_injection` off the pending list) on the named bench at the
-named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and capacitors, ff
-1.98 V and 105 C with low ones). Rows that are not met, or not built yet, are listed in
-`signoff/pending` with their reasons.
+from the whole `signoff run` of a clean clone on this machine (`bash .ci/run`, 53 minutes of wall
+time, on the commit that holds codes 1 and 255 for seven cycles in `transfer`) on the named
+bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and
+capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not built yet, are
+listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | function (cycles in error) | 0 | 0 | 0 | 0 | `transfer` |
-| full-scale span | 1.0 to 1.6 ns | 1.176 ns | 1.356 ns | 1.026 ns | `transfer` |
-| LSB | about 5 ps | 4.61 ps | 5.32 ps | 4.02 ps | `transfer` |
-| active power at 250 MHz | 1.5 mW at tt | 1.434 mW | 1.137 mW | 1.839 mW | `transfer` |
-| INL, endpoint fit, 33 codes | 1 LSB | 1.69 LSB, not settled (outside CI) | 4.47 LSB, not settled (outside CI) | 0.87 LSB, not settled (outside CI) | `inl` |
-| supply ripple, code 128 | 8 ps | 17.2 ps, unmet | 26.4 ps, unmet | 13.8 ps, unmet | `ripple` |
-| power-down current | 5 uA at ff | | | 0.072 uA | `powerdown` |
+| full-scale span | 1.0 to 1.6 ns | 1.170 ns | 1.326 ns | 1.021 ns | `transfer` |
+| LSB | about 5 ps | 4.59 ps | 5.20 ps | 4.00 ps | `transfer` |
+| active power at 250 MHz | 1.5 mW at tt | 1.436 mW | 1.140 mW | 1.840 mW | `transfer` |
+| INL, endpoint fit, 33 codes | 1 LSB | see below (outside CI) | see below (outside CI) | see below (outside CI) | `inl` |
+| supply ripple, code 128 | 8 ps | 17.1 ps, unmet | 22.8 ps, unmet | 14.3 ps, unmet | `ripple` |
+| power-down current | 5 uA at ff | | | 0.067 uA | `powerdown` |
 | wake-up, codes 0 and 255 | 500 ns | 343.6 ns (outside CI) | 287.7 ns (outside CI) | 387.6 ns (outside CI) | `wakeup` |
 | buffer phase margin | 60 deg | 75.7 deg | 78.6 deg | 64.0 deg | `buffer_loop` |
 | buffer unity-gain frequency | 50 MHz | 77.7 MHz | 101.6 MHz | 62.1 MHz | `buffer_loop` |
 | buffer loop gain, codes 0 and 255 | 70 dB | 81.8 dB | 83.8 dB | 75.1 dB | `headroom` |
-| numerical agreement of three solver runs | 0.1 LSB | 0.255 LSB, unmet | 0.204 LSB, unmet | 0.185 LSB, unmet | `numerics` |
-| stop margin before the share window | 0.1 ns | 0.150 ns | 0.129 ns | 0.278 ns | `transfer` |
-| hold level above `vth` | 0.25 V | 0.266 V, unmet | 0.264 V, unmet | 0.286 V, unmet | `transfer` |
-| ramp settling in the share window | 0.1 LSB | 0.079 LSB | 0.059 LSB | 0.150 LSB, unmet | `share` |
-| bootstrap stress above VDD | 50 mV | 31.8 mV | 54.4 mV, unmet | 21.7 mV | `share` |
-| non-linear share injection | 0.1 LSB | 0.021 LSB | 0.008 LSB | 0.054 LSB | `share` |
+| numerical agreement of three solver runs | 0.1 LSB | 0.056 LSB | 0.087 LSB | 0.076 LSB | `numerics` |
+| stop margin before the share window | 0.1 ns | 0.149 ns | 0.128 ns | 0.277 ns | `transfer` |
+| hold level above `vth` | 0.25 V | 0.267 V, unmet | 0.265 V, unmet | 0.287 V, unmet | `transfer` |
+| ramp settling in the share window | 0.1 LSB | 0.079 LSB | 0.058 LSB | 0.152 LSB, unmet | `share` |
+| bootstrap stress above VDD | 50 mV | 32.1 mV | 55.6 mV, unmet | 21.7 mV | `share` |
+| non-linear share injection | 0.1 LSB | 0.011 LSB | 0.009 LSB | 0.065 LSB | `share` |
 | ramp node capacitance change | 0.5 fF | 2.84 fF, unmet | 2.77 fF, unmet | 3.04 fF, unmet | `ramp_cv` |
 | toggle gain spread, 11 pairs | 0.1 % | 57.2 %, unmet | 49.7 %, unmet | 71.1 %, unmet | `toggle` |
 | random jitter, estimate from .noise (stretch) | 0.5 ps | 3.8 ps | 8.9 ps | 3.2 ps | `jitter` |
 
-The INL and wake-up rows come from runs outside CI (`make long`), one a corner, on earlier
-commits of this circuit. The wake-up runs (140 cycles a code) come from the circuit before the
-ramp gate changed; each shows more than 100 ns of settled delay after its figure. On the final circuit the code-255 halves of the same deck read 339.6, 291.7 and 383.6 ns, judged with the LSB of the CI transfer run (the code-0 halves had not ended when these figures were taken). The INL runs
-come from the circuit with the new ramp gate but before the stronger share switch pull-down,
-with six cycles a code: the post script failed all three as unsettled, because the last two
-cycles of a code still differed by a median of 0.19 to 0.27 LSB, and the figures are the
-endpoint fit of the last cycle of each code. At ss the code-0 endpoint was still moving by 7 ps
-a cycle, which tilts the whole line. The deck now holds code 0 for 25 cycles and each code for
-10; at ss that run on the final circuit nearly settles (three codes over the 0.1 LSB rule) and reads
-2.11 LSB, rising steeply over codes 0 to 40. The numerics figures are mostly the step from reltol 1e-4 to 5e-5 (KLU against Sparse:
-0.119, 0.070 and 0.052 LSB). The jitter figure is an estimate from three .noise runs (ramp
+The INL and wake-up rows come from runs outside CI (`make long`), one a corner. The wake-up
+runs (140 cycles a code) come from the circuit before the ramp gate changed; each shows more
+than 100 ns of settled delay after its figure. On the final circuit the code-255 halves of the
+same deck read 339.6, 291.7 and 383.6 ns, judged with the LSB of the CI transfer run (the
+code-0 halves had not ended when these figures were taken). The INL deck now starts at the first code with the loaded timing rails, holds code 0 for 12 cycles and each other test code for 10 (333 cycles); its runs on this circuit at tt, ss and ff had not ended when these figures were taken, and the row stays open.
+
+Until this run every whole-circuit bench started with the code register in an arbitrary state
+and the timing rail 40 to 97 mV above its loaded level, and the delay follows that rail by 0.3
+to 1.2 ps/mV. The span at ss read 1.356 ns with that start and the default trtol, and reads 1.326 ns now,
+and the earlier INL runs drifted through their schedule: at ss the deck with 25 cycles at code
+0 read 2.11 LSB, rising steeply over codes 0 to 40. Taking the drift out of that run with the
+fitted rail and the measured -1.2 ps/mV leaves about 1.5 LSB, a bow highest near code 175 (an
+estimate from the recorded waveform, not a run).
+
+A step that toggles the tree's lowest level (codes 0 to 1 and 254 to 255) kicks the string, and
+at ss the delay dips by up to 15 ps and recovers over about five cycles, so `transfer` holds
+those codes for seven. The numerics figures are mostly the step from reltol 1e-4 to 5e-5 at
+trtol 3 (KLU against Sparse: 0.040, under 0.001 and 0.049 LSB). The jitter figure is an estimate from three .noise runs (ramp
 current over the longest ramp, kT/C of the ramp when the share switch opens, and the
 comparator preamp at its trip point, integrated from 1 kHz), because ngspice has no periodic
 noise analysis. The power-down figure counts VDD, VREF and IBIAS with 24 kit reset flops
@@ -114,25 +121,26 @@ CPU time of each bench in the CI run above (one ngspice thread a run, eight runs
 8 cores) and of the runs outside CI. The analysis time is ngspice's own figure and leaves out
 the 65 to 75 s it spends expanding the kit's subcircuits; where a deck does not report it, the
 wall time of the run is given. A whole-circuit time point costs about 38 ms when ngspice runs
-alone and 65 to 105 ms with the machine loaded.
+alone and about 60 ms with the machine loaded (65 to 105 ms in earlier runs that started with
+more benches at once). Since trtol went from 7 to 3 a cycle takes about 1.4 times the points.
 
 | Bench | Simulated | Time at tt | Time points | ms per point |
 |---|---|---|---|---|
-| `transfer` | 60 cycles | 1985 s | 19094 | 104 |
-| `ripple` | 60 cycles | 1823 s | 18518 | 98 |
-| `numerics` | 3 x 24 cycles | 1904 s | 25596 | 74 |
-| `inl` (outside CI, six cycles a code) | 205 cycles | 5210 s | 64866 | 80 |
-| `wakeup` (outside CI) | 2 x 140 cycles | 5653 s | 85001 | 67 |
-| `toggle` | 1584 ns of the DAC path | 1974 s wall | | |
-| `powerdown` (at ff) | 60 ns | 171 s wall | | |
-| `share` | 3 x 6 cycles of the ramp core | 107 s wall | | |
-| `core_linearity` (outside CI) | 33 x 4 cycles of the ramp core | about 6 minutes wall | | |
+| `transfer` | 51 cycles | 1437 s | 22224 | 65 |
+| `ripple` | 55 cycles | 1430 s | 23014 | 62 |
+| `numerics` | 3 x 18 cycles | 1564 s | 26560 | 59 |
+| `inl` (outside CI, trtol 7, six cycles a code) | 205 cycles | 5210 s | 64866 | 80 |
+| `wakeup` (outside CI, trtol 7) | 2 x 140 cycles | 5653 s | 85001 | 67 |
+| `toggle` | 1584 ns of the DAC path | 1239 s wall | | |
+| `powerdown` (at ff) | 60 ns | 127 s wall | | |
+| `share` | 3 x 6 cycles of the ramp core | 111 s wall | | |
+| `core_linearity` (outside CI, trtol 7) | 33 x 4 cycles of the ramp core | about 6 minutes wall | | |
 | `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | a few seconds each | | |
 
-The whole `signoff run` took 3745 s in its spec check and 134 s in its fault check. `inl` at
-three corners and five mismatch samples (eight runs, now 346 cycles each) and `wakeup` at three
-corners would add over 20 CPU-hours, which does not fit the CI time limit, so both run outside
-CI and their rows stay in `signoff/pending`.
+The whole `signoff run` took 3036 s in its spec check and 105 s in its fault check. `inl` at
+three corners and five mismatch samples (eight runs of 333 cycles) and `wakeup` at three
+corners would add well over 20 CPU-hours, which does not fit the CI time limit, so both run
+outside CI and their rows stay in `signoff/pending`.
 
 ## Sign-off
 
