@@ -112,6 +112,13 @@ cycle of each code, unsettled, the endpoint fit gave 1.69 LSB at tt (a bow highe
 ff. The ramp core alone bends by 0.29 LSB (`core_linearity`, tt), so most of the bow comes
 from the DAC side and from the unsettled ends.
 
+Those runs, and a later one at ss with 25 cycles at code 0 (2.11 LSB, nearly settled), also
+started the timing rail 40 mV or more above its loaded level, so every code's delay carried a
+drift of the rail (see the design failures below). Taken out with the fitted rail and the
+measured -1.2 ps/mV, the ss run leaves about 1.5 LSB, a bow highest near code 175 that falls
+steeply over the top 60 codes (an estimate from its waveform, not a run). The deck now starts
+at the loaded rail and the first code, and holds code 0 for 12 cycles.
+
 `wakeup` raises EN at 1.5 ns while CLK is high, with the reservoir at 0 V and IBIAS ramping
 from 0 to 10 uA over the next 50 ns. The settling time is measured from EN to the end of the
 last cycle whose delay is missing or more than 1 LSB from the mean of the last three cycles.
