@@ -313,4 +313,5 @@ Found while closing the corners
      - Scratch runs of five cycles at code 0 from the new start: the delay moved by 0.49,
        0.35 and 0.71 ps from the fourth to the fifth cycle at tt, ss and ff (the post scripts
        leave the first three out). Rows ``span`` and ``numerics`` in CI. ``inl`` at ss from the
-       new start (outside CI) settles by its rule and reads 1.43 LSB, against 2.11 LSB before.
+       new start (outside CI) settles by its rule and reads 1.43 LSB, against 2.11 LSB before
+       (0.84 and 0.29 LSB at tt and ff).

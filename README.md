@@ -75,7 +75,7 @@ listed in `signoff/pending` with their reasons.
 | full-scale span | 1.0 to 1.6 ns | 1.170 ns | 1.326 ns | 1.021 ns | `transfer` |
 | LSB | about 5 ps | 4.59 ps | 5.20 ps | 4.00 ps | `transfer` |
 | active power at 250 MHz | 1.5 mW at tt | 1.436 mW | 1.140 mW | 1.840 mW | `transfer` |
-| INL, endpoint fit, 33 codes | 1 LSB | not ended (outside CI) | 1.43 LSB, unmet (outside CI) | not ended (outside CI) | `inl` |
+| INL, endpoint fit, 33 codes | 1 LSB | 0.84 LSB (outside CI) | 1.43 LSB, unmet (outside CI) | 0.29 LSB (outside CI) | `inl` |
 | supply ripple, code 128 | 8 ps | 17.1 ps, unmet | 22.8 ps, unmet | 14.3 ps, unmet | `ripple` |
 | power-down current | 5 uA at ff | | | 0.067 uA | `powerdown` |
 | wake-up, codes 0 and 255 | 500 ns | 343.6 ns (outside CI) | 287.7 ns (outside CI) | 387.6 ns (outside CI) | `wakeup` |
@@ -100,8 +100,10 @@ code-0 halves had not ended when these figures were taken). The INL deck now sta
 cycles and each other test code for 10 (333 cycles). Its ss run on this circuit (`make long`,
 on the commit that added the start state) settled by the bench's rule (at most 0.077 LSB between the
 last two cycles of a code) and reads 1.43 LSB in an LSB of 5.18 ps: a smooth bow, highest near
-codes 159 to 175, that falls steeply over the top 60 codes. The tt and ff runs had not ended
-when these figures were taken.
+codes 159 to 175, that falls steeply over the top 60 codes. The tt run reads 0.84 LSB (LSB
+4.58 ps, a bow highest near code 159) and the ff run 0.29 LSB (LSB 4.00 ps), both settled by
+the same rule (at most 0.061 and 0.093 LSB). The row stays open: ss misses it, and no INL runs
+in CI.
 
 Until this run every whole-circuit bench started with the code register in an arbitrary state
 and the timing rail 40 to 97 mV above its loaded level, and the delay follows that rail by 0.3

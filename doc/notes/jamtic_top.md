@@ -119,7 +119,8 @@ measured -1.2 ps/mV, the ss run leaves about 1.5 LSB, a bow highest near code 17
 steeply over the top 60 codes (an estimate from its waveform, not a run). The deck now starts
 at the loaded rail and the first code, and holds code 0 for 12 cycles. Its ss run (`make long`, 333
 cycles) settles by the rule, at most 0.077 LSB between the last two cycles of a code, and reads
-1.43 LSB with an LSB of 5.18 ps, the bow of the estimate above.
+1.43 LSB with an LSB of 5.18 ps, the bow of the estimate above. The tt and ff runs of the same
+deck settle too and read 0.84 LSB (highest near code 159) and 0.29 LSB.
 
 `wakeup` raises EN at 1.5 ns while CLK is high, with the reservoir at 0 V and IBIAS ramping
 from 0 to 10 uA over the next 50 ns. The settling time is measured from EN to the end of the
