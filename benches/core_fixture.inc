@@ -2,9 +2,7 @@
 * The deck supplies the parameter tap0, the code tap into vdac, the reservoir on vres, and
 * ib_buf's sink where it has a buffer.
 
-* Tolerances aimed at 0.1 LSB of numerical error on a delay (the numerics bench measures it).
-* With the default trtol of 7, reltol 1e-4 and 5e-5 differed by up to 1.2 ps at tt. A trtol
-* of 3 tightens the step control for about 1.4 times the time points.
+* the whole-circuit fixture's tolerances, so the two benches see the same numerical error
 .options klu reltol=1e-4 trtol=3
 
 * supplies, the drivers on their own
