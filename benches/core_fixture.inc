@@ -1,4 +1,4 @@
-* Jamtic ramp core fixture: the core with its phase generator, timing supply filter, drivers and loads
+* Jamtic ramp core fixture: the core with its phase generator, timing rail regulator, drivers and loads
 * The deck supplies the parameter tap0, the code tap into vdac, the reservoir on vres, and
 * ib_buf's sink where it has a buffer.
 
@@ -8,7 +8,11 @@
 * supplies, the drivers on their own
 Vdd VDD 0 {vdd}
 Vdrv vdrv 0 {vdd}
-Xfilter VDD 0 VDDT vddt_filter
+
+* timing rail from the string reference, as in the macro
+Vref vref_src 0 {vref}
+Rvref vref_src vref 50
+Xreg VDD 0 vref en_core enb_core ib_reg VDDT vddt_reg
 
 * clock and enable through kit buffers
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
@@ -21,6 +25,7 @@ Ibias VDD nbias {ibias}
 Xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmirror_ramp ib_ramp nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmirror_cmp ib_cmp nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmirror_reg ib_reg nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vth tap through a string-like source resistance
 Vvth vth_tap 0 0.959
@@ -49,8 +54,3 @@ Xdiv2_load OUT_DIV2 0 0 vdrv vdrv div2_buffered sky130_fd_sc_hd__buf_2
 Cout OUT 0 20f
 Cdiv2 OUT_DIV2 0 20f
 Cclk_seq CLK_SEQ 0 30f
-
-* Start the timing supply near its loaded level, because the operating point sees no
-* switching current and the filter settles with a 40 ns constant.
-.ic v(VDDT)={vdd - 0.103 - 0.114 * (vdd - 1.8)}
-+ v(Xphase.vddt_gated)={vdd - 0.103 - 0.114 * (vdd - 1.8)}

@@ -13,7 +13,7 @@ Vramp_on ramp_on 0 {vdd - 0.03}
 Vth vth 0 0.959
 Veq eq 0 0
 Ibias 0 IBIAS {ibias}
-Xbias 0 IBIAS enb ib_ramp VDD ib_cmp bias
+Xbias 0 IBIAS enb ib_ramp VDD ib_cmp VDD bias
 
 * ramp phase: current steered to the ramp, ramp held at mid-range through a current probe
 Xsource VDD 0 en enb vbn ib_cmp ib_ramp vdda g_ramp g_dump vcas ramp ramp_source
@@ -22,9 +22,11 @@ Vprobe ramp ramp_hold 0
 Vhold ramp_hold 0 0.55
 Hcurrent current_out 0 Vprobe 1
 
-* comparator at its trip point, its ramp input from a source
+* Comparator driving the steering as in the macro. Its ramp input sits at the held ramp
+* level, under vth, so stop is low and the current goes to the ramp. The comparator run moves
+* that input to vth, its trip point, and only that run sees stop high.
 Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp_in vth vbn cmp eq stop VDDT ramp_comparator
-Vramp_in ramp_in 0 dc 0.959 ac 1
+Vramp_in ramp_in 0 dc 0.55 ac 1
 
 * share switch closed, ramp node free against a reservoir source
 Xshare VDD 0 share_on share_off ramp_shared vres_node ramp_share
@@ -43,13 +45,14 @@ noise v(current_out) Vramp_in dec 20 1k 100G
 setplot noise1
 wrdata jitter_current.txt onoise_spectrum
 
-noise v(Xcmp.d2, Xcmp.d1) Vramp_in dec 20 1k 100G
-setplot noise3
-wrdata jitter_comparator.txt onoise_spectrum inoise_spectrum
-
 noise v(ramp_shared) Vramp_in dec 20 1k 1T
-setplot noise5
+setplot noise3
 wrdata jitter_ktc.txt onoise_spectrum
+
+alter Vramp_in dc = 0.959
+noise v(Xcmp.d2, Xcmp.d1) Vramp_in dec 20 1k 100G
+setplot noise5
+wrdata jitter_comparator.txt onoise_spectrum inoise_spectrum
 .endc
 
 .end

@@ -3,7 +3,6 @@
 .include ../spice/ramp_core.spice
 .include ../spice/phase_gen.spice
 .include ../spice/dac_buffer.spice
-.include ../spice/vddt_filter.spice
 
 .include core_fixture.inc
 

@@ -2,7 +2,6 @@
 
 * hand-written blocks above the leaf cells
 .include bias.spice
-.include vddt_filter.spice
 .include code_reg.spice
 .include dac_string.spice
 .include dac_tree.spice
@@ -14,8 +13,8 @@
 + OUT_DIV2 CLK_SEQ
 
 * bias and timing supply
-Xbias VSS IBIAS enb_core ib_ramp ib_buf ib_cmp bias
-Xfilter VDD VSS VDDT vddt_filter
+Xbias VSS IBIAS enb_core ib_ramp ib_buf ib_cmp ib_reg bias
+Xreg VDD VSS VREF en_core enb_core ib_reg VDDT vddt_reg
 
 * code path
 Xcode VDD VSS clk_code enb_core CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 g0 g1 g2 g3 g4 g5 g6 g7
@@ -69,6 +68,7 @@ Cw_clk_code clk_code VSS 15f
 Cw_ib_ramp ib_ramp VSS 10f
 Cw_ib_buf ib_buf VSS 10f
 Cw_ib_cmp ib_cmp VSS 10f
+Cw_ib_reg ib_reg VSS 10f
 Cw_g0 g0 VSS 15f
 Cw_g1 g1 VSS 15f
 Cw_g2 g2 VSS 15f
