@@ -59,17 +59,28 @@ Vbit7 code_in7 0 pwl(0.0000n 0 649.5000n 0 649.5500n {vdd})
 .ic v(Xdut.Xcode.xreg6.a_761_289#)=0 v(Xdut.Xcode.xreg6.a_543_47#)={vdd} v(Xdut.Xcode.xreg6.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg7.a_761_289#)=0 v(Xdut.Xcode.xreg7.a_543_47#)={vdd} v(Xdut.Xcode.xreg7.a_1108_47#)=0
 
-.include start_state.inc
-
 * one cycle past the schedule, so the last code keeps ten whole cycles
 .tran 50p 1334n
 
 .control
 set num_threads=1
 save CLK OUT OUT_DIV2 code_sched EN
+save Xdut.g0 Xdut.g1 Xdut.g2 Xdut.g3 Xdut.g4 Xdut.g5 Xdut.g6 Xdut.g7
 run
 rusage time totiter accept
 wrdata inl.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
+
+* code register over the first CLK rise, for the post script's start check
+set run = $curplot
+let last = floor(mean(time le 2.5n) * length(time)) - 1
+setplot new
+let time = {$run}.time[0,{$run}.last]
+foreach bit 0 1 2 3 4 5 6 7
+  let g$bit = {$run}.v(xdut.g$bit)[0,{$run}.last]
+end
+setscale time
+wrdata inl_register.txt g0 g1 g2 g3 g4 g5 g6 g7
+setplot $run
 .endc
 
 .end

@@ -31,18 +31,29 @@ Vbit7 code_in7 0 pwl(0.0000n 0 33.5000n 0 33.5500n {vdd})
 .ic v(Xdut.Xcode.xreg6.a_761_289#)=0 v(Xdut.Xcode.xreg6.a_543_47#)={vdd} v(Xdut.Xcode.xreg6.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg7.a_761_289#)=0 v(Xdut.Xcode.xreg7.a_543_47#)={vdd} v(Xdut.Xcode.xreg7.a_1108_47#)=0
 
-.include start_state.inc
-
 .tran 50p 74n
 
 .control
 set num_threads=1
 save CLK OUT OUT_DIV2 code_sched EN
+save Xdut.g0 Xdut.g1 Xdut.g2 Xdut.g3 Xdut.g4 Xdut.g5 Xdut.g6 Xdut.g7
 
 * bench tolerances, KLU
 run
 rusage time totiter accept
 wrdata numerics_klu.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
+
+* code register over the first CLK rise, for the post script's start check
+set run = $curplot
+let last = floor(mean(time le 2.5n) * length(time)) - 1
+setplot new
+let time = {$run}.time[0,{$run}.last]
+foreach bit 0 1 2 3 4 5 6 7
+  let g$bit = {$run}.v(xdut.g$bit)[0,{$run}.last]
+end
+setscale time
+wrdata numerics_klu_register.txt g0 g1 g2 g3 g4 g5 g6 g7
+setplot $run
 
 * An option set before reset is lost when the deck is loaded again, so each run sets its
 * own after reset. Half of the fixture's reltol of 1e-4.
@@ -52,11 +63,35 @@ run
 rusage time totiter accept
 wrdata numerics_half.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
 
+* code register over the first CLK rise, for the post script's start check
+set run = $curplot
+let last = floor(mean(time le 2.5n) * length(time)) - 1
+setplot new
+let time = {$run}.time[0,{$run}.last]
+foreach bit 0 1 2 3 4 5 6 7
+  let g$bit = {$run}.v(xdut.g$bit)[0,{$run}.last]
+end
+setscale time
+wrdata numerics_half_register.txt g0 g1 g2 g3 g4 g5 g6 g7
+setplot $run
+
 reset
 option sparse
 run
 rusage time totiter accept
 wrdata numerics_sparse.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
+
+* code register over the first CLK rise, for the post script's start check
+set run = $curplot
+let last = floor(mean(time le 2.5n) * length(time)) - 1
+setplot new
+let time = {$run}.time[0,{$run}.last]
+foreach bit 0 1 2 3 4 5 6 7
+  let g$bit = {$run}.v(xdut.g$bit)[0,{$run}.last]
+end
+setscale time
+wrdata numerics_sparse_register.txt g0 g1 g2 g3 g4 g5 g6 g7
+setplot $run
 .endc
 
 .end

@@ -4,14 +4,14 @@
 .include ../spice/jamtic.spice
 
 * 10 mV amplitude on the macro supply only; the drivers keep their clean supply
-Vdd VDD 0 dc {vdd} sin({vdd} 10m 10Meg 21n)
+Vdd VDD 0 dc {vdd} sin({vdd} 10m 10Meg 49n)
 Vref vref_src 0 {vref}
 Ibias 0 IBIAS {ibias}
 Ribias IBIAS 0 10Meg
 
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
-* code sources written by tools/code_schedule.py 128:55
+* code sources written by tools/code_schedule.py 128:62
 Vcode code_sched 0 pwl(0.0000n 128)
 Vbit0 code_in0 0 pwl(0.0000n 0)
 Vbit1 code_in1 0 pwl(0.0000n 0)
@@ -21,7 +21,7 @@ Vbit4 code_in4 0 pwl(0.0000n 0)
 Vbit5 code_in5 0 pwl(0.0000n 0)
 Vbit6 code_in6 0 pwl(0.0000n 0)
 Vbit7 code_in7 0 pwl(0.0000n {vdd})
-* schedule ends at 221.5 ns
+* schedule ends at 249.5 ns
 * code register holding the first code at the operating point
 .ic v(Xdut.Xcode.xreg0.a_761_289#)=0 v(Xdut.Xcode.xreg0.a_543_47#)={vdd} v(Xdut.Xcode.xreg0.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg1.a_761_289#)=0 v(Xdut.Xcode.xreg1.a_543_47#)={vdd} v(Xdut.Xcode.xreg1.a_1108_47#)=0
@@ -32,17 +32,29 @@ Vbit7 code_in7 0 pwl(0.0000n {vdd})
 .ic v(Xdut.Xcode.xreg6.a_761_289#)={vdd} v(Xdut.Xcode.xreg6.a_543_47#)=0 v(Xdut.Xcode.xreg6.a_1108_47#)={vdd}
 .ic v(Xdut.Xcode.xreg7.a_761_289#)={vdd} v(Xdut.Xcode.xreg7.a_543_47#)=0 v(Xdut.Xcode.xreg7.a_1108_47#)={vdd}
 
-.include start_state.inc
-
-* five cycles to settle from the operating point, then two ripple periods
-.tran 50p 222n
+* twelve cycles for the timing rail to leave its unloaded operating point, then two ripple
+* periods
+.tran 50p 250n
 
 .control
 set num_threads=1
 save CLK OUT OUT_DIV2 code_sched EN
+save Xdut.g0 Xdut.g1 Xdut.g2 Xdut.g3 Xdut.g4 Xdut.g5 Xdut.g6 Xdut.g7
 run
 rusage time totiter accept
 wrdata ripple.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
+
+* code register over the first CLK rise, for the post script's start check
+set run = $curplot
+let last = floor(mean(time le 2.5n) * length(time)) - 1
+setplot new
+let time = {$run}.time[0,{$run}.last]
+foreach bit 0 1 2 3 4 5 6 7
+  let g$bit = {$run}.v(xdut.g$bit)[0,{$run}.last]
+end
+setscale time
+wrdata ripple_register.txt g0 g1 g2 g3 g4 g5 g6 g7
+setplot $run
 .endc
 
 .end

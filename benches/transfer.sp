@@ -12,28 +12,31 @@ Ribias IBIAS 0 10Meg
 * 250 MHz clock, EN high, codes stepping 0.5 ns after a CLK rise
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
-* Codes 1 and 255 hold for seven cycles because a step that toggles the tree's lowest level
-* kicks the string, and the delay dips by up to 15 ps and recovers over about five cycles at ss.
-* code sources written by tools/code_schedule.py 0:7 1:7 64:6 127:6 128:7 192:5 254:6 255:7
-Vcode code_sched 0 pwl(0.0000n 0 29.5000n 0 29.5010n 1 57.5000n 1 57.5010n 64 81.5000n 64
-+ 81.5010n 127 105.5000n 127 105.5010n 128 133.5000n 128 133.5010n 192 153.5000n 192 153.5010n
-+ 254 177.5000n 254 177.5010n 255)
-Vbit0 code_in0 0 pwl(0.0000n 0 29.5000n 0 29.5500n {vdd} 57.5000n {vdd} 57.5500n 0 81.5000n 0
-+ 81.5500n {vdd} 105.5000n {vdd} 105.5500n 0 177.5000n 0 177.5500n {vdd})
-Vbit1 code_in1 0 pwl(0.0000n 0 81.5000n 0 81.5500n {vdd} 105.5000n {vdd} 105.5500n 0 153.5000n
-+ 0 153.5500n {vdd})
-Vbit2 code_in2 0 pwl(0.0000n 0 81.5000n 0 81.5500n {vdd} 105.5000n {vdd} 105.5500n 0 153.5000n
-+ 0 153.5500n {vdd})
-Vbit3 code_in3 0 pwl(0.0000n 0 81.5000n 0 81.5500n {vdd} 105.5000n {vdd} 105.5500n 0 153.5000n
-+ 0 153.5500n {vdd})
-Vbit4 code_in4 0 pwl(0.0000n 0 81.5000n 0 81.5500n {vdd} 105.5000n {vdd} 105.5500n 0 153.5000n
-+ 0 153.5500n {vdd})
-Vbit5 code_in5 0 pwl(0.0000n 0 81.5000n 0 81.5500n {vdd} 105.5000n {vdd} 105.5500n 0 153.5000n
-+ 0 153.5500n {vdd})
-Vbit6 code_in6 0 pwl(0.0000n 0 57.5000n 0 57.5500n {vdd} 105.5000n {vdd} 105.5500n 0 133.5000n
-+ 0 133.5500n {vdd})
-Vbit7 code_in7 0 pwl(0.0000n 0 105.5000n 0 105.5500n {vdd})
-* schedule ends at 205.5 ns
+* Code 0 holds for 12 cycles while the timing rail leaves its unloaded operating point (the
+* regulator's loop is slow at light load). A code counts in the rising-delay check once its
+* last two cycles agree within 0.2 LSB, which takes 7 to 8 cycles after a step of 64 codes,
+* and after the steps that toggle the tree's lowest level (to codes 1 and 255), whose kick on the
+* string takes up to nine cycles to die away at ss.
+* code sources written by tools/code_schedule.py 0:12 1:9 64:7 127:8 128:7 192:8 254:8 255:7
+Vcode code_sched 0 pwl(0.0000n 0 49.5000n 0 49.5010n 1 85.5000n 1 85.5010n 64 113.5000n 64
++ 113.5010n 127 145.5000n 127 145.5010n 128 173.5000n 128 173.5010n 192 205.5000n 192 205.5010n
++ 254 237.5000n 254 237.5010n 255)
+Vbit0 code_in0 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd} 85.5000n {vdd} 85.5500n 0 113.5000n 0
++ 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0 237.5000n 0 237.5500n {vdd})
+Vbit1 code_in1 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
++ 205.5000n 0 205.5500n {vdd})
+Vbit2 code_in2 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
++ 205.5000n 0 205.5500n {vdd})
+Vbit3 code_in3 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
++ 205.5000n 0 205.5500n {vdd})
+Vbit4 code_in4 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
++ 205.5000n 0 205.5500n {vdd})
+Vbit5 code_in5 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
++ 205.5000n 0 205.5500n {vdd})
+Vbit6 code_in6 0 pwl(0.0000n 0 85.5000n 0 85.5500n {vdd} 145.5000n {vdd} 145.5500n 0 173.5000n
++ 0 173.5500n {vdd})
+Vbit7 code_in7 0 pwl(0.0000n 0 145.5000n 0 145.5500n {vdd})
+* schedule ends at 265.5 ns
 * code register holding the first code at the operating point
 .ic v(Xdut.Xcode.xreg0.a_761_289#)=0 v(Xdut.Xcode.xreg0.a_543_47#)={vdd} v(Xdut.Xcode.xreg0.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg1.a_761_289#)=0 v(Xdut.Xcode.xreg1.a_543_47#)={vdd} v(Xdut.Xcode.xreg1.a_1108_47#)=0
@@ -44,19 +47,33 @@ Vbit7 code_in7 0 pwl(0.0000n 0 105.5000n 0 105.5500n {vdd})
 .ic v(Xdut.Xcode.xreg6.a_761_289#)=0 v(Xdut.Xcode.xreg6.a_543_47#)={vdd} v(Xdut.Xcode.xreg6.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg7.a_761_289#)=0 v(Xdut.Xcode.xreg7.a_543_47#)={vdd} v(Xdut.Xcode.xreg7.a_1108_47#)=0
 
-.include start_state.inc
-
-.tran 50p 206n
+.tran 50p 266n
 
 .control
 set num_threads=1
+* drain current of the timing rail regulator's pass device
+set rail_current = "@m.xdut.xreg.xmpass.msky130_fd_pr__pfet_01v8[id]"
 save CLK OUT OUT_DIV2 code_sched EN VDD vref_src IBIAS vdd#branch vref#branch
-save Xdut.Xramp.ramp Xdut.vth Xdut.ramp_on Xdut.share
+save Xdut.Xramp.ramp Xdut.vth Xdut.ramp_on Xdut.share Xdut.cmp Xdut.VDDT $rail_current
+save Xdut.g0 Xdut.g1 Xdut.g2 Xdut.g3 Xdut.g4 Xdut.g5 Xdut.g6 Xdut.g7
 run
 rusage time totiter accept
 wrdata transfer.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)
 wrdata transfer_supply.txt v(VDD) vdd#branch v(vref_src) vref#branch v(IBIAS)
-wrdata transfer_ramp.txt v(Xdut.Xramp.ramp) v(Xdut.vth) v(Xdut.ramp_on) v(Xdut.share)
+wrdata transfer_ramp.txt v(Xdut.Xramp.ramp) v(Xdut.vth) v(Xdut.ramp_on) v(Xdut.share) v(Xdut.cmp)
+wrdata transfer_rail.txt v(Xdut.VDDT) $rail_current
+
+* code register over the first CLK rise, for the post script's start check
+set run = $curplot
+let last = floor(mean(time le 2.5n) * length(time)) - 1
+setplot new
+let time = {$run}.time[0,{$run}.last]
+foreach bit 0 1 2 3 4 5 6 7
+  let g$bit = {$run}.v(xdut.g$bit)[0,{$run}.last]
+end
+setscale time
+wrdata transfer_register.txt g0 g1 g2 g3 g4 g5 g6 g7
+setplot $run
 .endc
 
 .end

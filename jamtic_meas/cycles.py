@@ -14,6 +14,7 @@ class Cycle:
     out_rises: int        # OUT rising edges within the cycle
     delay: float          # first OUT rise minus CLK rise, s (nan without an edge)
     div2_ok: bool         # OUT_DIV2 toggled exactly once before the next OUT edge
+    end: float = np.nan   # next CLK rise, s
 
 
 def analyse(time, clk, out, div2, code, vdd, enable=None):
@@ -42,20 +43,25 @@ def analyse(time, clk, out, div2, code, vdd, enable=None):
             toggles = div2_edges[(div2_edges > in_cycle[0]) & (div2_edges < until)]
             div2_ok = len(toggles) == 1
         cycle_code = int(round(np.interp(start, time, code)))
-        cycles.append(Cycle(start, cycle_code, len(in_cycle), delay, div2_ok))
+        cycles.append(Cycle(start, cycle_code, len(in_cycle), delay, div2_ok, end))
     return cycles
 
 
-def settled_delays(cycles, last=2):
-    """Mean delay of the last ``last`` cycles of each run of equal codes, in code order of the run."""
+def code_runs(cycles):
+    """Runs of equal codes in the order of the schedule, as (code, [cycles])."""
     runs = []
     for cycle in cycles:
         if runs and runs[-1][0] == cycle.code:
             runs[-1][1].append(cycle)
         else:
             runs.append((cycle.code, [cycle]))
+    return runs
+
+
+def settled_delays(cycles, last=2):
+    """Mean delay of the last ``last`` cycles of each run of equal codes, in code order of the run."""
     result = []
-    for code, run in runs:
+    for code, run in code_runs(cycles):
         if len(run) < last:
             raise ValueError(f"code {code} held for {len(run)} cycles, fewer than {last}")
         result.append((code, float(np.mean([c.delay for c in run[-last:]]))))

@@ -1,7 +1,8 @@
 """Post-processing of the whole-circuit benches: ``python3 -m jamtic_meas.post BENCH``.
 
-Each bench writes its waveforms with wrdata (vectors: CLK, OUT, OUT_DIV2, code schedule,
-EN) into its run folder, $SIGNOFF_DIR; this prints the bench's figures as ``name = value``.
+Each bench writes its waveforms with wrdata into its run folder, $SIGNOFF_DIR (CLK, OUT,
+OUT_DIV2, the code schedule and EN, and the code register outputs around the first CLK rise
+in a file of their own); this prints the bench's figures as ``name = value``.
 """
 
 import os
@@ -11,19 +12,56 @@ from pathlib import Path
 
 import numpy as np
 
-from .cycles import Cycle, analyse, count_errors, settled_delays
+from .cycles import Cycle, analyse, code_runs, count_errors, settled_delays
 from .inl import endpoint_fit, inl_codes, worst
 from .phases import ramp_phases
 from .waveform import WaveformError, crossings, read_wrdata
 
 VECTORS = ("clk", "out", "div2", "code", "en")
+REGISTER_VECTORS = tuple(f"g{bit}" for bit in range(8))
 
 # cycles left out after the operating point while the logic states resolve
 START_CYCLES = 3
 
 
-def load(path, vdd, skip=START_CYCLES):
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def check_register(path, time, clk, code, vdd):
+    """Raise unless the code register outputs g0 to g7 hold the Gray code of the first code
+    at the first CLK rise, and return that code.
+
+    The decks start the register with .ic lines on nodes inside the kit's flops, and ngspice
+    ignores such a line without a warning once the node is renamed."""
+    rises = crossings(time, clk, vdd / 2, "rise")
+    if not len(rises):
+        raise WaveformError("no CLK rise for the code register check")
+    first_rise = rises[0]
+    first_code = int(round(np.interp(first_rise, time, code)))
+    register_time, outputs = read_wrdata(path, REGISTER_VECTORS)
+    if not register_time[0] <= first_rise <= register_time[-1]:
+        raise WaveformError(f"{path}: the code register is written from {register_time[0]:.3e} "
+                            f"to {register_time[-1]:.3e} s, not at the first CLK rise "
+                            f"({first_rise:.3e} s)")
+    levels = [float(np.interp(first_rise, register_time, outputs[name]))
+              for name in REGISTER_VECTORS]
+    between = [f"g{bit} ({level:.3f} V)" for bit, level in enumerate(levels)
+               if 0.2 * vdd < level < 0.8 * vdd]
+    if between:
+        raise WaveformError(f"{path}: code register output {', '.join(between)} between the "
+                            f"rails at the first CLK rise")
+    held = sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
+    if held != gray(first_code):
+        raise WaveformError(f"{path}: the code register holds {held:08b} at the first CLK rise, "
+                            f"not {gray(first_code):08b}, the Gray code of code {first_code}")
+    return first_code
+
+
+def load(path, vdd, skip=START_CYCLES, register=None):
     time, wave = read_wrdata(path, VECTORS)
+    if register is not None:
+        check_register(register, time, wave["clk"], wave["code"], vdd)
     cycles = analyse(time, wave["clk"], wave["out"], wave["div2"], wave["code"], vdd,
                      enable=wave["en"])
     if len(cycles) <= skip:
@@ -57,32 +95,135 @@ def power_window(cycles, code=128, count=4):
     return run[-count - 1].start, run[-1].start
 
 
-RAMP_VECTORS = ("ramp", "vth", "ramp_on", "share")
+RAMP_VECTORS = ("ramp", "vth", "ramp_on", "share", "cmp")
+RAIL_VECTORS = ("vddt", "rail")
 
 
-def stop_and_hold(path, cycles, vdd):
-    """Smallest stop margin (s) and highest hold level over vth (V) of the listed cycles."""
-    time, wave = read_wrdata(path, RAMP_VECTORS)
-    starts = np.array([c.start for c in cycles])
-    bounds = np.append(starts, starts[-1] + np.median(np.diff(starts)))
-    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+def covers(time, cycles, path):
+    if cycles[0].start < time[0] or not cycles[-1].end <= time[-1]:
         raise WaveformError(f"{path}: does not cover the clock cycles")
+
+
+def stop_and_hold(time, wave, cycles, vdd):
+    """Smallest stop margin (s) and highest hold level over vth (V) of the listed cycles."""
+    bounds = np.append([c.start for c in cycles], cycles[-1].end)
     phases = ramp_phases(time, wave["ramp"], wave["vth"], wave["ramp_on"], wave["share"],
                          bounds, vdd / 2)
     return min(p.margin for p in phases), max(p.hold_level for p in phases)
 
 
-def transfer(cycles):
+def crossing_to_cmp(time, wave, vddt, cycles):
+    """Longest time from the ramp crossing vth to cmp rising through half of VDDT (s)."""
+    crossings_up = crossings(time, wave["ramp"] - wave["vth"], 0.0, "rise")
+    cmp_rises = crossings(time, wave["cmp"] - vddt / 2, 0.0, "rise")
+    longest = 0.0
+    for cycle in cycles:
+        crossing = crossings_up[(crossings_up >= cycle.start) & (crossings_up < cycle.end)]
+        if not len(crossing):
+            raise WaveformError(f"the ramp does not cross vth in the cycle at {cycle.start:.4e} s")
+        rise = cmp_rises[(cmp_rises > crossing[0]) & (cmp_rises < cycle.end)]
+        if not len(rise):
+            raise WaveformError(f"cmp does not rise after the crossing in the cycle at "
+                                f"{cycle.start:.4e} s")
+        longest = max(longest, rise[0] - crossing[0])
+    return longest
+
+
+def cycle_mean(time, values, start, end):
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside],
+                             [np.interp(end, time, values)]))
+    return float(np.trapezoid(levels, times)) / (end - start)
+
+
+def rail_by_code(time, wave, cycles):
+    """Mean VDDT (V) and pass device current (A) over the last cycle of each code."""
+    vddt, current = {}, {}
+    for code, run in code_runs(cycles):
+        last = run[-1]
+        vddt[code] = cycle_mean(time, wave["vddt"], last.start, last.end)
+        current[code] = cycle_mean(time, wave["rail"], last.start, last.end)
+    low = [code for code, value in current.items() if not value > 0]
+    if low:
+        raise WaveformError(f"the rail current is not positive at codes {low}")
+    return vddt, current
+
+
+# A code counts as settled when its last two cycles agree within this many LSB. A step that
+# halves what is left every cycle, as the reservoir's 4 ns RC does, then leaves the mean of
+# those two cycles within 0.3 LSB of the final delay, so two codes one LSB apart cannot swap
+# places.
+TRANSFER_SETTLED_LSB = 0.2
+
+
+def transfer(cycles, settled_lsb=TRANSFER_SETTLED_LSB):
+    """Errors, span and LSB. The rising-delay check skips codes that have not settled, but a
+    pair of codes one apart in the schedule is counted as an error when either has not."""
+    runs = code_runs(cycles)
+    codes = [code for code, _ in runs]
+    if len(set(codes)) != len(codes):
+        raise WaveformError("transfer: a code is run twice")
     settled = settled_delays(cycles)
     by_code = dict(settled)
     if 0 not in by_code or 255 not in by_code:
         raise WaveformError("transfer: codes 0 and 255 must both be run")
     span = by_code[255] - by_code[0]
+    lsb = span / 255
+    if not lsb > 0:
+        raise WaveformError("transfer: code 255 is not slower than code 0")
+
+    change = {code: abs(run[-1].delay - run[-2].delay) / lsb for code, run in runs}
+    unsettled = [code for code in codes if not change[code] <= settled_lsb]
+    errors = count_errors(cycles, [(code, delay) for code, delay in settled
+                                   if code not in unsettled])
+
+    ordered = sorted(codes)
+    neighbours = [(low, high) for low, high in zip(ordered, ordered[1:]) if high == low + 1]
+    missed = [(low, high) for low, high in neighbours
+              if low in unsettled or high in unsettled]
+    errors += len(missed)
+    for code in unsettled:
+        print(f"post transfer: code {code} moved {change[code]:.3f} LSB between its last two "
+              f"cycles, left out of the rising-delay check", file=sys.stderr)
+    for low, high in missed:
+        print(f"post transfer: codes {low} and {high} cannot be compared, counted as an error",
+              file=sys.stderr)
     return {
-        "errors": count_errors(cycles, settled),
+        "errors": errors,
         "span_ns": span * 1e9,
-        "lsb_ps": span / 255 * 1e12,
+        "lsb_ps": lsb * 1e12,
+        "unsettled_codes": len(unsettled),
     }
+
+
+def transfer_bench(run_dir, vdd):
+    cycles, _, _ = load(run_dir / "transfer.txt", vdd, register=run_dir / "transfer_register.txt")
+    figures = transfer(cycles)
+
+    start, end = power_window(cycles)
+    figures["power_mw"] = average_power(run_dir / "transfer_supply.txt", start, end) * 1e3
+
+    ramp_path = run_dir / "transfer_ramp.txt"
+    time, ramp = read_wrdata(ramp_path, RAMP_VECTORS)
+    covers(time, cycles, ramp_path)
+    margin, hold = stop_and_hold(time, ramp, cycles, vdd)
+    figures["stop_margin_ns"] = margin * 1e9
+    figures["hold_level_v"] = hold
+
+    rail_path = run_dir / "transfer_rail.txt"
+    rail_time, rail = read_wrdata(rail_path, RAIL_VECTORS)
+    covers(rail_time, cycles, rail_path)
+    settled_cycles = [cycle for _, run in code_runs(cycles) for cycle in run[-2:]]
+    vddt = np.interp(time, rail_time, rail["vddt"])
+    figures["crossing_to_cmp_ns"] = crossing_to_cmp(time, ramp, vddt, settled_cycles) * 1e9
+
+    levels, currents = rail_by_code(rail_time, rail, cycles)
+    figures["rail_shift_mv"] = (max(levels.values()) - min(levels.values())) * 1e3
+    for code, current in currents.items():
+        figures[f"rail_ua_code{code}"] = current * 1e6
+    figures["rail_change_ua"] = (max(currents.values()) - min(currents.values())) * 1e6
+    return figures
 
 
 # largest change between the last two cycles of a code that still counts as settled
@@ -118,8 +259,8 @@ def inl(cycles, settled_lsb=SETTLED_LSB):
             "lsb_ps": lsb * 1e12, "settle_change_lsb": max(change.values())}
 
 
-# the ripple bench starts its 10 MHz sine at 21 ns, after five cycles of settling
-RIPPLE_START = 21e-9
+# the ripple bench starts its 10 MHz sine at 49 ns, after twelve cycles of settling
+RIPPLE_START = 49e-9
 RIPPLE_FREQUENCY = 10e6
 
 
@@ -209,14 +350,16 @@ def solvers_in_log(path):
 CLOCK_ALIGNMENT = 20e-12
 
 
-def numerics(runs, vdd, skip=NUMERIC_WARMUP):
+def numerics(runs, vdd, skip=NUMERIC_WARMUP, registers=None):
     """Largest delay difference among runs of the same deck, in LSB.
 
-    ``runs`` maps klu, half and sparse to waveform files. Each run's LSB comes from its own
-    settled code-0 and code-255 delays, and a pair is scaled by the smaller of its two."""
+    ``runs`` maps klu, half and sparse to waveform files, and ``registers`` to their code
+    register files. Each run's LSB comes from its own settled code-0 and code-255 delays, and
+    a pair is scaled by the smaller of its two."""
     delays, lsb = {}, {}
     for name in NUMERIC_RUNS:
-        cycles, _, _ = load(runs[name], vdd, skip)
+        cycles, _, _ = load(runs[name], vdd, skip,
+                            register=registers[name] if registers is not None else None)
         if any(c.out_rises != 1 for c in cycles):
             raise WaveformError(f"numerics: run {name} has a cycle without exactly one OUT edge")
         settled = dict(settled_delays(cycles))
@@ -248,7 +391,13 @@ def numerics(runs, vdd, skip=NUMERIC_WARMUP):
 
 
 BOLTZMANN = 1.380649e-23
-RAMP_SWING = 0.7   # V, code 255 starts about 0.20 V and ends at vth = 0.90 V
+
+# vth less the start voltage of code 255 (0.959 and 0.206 V at tt, the `share` bench in the
+# last whole sign-off run)
+RAMP_SWING = 0.753
+
+# ramp current in the operating point, a check that the bench wires the core as the macro does
+RAMP_CURRENT_RANGE = (70e-6, 80e-6)
 
 
 def spectrum(path, columns):
@@ -276,9 +425,14 @@ def jitter(run_dir, temperature_c):
     |H(f)|^2 = sin^2(pi f T) / (pi f)^2); the comparator noise is its output noise referred
     to the input by the low-frequency gain."""
     kelvin = temperature_c + 273.15
-    current = float(np.loadtxt(Path(run_dir) / "jitter_dc.txt", ndmin=2)[0, 1])
-    if not current > 0:
-        raise WaveformError("jitter: no ramp current")
+    try:
+        current = float(np.loadtxt(Path(run_dir) / "jitter_dc.txt", ndmin=2)[0, 1])
+    except (OSError, ValueError, IndexError) as error:
+        raise WaveformError(f"jitter: no ramp current: {error}") from error
+    low, high = RAMP_CURRENT_RANGE
+    if not low <= current <= high:
+        raise WaveformError(f"jitter: ramp current {current * 1e6:.2f} uA in the operating point, "
+                            f"outside {low * 1e6:.0f} to {high * 1e6:.0f} uA")
 
     frequency, (ktc_density,) = spectrum(Path(run_dir) / "jitter_ktc.txt", 1)
     ktc_variance = integrate(frequency, ktc_density ** 2)
@@ -300,7 +454,7 @@ def jitter(run_dir, temperature_c):
     total = np.sqrt(current_jitter ** 2 + ktc_jitter ** 2 + comparator_jitter ** 2)
     return {"jitter_ps": total * 1e12, "current_ps": current_jitter * 1e12,
             "ktc_ps": ktc_jitter * 1e12, "comparator_ps": comparator_jitter * 1e12,
-            "ramp_ff": capacitance * 1e15}
+            "ramp_ff": capacitance * 1e15, "ramp_current_ua": current * 1e6}
 
 
 def main(argv):
@@ -319,20 +473,21 @@ def main(argv):
             if tuple(solvers) != NUMERIC_SOLVERS:
                 raise WaveformError(f"numerics: the log shows solvers {solvers}, "
                                     f"expected {list(NUMERIC_SOLVERS)}")
-            figures = numerics({name: run_dir / f"numerics_{name}.txt"
-                                for name in NUMERIC_RUNS}, vdd)
+            figures = numerics({name: run_dir / f"numerics_{name}.txt" for name in NUMERIC_RUNS},
+                               vdd, registers={name: run_dir / f"numerics_{name}_register.txt"
+                                               for name in NUMERIC_RUNS})
         elif bench == "jitter":
+            solvers = solvers_in_log(run_dir / "run.log")
+            if not solvers or "KLU" in solvers:
+                raise WaveformError(f"jitter: the log shows solvers {solvers}, and .noise "
+                                    f"needs Sparse")
             figures = jitter(run_dir, float(os.environ.get("SIGNOFF_TEMP", "27")))
-        elif bench in ("transfer", "inl", "ripple"):
-            cycles, _, _ = load(run_dir / f"{bench}.txt", vdd)
-            figures = {"transfer": transfer, "inl": inl, "ripple": ripple}[bench](cycles)
-            if bench == "transfer":
-                start, end = power_window(cycles)
-                power = average_power(run_dir / "transfer_supply.txt", start, end)
-                figures["power_mw"] = power * 1e3
-                margin, hold = stop_and_hold(run_dir / "transfer_ramp.txt", cycles, vdd)
-                figures["stop_margin_ns"] = margin * 1e9
-                figures["hold_level_v"] = hold
+        elif bench == "transfer":
+            figures = transfer_bench(run_dir, vdd)
+        elif bench in ("inl", "ripple"):
+            cycles, _, _ = load(run_dir / f"{bench}.txt", vdd,
+                                register=run_dir / f"{bench}_register.txt")
+            figures = {"inl": inl, "ripple": ripple}[bench](cycles)
         else:
             print(f"post: no post-processing for bench {bench}", file=sys.stderr)
             return 2

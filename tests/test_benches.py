@@ -9,7 +9,7 @@ from jamtic_meas.inl import inl_codes
 from jamtic_meas.phases import ramp_phases
 from jamtic_meas.waveform import WaveformError
 
-from test_meas import PERIOD, VDD, macro_waves, square
+from test_meas import PERIOD, VDD, levels_of, macro_waves, square, write_register
 
 STEP = 1e-12
 
@@ -155,6 +155,8 @@ def test_numerics_post_checks_the_solver_of_each_run(tmp_path, monkeypatch, caps
     write_numerics_run(tmp_path / "numerics_klu.txt")
     write_numerics_run(tmp_path / "numerics_half.txt", {9: 0.1e-12})
     write_numerics_run(tmp_path / "numerics_sparse.txt", {13: 0.2e-12})
+    for name in post.NUMERIC_RUNS:
+        write_register(tmp_path / f"numerics_{name}_register.txt", levels_of(0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 
@@ -223,7 +225,7 @@ def test_inl_missing_repeated_or_short_codes_fail():
         post.inl(broken)
 
 
-def ripple_cycles(amplitude, drift, phase=0.3, count=60):
+def ripple_cycles(amplitude, drift, phase=0.3, count=67):
     starts = 1e-9 + PERIOD * np.arange(count)
     under = starts - post.RIPPLE_START
     delays = (1.7e-9 + drift * under

@@ -47,6 +47,20 @@ def macro_waves(delays, codes, drop_out=None, drop_div2=None, double_div2=None, 
     return time, square(time, clk_edges), square(time, out_edges), square(time, div2_edges), code
 
 
+def levels_of(gray_code):
+    return [VDD if gray_code >> bit & 1 else 0.0 for bit in range(8)]
+
+
+def write_register(path, levels, end=2.5e-9):
+    """Code register outputs g0 to g7 held at ``levels`` from 0 to ``end``."""
+    time = np.arange(0, end + 1e-15, 10e-12)
+    columns = []
+    for level in levels:
+        columns += [time, np.full_like(time, level)]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
 def test_crossings_interpolate_rising_and_falling_edges():
     time = np.linspace(0, 10e-9, 1001)
     values = np.sin(2 * np.pi * time / 4e-9)
@@ -166,50 +180,6 @@ def test_post_exits_nonzero_without_data(tmp_path, monkeypatch, capsys):
     assert post.main(["post", "inl"]) == 1
 
 
-def test_post_transfer_figures(tmp_path, monkeypatch, capsys):
-    # three start cycles, then codes 0, 128 and 255 for three to five cycles each
-    delays = [1.0e-9] * 3 + [1.0e-9] * 3 + [1.6e-9] * 5 + [2.25e-9] * 3
-    codes = [0] * 6 + [128] * 5 + [255] * 3
-    time, clk, out, div2, code = macro_waves(delays, codes)
-    enable = np.full_like(time, VDD)
-    columns = []
-    for vector in (clk, out, div2, code, enable):
-        columns += [time, vector]
-    np.savetxt(tmp_path / "transfer.txt", np.column_stack(columns))
-
-    # 1.8 V at -0.5 mA, 1.0 V at -25 uA and 0.6 V at the bias pin: 0.931 mW
-    supply = np.column_stack([time, np.full_like(time, 1.8), time, np.full_like(time, -0.5e-3),
-                              time, np.full_like(time, 1.0), time, np.full_like(time, -25e-6),
-                              time, np.full_like(time, 0.6)])
-    np.savetxt(tmp_path / "transfer_supply.txt", supply)
-
-    # stop 0.2 ns after OUT, share 2.9 ns after CLK, the ramp 0.12 V over vth in one hold
-    starts = 1e-9 + PERIOD * np.arange(len(delays) + 1)
-    stops = np.array(delays + [delays[-1]]) + 0.2e-9
-    ramp_on = square(time, sorted(np.concatenate([starts + 0.3e-9, starts + stops])))
-    share = square(time, sorted(np.concatenate([starts + 2.9e-9, starts + PERIOD])))
-    vth = np.full_like(time, 0.96)
-    over = 0.05 + 0.07 * ((time > starts[8] + stops[8]) & (time < starts[8] + 2.9e-9))
-    ramp_columns = []
-    for vector in (vth + over, vth, ramp_on, share):
-        ramp_columns += [time, vector]
-    np.savetxt(tmp_path / "transfer_ramp.txt", np.column_stack(ramp_columns))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert post.main(["post", "transfer"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["errors"]) == 0
-    assert float(printed["span_ns"]) == pytest.approx(1.25, abs=1e-4)
-    assert float(printed["lsb_ps"]) == pytest.approx(1250 / 255, abs=1e-3)
-    assert float(printed["power_mw"]) == pytest.approx(0.9 + 0.025 + 0.006, rel=1e-6)
-    # code 255 stops last: 2.9 - 2.25 - 0.2 ns
-    assert float(printed["stop_margin_ns"]) == pytest.approx(0.45, abs=1e-4)
-    assert float(printed["hold_level_v"]) == pytest.approx(0.12, abs=1e-6)
-
-    (tmp_path / "transfer_ramp.txt").unlink()
-    assert post.main(["post", "transfer"]) == 1
-
-
 def write_run(path, delays, code):
     """A wake-up run: EN rises at 9.5 ns and the listed delays follow from the next cycle."""
     lead = [1.0e-9] * 3
@@ -277,7 +247,8 @@ def test_jitter_known_answer(tmp_path):
     kelvin = 300.15
     capacitance, current = 180e-15, 75e-6
     slope = current / capacitance
-    ramp_time = post.RAMP_SWING / slope
+    # vth less the code-255 start voltage at tt: 0.959 - 0.206 V
+    ramp_time = 0.753 / slope
 
     frequency = np.logspace(3, 12, 3001)
     ktc_density = np.sqrt(post.BOLTZMANN * kelvin / capacitance / (frequency[-1] - frequency[0]))
@@ -299,6 +270,7 @@ def test_jitter_known_answer(tmp_path):
     assert figures["ktc_ps"] == pytest.approx(np.sqrt(post.BOLTZMANN * kelvin / capacitance) / slope * 1e12, rel=1e-3)
     assert figures["current_ps"] == pytest.approx(current_density * np.sqrt(ramp_time / 2) / current * 1e12, rel=0.02)
     assert figures["comparator_ps"] == pytest.approx(10e-9 * np.sqrt(comparator[-1] - comparator[0]) / slope * 1e12, rel=1e-3)
+    assert figures["ramp_current_ua"] == pytest.approx(75, rel=1e-9)
     parts = [figures[name] for name in ("current_ps", "ktc_ps", "comparator_ps")]
     assert figures["jitter_ps"] == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-9)
 
@@ -311,6 +283,43 @@ def test_jitter_missing_or_garbled_spectrum_fails(tmp_path):
     write_spectrum(tmp_path / "jitter_ktc.txt", frequency, -np.ones_like(frequency))
     with pytest.raises(WaveformError):
         post.jitter(tmp_path, 27)
+
+
+def write_jitter_run(folder, current):
+    frequency = np.logspace(3, 12, 601)
+    write_spectrum(folder / "jitter_ktc.txt", frequency, np.full_like(frequency, 1e-12))
+    write_spectrum(folder / "jitter_current.txt", frequency, np.full_like(frequency, 2e-12))
+    write_spectrum(folder / "jitter_comparator.txt", frequency, np.full_like(frequency, 40e-9),
+                   np.full_like(frequency, 10e-9))
+    np.savetxt(folder / "jitter_dc.txt", [[1.8, current]])
+
+
+@pytest.mark.parametrize("current, passes", [(69.5e-6, False), (70.5e-6, True), (79.5e-6, True),
+                                             (80.5e-6, False), (31.5e-6, False), (-75e-6, False)])
+def test_jitter_needs_the_ramp_current_of_a_ramp(tmp_path, current, passes):
+    write_jitter_run(tmp_path, current)
+    if passes:
+        assert post.jitter(tmp_path, 27)["ramp_current_ua"] == pytest.approx(current * 1e6)
+    else:
+        with pytest.raises(WaveformError, match="ramp current"):
+            post.jitter(tmp_path, 27)
+
+
+def test_jitter_post_needs_sparse_in_every_analysis(tmp_path, monkeypatch, capsys):
+    write_jitter_run(tmp_path, 75e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "jitter"]) == 1
+    log = tmp_path / "run.log"
+    log.write_text("Using SPARSE 1.3 as Direct Linear Solver\nUsing KLU as Direct Linear Solver\n")
+    assert post.main(["post", "jitter"]) == 1
+    assert "Sparse" in capsys.readouterr().err
+    log.write_text("Using SPARSE 1.3 as Direct Linear Solver\n" * 4)
+    assert post.main(["post", "jitter"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ramp_current_ua"]) == pytest.approx(75)
+
+    (tmp_path / "jitter_dc.txt").write_text("1.8\n")
+    assert post.main(["post", "jitter"]) == 1
 
 
 def test_ripple_counts_only_cycles_under_ripple():

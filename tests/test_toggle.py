@@ -101,3 +101,48 @@ def test_short_file_fails(tmp_path):
     write(path, codes[:100], settle(codes, 0.3)[:100])
     with pytest.raises(WaveformError):
         toggle.measure(path)
+
+
+def spreads(lines):
+    printed = dict(line.split(" = ") for line in lines)
+    return (float(printed["spread_inphase_pct"]), float(printed["spread_magnitude_pct"]),
+            float(printed["spread_pct"]))
+
+
+def test_report_takes_the_larger_spread_in_either_order():
+    # equal magnitudes at phases of 0 and 0.2 rad: the in-phase part spreads, the magnitude not
+    turned = np.exp(1j * np.array([0.0, 0.2]))
+    inphase, magnitude, spread = spreads(toggle.report(turned, pairs=(0, 128)))
+    expected = (1 - np.cos(0.2)) / ((1 + np.cos(0.2)) / 2) * 100
+    assert inphase == pytest.approx(expected, abs=1e-4)
+    assert magnitude == pytest.approx(0, abs=1e-4)
+    assert spread == pytest.approx(expected, abs=1e-4)
+
+    # equal in-phase parts of 0.9 with quadrature parts of 0 and 0.3: the magnitude spreads
+    lagging = np.array([0.9, 0.9 - 0.3j])
+    inphase, magnitude, spread = spreads(toggle.report(lagging, pairs=(0, 128)))
+    expected = (np.hypot(0.9, 0.3) - 0.9) / ((np.hypot(0.9, 0.3) + 0.9) / 2) * 100
+    assert inphase == pytest.approx(0, abs=1e-4)
+    assert spread == pytest.approx(expected, abs=1e-4)
+    assert spread > 5
+
+
+def test_samples_lead_the_end_of_the_share_window():
+    # the share window closes at every CLK rise, 4 ns apart from 4 ns on
+    assert toggle.sample_times(3) == pytest.approx([3.98e-9, 7.98e-9, 11.98e-9], abs=1e-15)
+
+
+def test_a_kick_after_the_clock_rise_is_not_sampled(tmp_path):
+    # vres holds the code's level up to each CLK rise and jumps to 0.5 V for 40 ps after it,
+    # where the opening share switch kicks it
+    codes = toggle.schedule()
+    levels = 0.77 + LSB * codes
+    rises = (np.arange(len(codes)) + 1) * toggle.CLOCK
+    time = np.concatenate([rises - 2e-9, rises - 1e-12, rises + 2e-12, rises + 40e-12])
+    vres = np.concatenate([levels, levels, np.full_like(levels, 0.5), np.full_like(levels, 0.5)])
+    code = np.concatenate([codes, codes, codes, codes])
+    order = np.argsort(time)
+    np.savetxt(tmp_path / "toggle.dat",
+               np.column_stack([time[order], vres[order], time[order], code[order]]))
+    gains = toggle.measure(tmp_path / "toggle.dat")
+    assert np.allclose(gains, 1, atol=1e-9)

@@ -64,7 +64,8 @@ def register_start(code):
     CLK is low at t = 0, so each sky130_fd_sc_hd__dfrtp_1 is clocked high and its Q follows
     the master latch (a_761_289#, with a_543_47# its inverse) through the slave node
     a_1108_47#. Without them the latches settle in any state, and the reservoir starts
-    several hundred mV from the first code."""
+    several hundred mV from the first code. ngspice ignores a .ic on a node that does not
+    exist, so the post scripts check g0 to g7 against the Gray code at the first CLK rise."""
     gray = code ^ (code >> 1)
     lines = ["* code register holding the first code at the operating point"]
     for bit in range(8):

@@ -158,19 +158,31 @@ of what is not met or not built yet, which CI prints at the end of every run.
 
 ## Getting started
 
-The tools (ngspice, xschem, signoff) and the SKY130 kit under `$PDK_ROOT` are expected on
-the machine. Two commands do all set-up:
+The tools (ngspice, xschem, signoff), the SKY130 kit under `$PDK_ROOT` and Python 3 with its
+`venv` module are expected on the machine. Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the pinned Python packages of `requirements.txt` if one is missing, netlists the cells and runs the typical transfer bench (`signoff sim`) |
-| `make test` | installs the same packages if needed and runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
+| `make sim` | installs the pinned packages of `requirements.txt` into a virtual environment in `build/venv` (once, and again after the file changes), netlists the cells and runs the typical transfer bench (`signoff sim`, about 20 minutes) |
+| `make test` | installs the same environment if needed and runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
+
+`make sim` prints the transfer figures at tt on one line (`transfer tt: errors=0, span_ns=...`),
+then one line for each row that a figure misses, and last the netlists it simulated and its
+run folder (under `build/signoff/jamtic.sim.transfer/`, with the deck, waveforms and log).
+While any row it judges is missed, `signoff sim` exits non-zero, so make stops with an error
+after printing all of this. The results table shows which rows are missed today.
+
+Every make target puts `build/venv/bin` first on `PATH`, so the post scripts that `signoff`
+starts (`python3 -m jamtic_meas.post ...`) run in the same environment. `make clean` removes
+everything under `build/` but the environment, and `make distclean` removes that as well.
 
 `make signoff` runs the whole sign-off. `make long BENCH=inl CORNER=tt` runs one of the benches
 kept out of CI (`inl` and `wakeup`, over the CI time budget, and the design bench
 `core_linearity` of the ramp core, which has no row yet; all listed in `benches/long.toml`) with
-a 240-minute limit. `bash .ci/run` does what CI does: it installs the Python packages, builds every
-netlist from source, runs the tests and the whole sign-off, and prints the open items.
+a 240-minute limit. `make mutants` applies each deliberate bug in `tests/mutants/` to a copy of
+the measurement code and checks that a unit test fails; it is not part of CI. `bash .ci/run`
+does what CI does: it builds every netlist from source, installs the Python packages, runs the
+tests and the whole sign-off, and prints the open items.
 
 ## Layout of the repository
 
