@@ -6,18 +6,20 @@
 
 * supplies and bias sources, ideal in this bench, with the macro's own bias mirror
 Vdd VDD 0 {vdd}
-Vddt VDDT 0 {vdd - 0.03}
 Ven en 0 {vdd}
 Venb enb 0 0
-Vramp_on ramp_on 0 {vdd - 0.03}
 Vth vth 0 0.959
 Veq eq 0 0
 Ibias 0 IBIAS {ibias}
-Xbias 0 IBIAS enb ib_ramp VDD ib_cmp VDD bias
+Xbias 0 IBIAS enb ib_ramp VDD ib_cmp ib_reg bias
+
+* timing rail from its regulator, which also gives the logic level of ramp_on and share
+Vref vref 0 {vref}
+Xreg VDD 0 vref en enb ib_reg VDDT vddt_reg
 
 * ramp phase: current steered to the ramp, ramp held at mid-range through a current probe
 Xsource VDD 0 en enb vbn ib_cmp ib_ramp vdda g_ramp g_dump vcas ramp ramp_source
-Xsteer VDD VDDT 0 vcas ramp_on g_ramp g_dump stop ramp_steer_drv
+Xsteer VDD VDDT 0 vcas VDDT g_ramp g_dump stop ramp_steer_drv
 Vprobe ramp ramp_hold 0
 Vhold ramp_hold 0 0.55
 Hcurrent current_out 0 Vprobe 1
@@ -29,8 +31,7 @@ Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp_in vth vbn cmp eq stop VDDT ramp_compara
 Vramp_in ramp_in 0 dc 0.55 ac 1
 
 * share switch closed, ramp node free against a reservoir source
-Xshare VDD 0 share_on share_off ramp_shared vres_node ramp_share
-Vshare share_on 0 {vdd - 0.03}
+Xshare VDD 0 VDDT share_off ramp_shared vres_node ramp_share
 Vshare_b share_off 0 0
 Vres vres_node 0 0.55
 

@@ -4,9 +4,12 @@
 * cells exactly as spice/ramp_core.spice does and holds the ramp with a source.
 
 vdd VDD 0 {vdd}
-vddt VDDT 0 {vdd-0.03}
 ven en 0 {vdd}
 venb enb 0 0
+
+* timing rail from its regulator, which also gives the logic level of the phase inputs
+vref vref 0 {vref}
+xreg VDD 0 vref en enb ib_reg VDDT vddt_reg
 
 * bias sinks as the bias block makes them, so the operating point cannot pull
 * ib_ramp below ground
@@ -14,6 +17,7 @@ ibias VDD nbias {ibias}
 xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmramp ib_ramp nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcmp ib_cmp nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmreg ib_reg nbias 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * string tap through its source resistance
 vtap tap 0 0.959
@@ -24,16 +28,14 @@ vres vres 0 0.15
 
 * ramp phase: share open, current steered to the ramp
 vshare share 0 0
-vshareb share_b 0 {vdd-0.03}
-vrampon ramp_on 0 {vdd-0.03}
 veq eq 0 0
 
 vramp ramp 0 dc 0.2 ac 1
 
 Xsource VDD 0 en enb vbn ib_cmp ib_ramp vdda g_ramp g_dump vcas ramp ramp_source
-Xsteer VDD VDDT 0 vcas ramp_on g_ramp g_dump stop ramp_steer_drv
-Xshare VDD 0 share share_b ramp vres ramp_share
-Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp vth vbn cmp eq stop share_b ramp_comparator
+Xsteer VDD VDDT 0 vcas VDDT g_ramp g_dump stop ramp_steer_drv
+Xshare VDD 0 share VDDT ramp vres ramp_share
+Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp vth vbn cmp eq stop VDDT ramp_comparator
 Cload cmp 0 5f
 
 .control

@@ -34,6 +34,7 @@ xclamp_eq_share_b eq_share_b enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 n
 xclamp_eq_delay_mid eq_delay_mid enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_share_r share_r enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclamp_share_late share_late enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclamp_share_c share_c enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock gate
 * A static NAND takes the clock, so nothing behind it toggles while en is low.
@@ -64,9 +65,13 @@ xeq_delay share eq_delay_mid vddt_gated VSS pg_invslow
 xeq_delay_drv eq_delay_mid share_late vddt_gated VSS pg_invfall
 xeq share_late eq_share_b eq vddt_gated VSS pg_nor2
 
-* fired latch, set by cmp and cleared by share
+* fired latch, set by cmp and cleared by share_c
+* The clear input is share_c, a copy of share two gates later, because every gate on share slows
+* the bootstrap drive. It also keeps the latch cleared for two gates after the window
+* closes, which gives the comparator reset that much more time at ss.
+xshare_c eq_share_b share_c vddt_gated VSS pg_invfall
 xfired_set cmp fired fired_b vddt_gated VSS pg_nor2
-xfired_clear share fired_b fired vddt_gated VSS pg_nor2
+xfired_clear share_c fired_b fired vddt_gated VSS pg_nor2
 
 * ramp steering, ramp_on = NOT(share_r OR fired OR cmp), share_r being share_b inverted
 * ramp_on rises three gates after CLK rise, after share has fallen, so the switch is open before
@@ -75,7 +80,9 @@ xfired_clear share fired_b fired vddt_gated VSS pg_nor2
 * bootstrap stress at ss from 54 to 102 mV. A clock input here would move at CLK fall, in the middle
 * of the ramps of the upper codes, and kick ramp_on through the gate's inner node (design note
 * of the phase generator). cmp also enters the gate directly, so the stop does not wait for the
-* fired latch. The latch keeps ramp_on low if cmp drops back before the share window.
+* fired latch. The latch keeps ramp_on low if cmp drops back before the share window; fired only
+* pulls down in the gate, so the latch node stays light and sets 0.23 to 0.27 ns after cmp at every
+* code, and the timing rail load does not depend on where the stop falls in the cycle.
 xshare_r share_b share_r vddt_gated VSS pg_invfall
 xramp share_r fired cmp ramp_on vddt_gated VSS pg_ramp_gate
 

@@ -56,7 +56,7 @@ C {lab_pin.sym} 1180 330 0 0 {name=l35 lab=share}
 C {lab_pin.sym} 1220 330 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 1220 360 0 0 {name=l37 lab=xg}
 C {lab_pin.sym} 1220 300 0 0 {name=l38 lab=VDD}
-T {xg is pulled to VDD by MXP while share is low, so it never floats; standard-Vt, so a gate at VDDT leaves it off} 1120 400 0 0 0.2 0.2 {}
+T {xg is pulled to VDD by MXP while share is low, so it never floats. Standard-Vt, so a gate at VDDT leaves it off at ss and tt; at ff, with VDDT at 1.45 V and VDD at 1.98 V, it conducts against MXNA and xg sits about 0.3 V over the bottom plate in the share window, which is still open} 1120 400 0 0 0.2 0.2 {}
 T {boost pull-down: the cascode gate on VDD keeps the lower device within VDD when the node is boosted. 4 um over 2 um, so boost falls faster and the moment the switch opens moves less with the code: with half this size the start voltage bent by 0.31 LSB over the range, with this size by 0.15 LSB (core_linearity, tt)} 1520 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MCAS L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -150 0 0 {name=l43 lab=VDD}

@@ -155,17 +155,17 @@ C {lab_pin.sym} 1980 170 0 0 {name=l113 lab=vcas_loop}
 C {lab_pin.sym} 2020 170 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 2020 140 0 0 {name=l115 lab=vcas}
 C {lab_pin.sym} 2020 200 0 0 {name=l116 lab=VSS}
-T {power-down: standard-Vt header W = 80 um (about 25 mV drop) cuts vdda, because low-Vt PMOS leak about 0.6 uA/um at ff, 105 C; minimum pull devices; 0.4 pF on vbp and 1.8 pF on vcas to vdda} 2320 -260 0 0 0.2 0.2 {}
+T {power-down: standard-Vt header W = 80 um (about 25 mV drop) cuts vdda, because low-Vt PMOS leak about 0.6 uA/um at ff, 105 C; minimum pull devices; 0.4 pF on vbp and 1.8 pF on vcas to vdda. vcas goes to VSS, not VDD: the steering drivers sit on VDDT, which is pulled to VSS in power-down, and their PMOS to vcas would forward-bias into that n-well} 2320 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -150 0 0 {name=MOFF L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 -150 0 0 {name=l117 lab=en}
 C {lab_pin.sym} 2420 -150 0 0 {name=l118 lab=vdda}
 C {lab_pin.sym} 2420 -120 0 0 {name=l119 lab=ib_ramp}
 C {lab_pin.sym} 2420 -180 0 0 {name=l120 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 10 0 0 {name=MCASOFF L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 10 0 0 {name=l121 lab=en}
-C {lab_pin.sym} 2420 10 0 0 {name=l122 lab=VDD}
-C {lab_pin.sym} 2420 40 0 0 {name=l123 lab=vcas}
-C {lab_pin.sym} 2420 -20 0 0 {name=l124 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 10 0 0 {name=MCASOFF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 10 0 0 {name=l121 lab=enb}
+C {lab_pin.sym} 2420 10 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 2420 -20 0 0 {name=l123 lab=vcas}
+C {lab_pin.sym} 2420 40 0 0 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 170 0 0 {name=MGATEOFF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 170 0 0 {name=l125 lab=enb}
 C {lab_pin.sym} 2420 170 0 0 {name=l126 lab=VSS}
