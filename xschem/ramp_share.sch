@@ -40,13 +40,13 @@ C {lab_pin.sym} 780 10 0 0 {name=l19 lab=boost}
 C {lab_pin.sym} 820 10 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 820 -20 0 0 {name=l21 lab=vres}
 C {lab_pin.sym} 820 40 0 0 {name=l22 lab=bot}
-T {boost PMOS: MXNA joins its gate to the bottom plate, so it sees exactly the capacitor voltage. MXNA is gated by share, so the boost node starts to rise while share_b still holds it down for some 0.1 ns; that costs a few percent of the capacitor charge and closes the switch about 0.1 ns sooner at ss. MXNA is 1 um because its gate overlap kicks xg above VDD as share rises. MBST is 4 um so the boost node rises in about 0.1 ns at ss} 1120 -260 0 0 0.2 0.2 {}
+T {boost PMOS: MXNA joins its gate to the bottom plate, so it sees exactly the capacitor voltage. MXNA is gated by share, so the boost node starts to rise while share_b still holds it down for some 0.1 ns; that costs a few percent of the capacitor charge and closes the switch about 0.1 ns sooner at ss. MXNA is 2 um so that it holds xg near the bottom plate against MXP, which conducts at ff with its gate at VDDT: at 1 um the switch's drive followed vres there and share_injection read up to 0.11 LSB at ff. Its gate overlap kicks xg above VDD as share rises, about 10 mV more than at 1 um at ss. MBST is 4 um so the boost node rises in about 0.1 ns at ss} 1120 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=MBST L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 -150 0 0 {name=l23 lab=xg}
 C {lab_pin.sym} 1220 -150 0 0 {name=l24 lab=top}
 C {lab_pin.sym} 1220 -120 0 0 {name=l25 lab=boost}
 C {lab_pin.sym} 1220 -180 0 0 {name=l26 lab=top}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 10 0 0 {name=MXNA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 10 0 0 {name=MXNA L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 10 0 0 {name=l27 lab=share}
 C {lab_pin.sym} 1220 10 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 1220 -20 0 0 {name=l29 lab=xg}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1180 330 0 0 {name=l35 lab=share}
 C {lab_pin.sym} 1220 330 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 1220 360 0 0 {name=l37 lab=xg}
 C {lab_pin.sym} 1220 300 0 0 {name=l38 lab=VDD}
-T {xg is pulled to VDD by MXP while share is low, so it never floats. Standard-Vt, so a gate at VDDT leaves it off at ss and tt; at ff, with VDDT at 1.45 V and VDD at 1.98 V, it conducts against MXNA and xg sits about 0.3 V over the bottom plate in the share window, which is still open} 1120 400 0 0 0.2 0.2 {}
+T {xg is pulled to VDD by MXP while share is low, so it never floats. Standard-Vt, so a gate at VDDT leaves it off at ss and tt; at ff, with VDDT at 1.45 V and VDD at 1.98 V, it conducts against MXNA, which is sized to hold xg near the bottom plate in the share window} 1120 400 0 0 0.2 0.2 {}
 T {boost pull-down: the cascode gate on VDD keeps the lower device within VDD when the node is boosted. 4 um over 2 um, so boost falls faster and the moment the switch opens moves less with the code: with half this size the start voltage bent by 0.31 LSB over the range, with this size by 0.15 LSB (core_linearity, tt)} 1520 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MCAS L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -150 0 0 {name=l43 lab=VDD}

@@ -66,25 +66,33 @@ operating point, which no figure uses, and there the runs differ most.
 Every whole-circuit bench is sized in clock cycles. The run starts from the operating point
 at the first code of its schedule. `tools/code_schedule.py` writes initial conditions that
 hold the code register at that code (without them the register's latches settle in any
-state, and at code 0 the reservoir started near 0.38 V and took about 60 ns to arrive), and
-`benches/start_state.inc` starts VDDT and the gated timing rail at their loaded levels. The
-reservoir then takes up its share current within a few cycles, so `transfer` holds code 0
-for 7 cycles and the ripple starts after 5.
+state, and at code 0 the reservoir started near 0.38 V and took about 60 ns to arrive). Each
+post script checks that the register outputs hold the Gray code of the first code at the first
+CLK rise, because ngspice ignores an initial condition on a node that no longer exists. VDDT
+starts at the regulator's unloaded level, about 57 mV above its loaded one, and comes down
+over about 12 cycles once the clock runs (regulator note), so every whole-circuit bench holds
+its first code for 12 cycles and `ripple` starts its sine after them.
 Note that a new code reaches the delay one cycle after it is applied, because the register
 takes it at the next CLK rise and the share window at the end of that cycle sets the start
 voltage.
 
 | Bench | Cycles | Stimulus | Figures |
 |---|---|---|---|
-| `transfer` | 47 | codes 0, 1, 64, 127, 128, 192, 254, 255 | `errors`, `span_ns`, `lsb_ps`, `power_mw`, `stop_margin_ns`, `hold_level_v` |
+| `transfer` | 66 | codes 0, 1, 64, 127, 128, 192, 254, 255 (12, 9, 7, 8, 7, 8, 8 and 7 cycles) | `errors`, `span_ns`, `lsb_ps`, `unsettled_codes`, `power_mw`, `stop_margin_ns`, `hold_level_v`, `crossing_to_cmp_ns`, `rail_shift_mv`, `rail_ua_codeN`, `rail_change_ua` |
 | `inl` | 333 | code 0 for 12 cycles, then the other 32 test codes for 10 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
 | `numerics` | 3 x 18 | code 0 for 8 cycles, then 255 for 10 | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
 | `wakeup` | 2 x 140 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
-| `ripple` | 55 | code 128, 10 mV at 10 MHz on VDD from 21 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
+| `ripple` | 62 | code 128, 10 mV at 10 MHz on VDD from 49 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
 
 `errors` counts the cycles without exactly one OUT edge, the cycles with a wrong OUT_DIV2
-toggle, and the code steps whose settled delay does not rise. Power is the mean over the
-last four cycles at code 128.
+toggle, and the code steps whose settled delay does not rise. A code takes part in that check
+only once its last two cycles agree within 0.2 LSB; a code that has not settled is left out and
+counted in `unsettled_codes`, but a pair of codes one apart (0 and 1, 127 and 128, 254 and 255)
+with an unsettled member counts as an error. Power is the mean over the last four cycles at
+code 128. `crossing_to_cmp_ns` is the longest time from the ramp crossing `vth` to `cmp` rising
+through half of VDDT over the last two cycles of each code. `rail_shift_mv` is the largest
+difference of the cycle mean of VDDT between the codes, each taken over the code's last cycle,
+and `rail_ua_codeN` the mean current of the regulator's pass device over the same cycle.
 
 The stop of a cycle is the fall of `ramp_on` and the share start is the rise of `share`,
 both at VDD/2. `stop_margin_ns` is the smallest share start minus stop over all cycles, so a

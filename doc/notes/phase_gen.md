@@ -3,8 +3,8 @@
 `phase_gen` turns CLK into the three timing signals of the ramp core (`share`, `share_b`,
 `ramp_on`), buffers the comparator output onto OUT and divides it by two. It also makes the
 enables `en` and `enb` for the whole macro, the sequencer clock CLK_SEQ and the code register
-clock `clk_code`. `vddt_filter` makes the quiet timing supply VDDT, and `code_reg` registers the
-Gray code for the DAC tree.
+clock `clk_code`. `vddt_reg` makes the timing rail VDDT (its own note), and `code_reg` registers the Gray code
+for the DAC tree.
 
 ## How a cycle runs
 
@@ -26,9 +26,15 @@ The share delay runs from `clkb_gated` and gives `clk_delayed`, the clock delaye
   (70 and 112 ps after CLK rise at tt). `share_b` is `share` inverted by an x4 inverter. It drives
   the bootstrap pull-downs of the share switch and the comparator's `out2` reset. The NOR3 is also a static gate with the enable
   on one input, so CLK moves no node behind it in power-down.
-- The `fired` latch is two NOR gates, set by `cmp` and cleared by `share`. If `cmp` is still
-  high while `share` is high (the reservoir above `vth` at wake-up), `fired` is set as soon as
-  `share` falls and no ramp is started.
+- The `fired` latch is two NOR gates (0.84 um NMOS), set by `cmp` and cleared by `share_c`, a
+  copy of `share` two gates later (`eq_share_b` through a `pg_invfall`). Every gate on `share`
+  itself slows the bootstrap drive, and the later clear gives the comparator's reset two gates
+  more at ss. In the ramp gate `fired` only pulls `ramp_on` down, so the latch node stays light
+  and sets 0.23 to 0.27 ns after `cmp` at every code. The latch and the ramp gate therefore
+  switch at the same point of every cycle, and the timing rail's load does not follow the code
+  (0.6 to 1.2 uA from code 0 to code 255 in `transfer`, against about 9 uA before). If `cmp` is
+  still high while `share` is high (the reservoir above `vth` at wake-up), `fired` is set as soon
+  as `share` falls and no ramp is started.
 - `eq` is `NOR(share_late, eq_share_b)`. `eq_share_b` is `share` through a small local inverter,
   so `eq` rises about 0.05 to 0.12 ns after `share` (the loaded `share_b` came 0.16 ns late).
   `share_late` is `share` through a long-channel low-Vt inverter (`pg_invslow`) and a
@@ -85,21 +91,11 @@ low, CLK_SEQ is high, `en` is low and `enb` is high (block testbench, tt).
 Everything that stays powered in power-down (enable buffers, delay, clock taps, divider) uses
 standard-Vt devices with a 0.35 um PMOS, which leaks a few pA per um at ff and 105 C.
 
-`vddt_filter` is a res_high_po (W = 1.41 um, L = 2.3 um, about 0.81 kOhm) from VDD, 17 NMOS
-capacitors of 30 um by 10 um (about 40 pF) and five 30 um by 30 um MIM capacitors (about 9 pF).
-The resistor is below the 1 kOhm of the plan because the timing gates draw about 125 uA at
-250 MHz with the ramp core's 24 um share switch, so VDDT sits 85 to 130 mV below VDD. The capacitors
-are raised to keep the corner under 5 MHz at ff. In the present whole circuit the timing gates
-draw more: in code-0 runs of 160 to 200 ns, VDDT settles 145, 123 and 180 mV below VDD at tt,
-ss and ff (cycle means, exponential fit, scratch runs), with time constants of 43, 49 and
-37 ns, and the gated rail another 5 to 6 mV lower. `benches/start_state.inc` starts the benches
-there.
-
-| Figure (scratch run of `vddt_filter` alone, 100 uA load) | tt | ss | ff |
-|---|---|---|---|
-| resistance | 808 Ohm | 891 Ohm | 722 Ohm |
-| corner | 4.01 MHz | 3.55 MHz | 4.58 MHz |
-| attenuation at 10 MHz | 8.6 dB | 9.5 dB | 7.6 dB |
+The timing gates used to run on `vddt_filter`, a res_high_po of about 0.81 kOhm from VDD with
+49 pF of MOS and MIM decoupling. VDDT then sat 123 to 180 mV under VDD, settled with a 37 to
+49 ns constant, passed 10 MHz ripple only 8 to 10 dB down and rose 6.8 mV at ss where the
+gates' current fell at the top codes. `vddt_reg` replaced it (regulator note), and its
+decoupling became the regulator's output capacitor.
 
 ## Code register
 

@@ -125,17 +125,34 @@ The preamp rest is read against two more ramp cores in the testbench, held stati
 
 ## Comparator
 
-The preamp is a low-Vt NMOS pair (W = 2 um, L = 0.15 um) on a 40 uA tail, with diode loads. A 5 uA bleeder on each load keeps it from starving while the ramp is far below `vth`. The second stage mirrors both loads at twice their current into a push-pull node (`out2`). The pair is as small as the tail allows: at ss, -40 C the tail node sits at 0.12 V at the crossing (a 1 um pair left only 0.08 V). Four NMOS gates of W = 10 um, L = 5 um decouple `vth` with 1.5 pF.
+The preamp is a low-Vt NMOS pair (W = 2 um, L = 0.15 um) on a 40 uA tail, with diode loads. A 5 uA bleeder on each load keeps it from starving while the ramp is far below `vth`. The pair is as small as the tail allows: at ss, -40 C the tail node sits at 0.12 V at the crossing (a 1 um pair left only 0.08 V). Four NMOS gates of W = 10 um, L = 5 um decouple `vth` with 1.5 pF.
 
-`cmp` carries about 45 fF of phase generator inputs, and one inverter took 0.3 ns to lift it. So `out2` drives a chain of low-Vt inverters on `vddt_out`, a 16 um standard-Vt header from VDDT that opens in power-down. A light first inverter (`out3`) keeps the load on `out2` small. `out4` falls on a 3 um NMOS and drives two outputs in parallel: `cmp` (6 um PMOS) for the phase generator, and `stop` (3 um PMOS), which only drives an 8 um NMOS that pulls `g_dump` to `vcas` in `ramp_steer_drv`. The dump device therefore conducts while `cmp` is still pulling `ramp_on` down, and the hand-over at the stop is make-before-break.
+The second stage rests low. `out2` is pulled down by a mirror of the `vth` side (the 0.68 um PMOS `MS2Q` into the diode `MS2D`, copied by the 2 um `MS2N`) and pulled up by a 4 um PMOS on the ramp side (`MS2P`). While the ramp is below `vth` the pull-down wins and `out2` sits at VSS. When the ramp crosses, `out2` rises only as far as the trip point of `out3`, a skewed inverter (0.42 um PMOS, 4 um NMOS) whose trip point is set by its NMOS threshold, a few hundred mV above VSS. The rest level and the trip point are both tied to VSS, so neither follows VDD or VDDT, and the node swings a few hundred mV instead of most of the supply. The arms are unequal (0.68 to 1), so the comparator trips about 20 mV under `vth` at ss and about 65 mV under it at ff. That offset is the same at every code and only moves the delay.
 
-Two resets bring the comparator back for the next ramp. A 4 um standard-Vt PMOS holds `out2` at `vdda`, its rest with the ramp below `vth`, for the whole share window (gate on `share_b`), and a 1 um NMOS pulls `out3` low while `eq` is high. A minimum NMOS (`MEQ`) shorts `d1` and `d2` while `eq` is high. `cmp` then falls about 0.55 ns after `share` rises at ss, before the next CLK rise, instead of waiting for the preamp to recover. The reset PMOS is standard-Vt because its gate only reaches VDDT, and a low-Vt device would leak into `out2` at ff.
+`out3` drives two outputs on `vddt_out`, the comparator's own VDDT rail behind a 16 um standard-Vt header that opens in power-down: `cmp` through a 9 um PMOS (about 45 fF of phase generator inputs) and `stop` through a 3 um PMOS, which pulls `g_dump` to `vcas` in `ramp_steer_drv`. So the chain from `out2` to `cmp` is two inverters, and the dump device conducts while `cmp` is still pulling `ramp_on` down.
 
-From the ramp crossing to `cmp` takes about 0.6 ns at ss (scratch block testbench with the real ramp core, phase generator, buffer and timing filter, code 255, schematic), against the 0.50 ns of the plan's ss budget.
+Two resets bring the comparator back for the next ramp. While `eq` is high, a 0.6 um NMOS pulls `out2` to VSS and `out3` is pulled up to `vddt_out` through `eq_n`; for the rest of the share window `share_b` holds both (an NMOS on `out2` driven through a small inverter, and a PMOS on `out3`). A minimum NMOS (`MEQ`) shorts `d1` and `d2` while `eq` is high. Every reset device now sits on the rail of the node it holds and is driven from VDDT logic, so none of them is a VDD-domain PMOS with its gate at VDDT.
+
+| Figure (scratch core bench, 1.45 V rail, codes 0/128/255) | tt | ss | ff |
+|---|---|---|---|
+| ramp crossing to `cmp` | 0.41 ns | 0.49 ns | 0.34 ns |
+| ramp crossing to `ramp_on` fall | 0.55 ns | 0.65 ns | 0.46 ns |
+| ramp crossing to the ramp device off (`g_ramp` at mid swing) | 0.61 ns | 0.72 ns | 0.52 ns |
+| hold level above `vth`, worst | 0.236 V | 0.235 V | 0.243 V |
+| stop margin at code 255 (`ramp_on` fall, `g_ramp` mid swing) | 0.21, 0.15 ns | 0.22, 0.15 ns | 0.37, 0.31 ns |
+| VDDT current at codes 0, 128 and 255 | 170.9, 170.7, 170.1 uA | 154.6, 154.3, 153.8 uA | 208.9, 209.6, 210.0 uA |
+
+The bench is a scratch copy of `share` in which VDDT comes from a 1.45 V source through 150 Ohm with 49 pF, six cycles a code, last cycle measured. With the previous cells the same bench read 0.70 ns from the crossing to `cmp` at ss, a hold level of 0.285 V, 0.075 ns of stop margin and a VDDT current that fell by 10.4 uA (tt) and 9.3 uA (ss) from code 0 to code 255.
+
+At tt, code 128, the ramp core draws 244.8 uA from VDD and 54.6 uA from VDDT, 0.539 mW (0.604 mW before). The comparator gave back 0.065 mW, but the steering drivers' current moved onto VDDT, so the core stays 0.02 mW over its 0.52 mW line in the plan's power table, and the macro as a whole is within it (`transfer`).
+
+## Steering drivers
+
+The drivers of the two steering gates run on VDDT, so 1.45 V is the off level of both steering devices at every corner, above `com` (1.25 to 1.40 V). On VDD they would have had a low-Vt PMOS with its gate at VDDT logic levels, half on at ff. Each gate has an 8 um (ramp) or 4 um (dump) NMOS pull-down to `vcas`, a PMOS pull-up to VDDT, and a PMOS helper from `vcas` that finishes the fall, because an NMOS with a 1.45 V gate into `vcas` at 0.7 V (ff) conducts well only near the top of its gate swing. `stop` pulls `g_dump` down through an 8 um NMOS with the same kind of helper, and `stop_n` lifts `g_ramp` through `MCUT`, so the ramp device is cut one gate after the comparator, without waiting for `ramp_on`. At ff the off device lets about 40 nA through, 0.28 mV over a 1.1 ns hold, and the ramp current stays about 75 uA. `com` sits at 1.38 to 1.39 V at ff during the ramp and peaks at 1.53 V at the stop.
 
 ## Power-down
 
-With en low and enb high the header opens, the bias nodes are pulled off, `vcas` goes to VDD (both steering devices off), and `cmp` is held low. The core leaks 0.85 nA at ff, 105 C, 1.98 V (scratch power-down run, schematic).
+With en low and enb high the header opens, the bias nodes are pulled off, `vcas` is pulled to VSS by an NMOS (`MCASOFF`), and `cmp` is held low. `vcas` went to VDD in the earlier circuit, which with the drivers on VDDT (pulled to VSS in power-down) forward-biased the drivers' PMOS junctions into their grounded well and drew 95 uA at ff. The core leaks 0.85 nA at ff, 105 C, 1.98 V (scratch power-down run, schematic).
 
 ## Measured figures
 
@@ -193,8 +210,9 @@ width halved the bend. With it the `share` bench reads `share_injection` of 0.02
 ## Open items
 
 - `ramp_cv` misses its 0.5 fF limit at every corner (2.8 to 3.0 fF). The steering drain and the comparator gate gain capacitance as the ramp rises, and the small share switch no longer offsets them. A balancing n+ junction of about 13 um2 is the planned fix.
-- The comparator takes about 0.6 ns from the crossing to `cmp` at ss, against 0.50 ns in the plan's budget, so the ramp holds 0.26 to 0.30 V above `vth` (row `hold_level`, at most 0.25 V) and the share delay had to grow. Its second stage slews `out2` over most of the supply on about 50 uA.
-- The preamp is 16 to 46 mV (differential) from its rest when `ramp_on` rises (`share` bench), far from the 1 mV aim, because the off side of the preamp settles on its 5 uA bleeder.
+- The preamp is 32 to 51 mV (differential) from its rest at code 0 when `ramp_on` rises (`share` bench, 20 to 37 mV with the previous comparator), far from the 1 mV aim, because the off side of the preamp settles on its 5 uA bleeder.
+- On the 1.45 V rail MXP, the standard-Vt PMOS that holds `xg` at VDD, has its gate at VDDT logic levels. At ff, with VDD at 1.98 V, it conducts against MXNA during the share window, and `xg` sits about 0.3 V over the bottom plate, so the switch's drive depends on `vres`. `share_settle` at ff reads 0.187 LSB (0.152 on the RC rail) and `share_injection` at ff moves between 0.07 and 0.11 LSB from run to run of nearly the same circuit. Four variants of MXP were tried (a high-Vt device, L = 0.25 um, its source switched through a level shifter, a level-shifted holder), each worse at ss or ff.
+- The time from `ramp_on` rise to `cmp` bends by 4.2 ps over codes 0, 128 and 255 at ff (scratch core bench), about 1 LSB there. With the previous cells at 1.45 V it bent by 43 ps, because the ramp ran fast while `com` recovered from a slow steering hand-over.
 - `vth` kickback was 0.26 mV peak to peak with the first comparator, against the 0.1 mV aim. It has not been measured again.
 - With 20 mV peak to peak at 10 MHz on VDD the first ramp core's delay moved 1.9 to 4.8 ps (scratch ripple run), most of it from switching kicks on `vcas` and `vdda` meeting the ripple.
 
@@ -207,3 +225,7 @@ width halved the bend. With it the `share` bench reads `share_injection` of 0.02
 - The first steering drivers had equal pull-up and pull-down. `g_dump` rose faster than `g_ramp` fell, both devices were briefly off, `com` jumped 70 mV at ramp start, and the ramp ran up to 38 % fast over its first 0.5 ns. That bent the crossing time by about 10 ps at tt, because code 0 crosses inside the transient. Weak pull-ups and strong pull-downs cut the jump to about 30 mV, and the bend to under 1 ps.
 - The first power-down run drew 5 uA at ff, 105 C. Low-Vt PMOS with zero gate drive leak about 0.65 uA per um there, and pull-ups to VDD on p+ drains in the `vdda` well forward-biased them. The header, pulls to `vdda` and a standard-Vt output header brought it to 0.85 nA.
 - At 1 MHz the `ramp_cv` reading at ff was 20 fF, because slow bias loops of the comparator act as capacitance. At 10 and 100 MHz it is 2.8 to 3.1 fF, and the bench reads at 100 MHz.
+- On the 1.45 V rail the previous comparator took 0.70 ns from the crossing to `cmp` at ss. A second stage that sank a copy of `vbn` was fast, but its swinging drain kicked `vbn` by about 15 mV, and the comparator's delay then moved with the code, by 17 ps at ss and 60 ps at ff. The pull-down is now a mirror of the `vth` side through `n1`. Balanced arms gave 0.66 ns at ss, and a 60 uA tail with a wider pair 0.59 to 0.61 ns, so the arms are set 0.68 to 1.
+- With its reset only through `share_b` (122 ps after `share`) and a weak pull-up on `out3`, `cmp` fell after the share window at ss, `fired` latched, and no ramp ran. `eq` now resets `out2` and `out3` as well, and the `fired` latch clears from `share_c`, which ends two gates after `share`.
+- An NMOS pull-down to `vcas` (0.7 V at ff) with a 1.45 V gate conducts only near the top of `ramp_on`, so the hand-over was slow, `com` rose and the ramp ran up to 20 % fast at ff. A PMOS helper from `vcas`, a wider NMOS pull-down and a faster ramp gate fixed it, with MDUMPP at L = 0.4 um. A NOR-gated pull-down, a self-timed dump release and a second local buffer each made it worse.
+- With `vcas` pulled to VDD in power-down and the drivers on VDDT, which the regulator pulls to VSS, the drivers' PMOS junctions to `vcas` were forward-biased into their well, and `powerdown` read 95 uA at ff. `vcas` is now pulled to VSS (0.068 uA at ff).
