@@ -211,7 +211,7 @@ width halved the bend. With it the `share` bench reads `share_injection` of 0.02
 
 - `ramp_cv` misses its 0.5 fF limit at every corner (2.8 to 3.0 fF). The steering drain and the comparator gate gain capacitance as the ramp rises, and the small share switch no longer offsets them. A balancing n+ junction of about 13 um2 is the planned fix.
 - The preamp is 32 to 51 mV (differential) from its rest at code 0 when `ramp_on` rises (`share` bench, 20 to 37 mV with the previous comparator), far from the 1 mV aim, because the off side of the preamp settles on its 5 uA bleeder.
-- On the 1.45 V rail MXP, the standard-Vt PMOS that holds `xg` at VDD, has its gate at VDDT logic levels. At ff, with VDD at 1.98 V, it conducts against MXNA during the share window, and `xg` sits about 0.3 V over the bottom plate, so the switch's drive depends on `vres`. `share_settle` at ff reads 0.187 LSB (0.152 on the RC rail) and `share_injection` at ff moves between 0.07 and 0.11 LSB from run to run of nearly the same circuit. Four variants of MXP were tried (a high-Vt device, L = 0.25 um, its source switched through a level shifter, a level-shifted holder), each worse at ss or ff.
+- On the 1.45 V rail MXP, the standard-Vt PMOS that holds `xg` at VDD, has its gate at VDDT logic levels. At ff, with VDD at 1.98 V, it conducts against MXNA during the share window. With a 1 um MXNA, `xg` sat about 0.3 V over the bottom plate, the switch's drive followed `vres`, `share_settle` at ff read 0.187 LSB and `share_injection` at ff moved between 0.07 and 0.11 LSB from run to run of nearly the same circuit. Four variants of MXP were tried first (a high-Vt device, L = 0.25 um, its source switched through a level shifter, a level-shifted holder), each worse at ss or ff, and a boost pull-down of twice the width made the injection worse (0.144, 0.015 and 0.184 LSB at tt, ss and ff). A 2 um MXNA holds `xg` near the bottom plate instead: `share` reads 0.050, 0.053 and 0.141 LSB of settling, 0.081, 0.027 and 0.087 LSB of injection and 39.2, 65.1 and 28.7 mV of stress at tt, ss and ff (scratch copy, `signoff sim`, schematic). The stress at ss rose from 55.6 mV, because the wider device's overlap kicks `xg` further as `share` rises.
 - The time from `ramp_on` rise to `cmp` bends by 4.2 ps over codes 0, 128 and 255 at ff (scratch core bench), about 1 LSB there. With the previous cells at 1.45 V it bent by 43 ps, because the ramp ran fast while `com` recovered from a slow steering hand-over.
 - `vth` kickback was 0.26 mV peak to peak with the first comparator, against the 0.1 mV aim. It has not been measured again.
 - With 20 mV peak to peak at 10 MHz on VDD the first ramp core's delay moved 1.9 to 4.8 ps (scratch ripple run), most of it from switching kicks on `vcas` and `vdda` meeting the ripple.
