@@ -4,9 +4,11 @@
 * and the IBIAS source into IBIAS.
 
 * Tolerances aimed at 0.1 LSB of numerical error on a delay (the numerics bench measures it).
-* With the default trtol of 7, reltol 1e-4 and 5e-5 differed by up to 1.2 ps at tt. A trtol
-* of 3 tightens the step control for about 1.4 times the time points.
-.options klu reltol=1e-4 trtol=3
+* With the default trtol of 7, reltol 1e-4 and 5e-5 differed by up to 1.2 ps at tt. With the
+* regulated rail a trtol of 3 left 0.102 LSB at tt and ff; a trtol of 2 gives 0.047, 0.066 and
+* 0.081 LSB at tt, ss and ff for 1.17 times the time points (reltol 7e-5 at trtol 3 gave up to
+* 0.096 LSB at the same cost, trap at reltol 7e-5 0.147 LSB at ss).
+.options klu reltol=1e-4 trtol=2
 
 * driver supply, never counted
 Vdrv vdrv 0 {vdd}

@@ -14,29 +14,29 @@ Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
 * Code 0 holds for 12 cycles while the timing rail leaves its unloaded operating point (the
 * regulator's loop is slow at light load). A code counts in the rising-delay check once its
-* last two cycles agree within 0.2 LSB, which takes 7 to 8 cycles after a step of 64 codes,
+* last two cycles agree within 0.2 LSB, which takes 8 cycles after a step of 64 codes,
 * and after the steps that toggle the tree's lowest level (to codes 1 and 255), whose kick on the
 * string takes up to nine cycles to die away at ss.
-* code sources written by tools/code_schedule.py 0:12 1:9 64:7 127:8 128:7 192:8 254:8 255:7
-Vcode code_sched 0 pwl(0.0000n 0 49.5000n 0 49.5010n 1 85.5000n 1 85.5010n 64 113.5000n 64
-+ 113.5010n 127 145.5000n 127 145.5010n 128 173.5000n 128 173.5010n 192 205.5000n 192 205.5010n
-+ 254 237.5000n 254 237.5010n 255)
-Vbit0 code_in0 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd} 85.5000n {vdd} 85.5500n 0 113.5000n 0
-+ 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0 237.5000n 0 237.5500n {vdd})
-Vbit1 code_in1 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
-+ 205.5000n 0 205.5500n {vdd})
-Vbit2 code_in2 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
-+ 205.5000n 0 205.5500n {vdd})
-Vbit3 code_in3 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
-+ 205.5000n 0 205.5500n {vdd})
-Vbit4 code_in4 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
-+ 205.5000n 0 205.5500n {vdd})
-Vbit5 code_in5 0 pwl(0.0000n 0 113.5000n 0 113.5500n {vdd} 145.5000n {vdd} 145.5500n 0
-+ 205.5000n 0 205.5500n {vdd})
-Vbit6 code_in6 0 pwl(0.0000n 0 85.5000n 0 85.5500n {vdd} 145.5000n {vdd} 145.5500n 0 173.5000n
-+ 0 173.5500n {vdd})
-Vbit7 code_in7 0 pwl(0.0000n 0 145.5000n 0 145.5500n {vdd})
-* schedule ends at 265.5 ns
+* code sources written by tools/code_schedule.py 0:12 1:9 64:8 127:8 128:7 192:8 254:8 255:7
+Vcode code_sched 0 pwl(0.0000n 0 49.5000n 0 49.5010n 1 85.5000n 1 85.5010n 64 117.5000n 64
++ 117.5010n 127 149.5000n 127 149.5010n 128 177.5000n 128 177.5010n 192 209.5000n 192 209.5010n
++ 254 241.5000n 254 241.5010n 255)
+Vbit0 code_in0 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd} 85.5000n {vdd} 85.5500n 0 117.5000n 0
++ 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0 241.5000n 0 241.5500n {vdd})
+Vbit1 code_in1 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
++ 209.5000n 0 209.5500n {vdd})
+Vbit2 code_in2 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
++ 209.5000n 0 209.5500n {vdd})
+Vbit3 code_in3 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
++ 209.5000n 0 209.5500n {vdd})
+Vbit4 code_in4 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
++ 209.5000n 0 209.5500n {vdd})
+Vbit5 code_in5 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
++ 209.5000n 0 209.5500n {vdd})
+Vbit6 code_in6 0 pwl(0.0000n 0 85.5000n 0 85.5500n {vdd} 149.5000n {vdd} 149.5500n 0 177.5000n
++ 0 177.5500n {vdd})
+Vbit7 code_in7 0 pwl(0.0000n 0 149.5000n 0 149.5500n {vdd})
+* schedule ends at 269.5 ns
 * code register holding the first code at the operating point
 .ic v(Xdut.Xcode.xreg0.a_761_289#)=0 v(Xdut.Xcode.xreg0.a_543_47#)={vdd} v(Xdut.Xcode.xreg0.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg1.a_761_289#)=0 v(Xdut.Xcode.xreg1.a_543_47#)={vdd} v(Xdut.Xcode.xreg1.a_1108_47#)=0
@@ -47,7 +47,7 @@ Vbit7 code_in7 0 pwl(0.0000n 0 145.5000n 0 145.5500n {vdd})
 .ic v(Xdut.Xcode.xreg6.a_761_289#)=0 v(Xdut.Xcode.xreg6.a_543_47#)={vdd} v(Xdut.Xcode.xreg6.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg7.a_761_289#)=0 v(Xdut.Xcode.xreg7.a_543_47#)={vdd} v(Xdut.Xcode.xreg7.a_1108_47#)=0
 
-.tran 50p 266n
+.tran 50p 270n
 
 .control
 set num_threads=1

@@ -315,3 +315,138 @@ Found while closing the corners
        leave the first three out). Rows ``span`` and ``numerics`` in CI. ``inl`` at ss from the
        new start (outside CI) settles by its rule and reads 1.43 LSB, against 2.11 LSB before
        (0.84 and 0.29 LSB at tt and ff).
+
+Review of the circuit after the accurate benches, and of the plan revised for the timing rail
+--------------------------------------------------------------------------------------------
+
+Settled whole-circuit runs of the earlier circuit at ss, with ammeters in the timing rail's
+branches, found F26 to F34. A reading of the plan revised for the timing rail found F35 to F40,
+which changed it. F31, F38 and the selection's part of F40 are answered by the one-hot
+selection and the wake-up work that come next. Figures are schematic figures from
+``signoff sim`` on the named bench and corner unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - F26
+     - high
+     - The timing rail followed the code. Where ``cmp`` came within 0.6 ns of the share start
+       (above about code 160 at ss), the ``fired`` latch and the ramp gate drew about 9 uA less,
+       and the 0.89 kOhm filter let VDDT rise 6.8 mV. The delay follows VDDT by -1.24 ps/mV at
+       ss, so 0.85 LSB of the 1.26 LSB bow at ss was the rail, not the DAC path.
+     - ``vddt_reg`` regulates VDDT from VREF, and the timing load no longer follows the code:
+       the ``fired`` latch sets 0.23 to 0.27 ns after ``cmp`` at every code and only pulls the
+       ramp gate down, and the comparator fires within 0.5 ns at ss.
+     - Own row ``rail_shift`` (``transfer``): 0.068, 0.050 and 0.137 mV at tt, ss and ff; the
+       rail current changes by 0.73, 0.62 and 1.15 uA from code 0 to code 255. INL_SPLIT_ENTRY
+   * - F27
+     - high
+     - The RC rail passed VDD ripple 9.5 dB down at 10 MHz, so 20 mV of ripple left about
+       6.7 mV on VDDT and about 8 ps peak to peak in the gate path alone at ss.
+     - The regulator's pass gate follows VDD, and its loop holds VDDT at 10 MHz.
+     - Own row ``rail_rejection`` (``rail_loop``): -38.6, -35.5 and -37.5 dB. In the split of
+       ``ripple`` by supply path at ss the timing rail carries 0.35 ps of the 9.2 ps amplitude,
+       against 3.6 ps through the RC rail (top-level notes).
+   * - F28
+     - medium
+     - The RC rail's 40 ns mode hid under the INL settling rule, and
+       ``benches/start_state.inc`` started the benches at rail levels fitted to one circuit.
+     - The regulated rail settles by itself, and the start state file is gone. From the
+       operating point VDDT starts about 57 mV high (the regulator is slow at light load) and
+       comes within 0.1 mV in about 12 cycles, so the whole-circuit benches hold their first
+       code for 12 cycles. Each post script fails when the code register does not hold the
+       first code at the first CLK rise.
+     - ``rail_loop``: settled to 0.2 mV 61, 81 and 78 ns after the bias arrives. Unit tests of
+       the register check.
+   * - F29
+     - high
+     - ``jitter`` joined the ``stop`` nets of the steering driver and of a comparator at its
+       trip point, so the ramp carried 31.5 uA instead of 74.6 uA at ss.
+     - The steering driver's ``stop`` comes from a comparator with its input under ``vth``, as
+       in a ramp, and the post script fails when the ramp current lies outside 70 to 80 uA.
+     - ``jitter`` (stretch): 3.91, 4.36 and 3.64 ps with 76.5, 74.6 and 77.9 uA.
+   * - F30
+     - medium
+     - The comparator took 0.63 to 0.66 ns from the crossing to ``cmp`` at ss, so the hold level
+       was 0.26 V and the stop came 0.13 ns before the share start at code 255.
+     - ``out2`` rests at VSS and trips ``out3``, whose trip point is set by its NMOS, so both
+       are tied to VSS and the node swings a few hundred mV. Two inverters to ``cmp``, and
+       ``stop_n`` cuts the ramp device one gate after the comparator.
+     - Own rows ``hold_level`` (0.234, 0.229 and 0.247 V) and ``stop_margin`` (0.263, 0.239
+       and 0.470 ns), ``transfer``; crossing to ``cmp`` 0.408, 0.488 and 0.342 ns.
+   * - F31
+     - medium
+     - The 4 ns reservoir settles an 8-code step by about half of what is left each cycle, and
+       ``transfer`` judged codes that had not settled.
+     - ``transfer`` holds each code 7 to 12 cycles and takes a code into the rising-delay check
+       only once its last two cycles agree within 0.2 LSB; a pair of codes one apart with an
+       unsettled member counts as an error. The cost of settling is the next stage's.
+     - ``transfer``: no errors and at most one unsettled code (64 or 192) at every corner.
+   * - F32
+     - medium
+     - Simulation cost: the tree is 1084 of 1719 MOSFETs, and ``method=trap`` promised 1.34 times
+       fewer iterations.
+     - Trapezoidal integration at reltol 7e-5 held ``numerics`` at ss (0.091 LSB) and ff
+       (0.074 LSB) on the circuit before this stage, but took 0.82 times the time points and
+       0.83 times the iterations of gear at reltol 1e-4, and the same CPU time (483 s against
+       474 s for the KLU run at ss), so gear stays. The selection comes next.
+     - README cost table; ``whole_circuit_run_time`` in the pending list.
+   * - F33
+     - medium
+     - Six one-line changes to the measurement code left every test passing.
+     - Tests with known answers for each. ``make mutants`` applies each change, kept as a
+       deliberate test bug in ``tests/mutants/``, to a copy and requires a failing test.
+     - ``make mutants`` (outside CI): each of the six fails a test.
+   * - F34
+     - medium
+     - ``make sim`` exited non-zero on a missed row without saying so, ``make deps`` needed a
+       Python it could install into, and ``.ci/run`` lacked ``patch`` and its ``PDK_ROOT``.
+     - The packages go into ``build/venv``, whose bin leads ``PATH`` for the post scripts;
+       ``requirements.txt`` pins numpy and pytest only; the README says what ``make sim``
+       prints and when it fails; ``.ci/run`` installs ``patch`` and exports ``PDK_ROOT``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - F35
+     - high
+     - A 25 Ohm regulator cannot be built on 49 pF and 40 uA.
+     - ``vddt_reg`` as the revised plan asks: output-dominant on the 49 pF, standard-Vt pass
+       device whose gate follows VDD, 39.0 uA of its own at tt.
+     - Locked row ``rail_stability`` (``rail_loop``): 63.2, 63.7 and 67.4 degrees at the worse
+       of 20 and 250 uA; crossover at 130 uA 20.8, 22.7 and 16.4 MHz; 130, 115 and 168 Ohm.
+   * - F36
+     - high
+     - Halving ``R_iso`` cost the buffer its phase margin at ff and the share its settling.
+     - ``R_iso`` stays at about 1 kOhm.
+     - Row ``buffer_stability`` and own row ``share_settle``.
+   * - F37
+     - high
+     - The ripple budget left out the paths that do not pass VDDT, among them ``out2``, which
+       rested at VDD and tripped an inverter on VDDT.
+     - ``out2`` rests at VSS and ``out3`` trips on its NMOS, so neither follows a supply.
+     - Row ``supply_ripple``, listed: 19.6 ps peak to peak at ss. Split by supply path at ss the
+       ramp core's VDD carries 2.4 ps of the 9.2 ps amplitude (2.7 ps before), the tree 7.0 ps.
+   * - F38
+     - high
+     - The ramp mirror's bias, not the rail, sets the wake-up.
+     - Not built in this stage; the start-up aid and ``wakeup`` in CI come next.
+     - Row ``wakeup``, listed.
+   * - F39
+     - medium-high
+     - The power table did not close, and VDDT logic 0.53 V under VDD at ff would half turn on
+       VDD-domain PMOS gates.
+     - The steering drivers run on VDDT, every comparator reset sits on the rail of its node,
+       ``vcas`` is pulled to VSS in power-down, and a 2 um MXNA holds the bootstrap gate against
+       MXP, which conducts at ff. The comparator gave back 0.065 mW.
+     - Row ``active_power``: 1.404 mW at tt (``transfer``); ``powerdown_current`` 0.068 uA at
+       ff; own row ``share_injection`` 0.081, 0.027 and 0.087 LSB.
+   * - F40
+     - high
+     - Most of the ripple came through the tree's VDD (7.0 of 11.25 ps at ss).
+     - Not built in this stage; the selection off the raw supply comes next.
+     - Row ``supply_ripple``, listed. The split by supply path at ss still finds 7.0 ps of the
+       9.2 ps amplitude in the tree's VDD.

@@ -32,7 +32,7 @@ rate and its own delay drops out of the linearity.
     (Gray, registered)    |     +---------------------------------------------------+
                           +-----| phase_gen: clock gate with EN, share window,     |--> OUT
     CLK, EN ------------------->| fired latch, output driver, divide-by-two        |--> OUT_DIV2
-                                | (timing gates on VDDT from vddt_filter)          |--> CLK_SEQ
+                                | (timing gates on VDDT from vddt_reg)             |--> CLK_SEQ
                                 +---------------------------------------------------+
 ```
 
@@ -58,6 +58,12 @@ holds until the share window, which starts a delay d after CLK falls and ends at
 rise. A bootstrapped switch, whose gate sits one supply above the reservoir, shares the ramp
 with the 4 pF reservoir and so sets the next start voltage (about 0.70 V at code 0 and 0.21 V
 at code 255 at tt after the switch's injection, from taps of 0.739 and 0.200 V).
+
+Every gate between CLK and OUT runs on VDDT, a 1.45 V rail that `vddt_reg` regulates from VREF
+at every corner. The delay follows that rail by about -1.2 ps/mV at ss, so it must not follow
+VDD, its ripple or the gates' own load: the regulator passes VDD ripple about 36 dB down at
+10 MHz, and the gates draw the same current at every code (within about 1 uA), so VDDT moves by
+well under 0.25 mV over the code range.
 
 ## Results
 

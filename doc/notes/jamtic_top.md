@@ -23,7 +23,8 @@ the operating point are left out while the logic states resolve.
 
 One LSB is about 5 ps, and ngspice's default tolerances leave several picoseconds of
 numerical error on a whole-circuit delay. The fixture therefore sets `.options klu
-reltol=1e-4 trtol=3` for every bench that includes it, and so does the ramp core's fixture.
+reltol=1e-4 trtol=2` for every bench that includes it; the ramp core's fixture keeps trtol = 3
+(see below).
 KLU costs about half of what Sparse does for the same points. It is not used for `.noise`,
 and `jitter` does not include the fixture. The configuration's `method=gear` stays.
 
@@ -52,6 +53,26 @@ delays. `solver_lsb` and `half_reltol_lsb` give the two parts. The solver pair s
 cycle-to-cycle scatter that INL sees, and the halved tolerance shows a bias that moves the
 span. The own row holds `diff_lsb` to 0.1 LSB.
 
+With the regulated rail, trtol = 3 no longer held the row: the CI run of the circuit with the
+2 um MXNA read 0.102 LSB at tt, and a scratch run at ff 0.102 LSB, nearly all of it KLU at half
+the reltol reading code 255 about 0.35 ps early in its last cycles. Three settings were run
+through `numerics` at every corner (scratch copies, `signoff sim`, schematic, one thread each,
+ten runs sharing the machine):
+
+| Setting | tt | ss | ff | KLU run at tt: points, iterations |
+|---|---|---|---|---|
+| gear, reltol 1e-4, trtol 3 (before) | 0.102 LSB (CI) | 0.082 LSB | 0.102 LSB | 7611, 39512 (at ff) |
+| gear, reltol 1e-4, trtol 2 | 0.047 LSB | 0.066 LSB | 0.081 LSB | 8842, 44714 |
+| gear, reltol 7e-5, trtol 3 | 0.091 LSB | 0.078 LSB | 0.096 LSB | 8683, 44582 |
+| trap, reltol 7e-5, trtol 3 | 0.070 LSB | 0.147 LSB | 0.084 LSB | 6224, 33171 |
+
+The halved-reltol run of each setting is the largest part at every corner except trap at ss,
+where KLU at half the reltol read code 255 up to 0.61 ps early. Trapezoidal integration costs
+0.74 times the iterations of gear at trtol 2 but misses the row at ss, so gear stays, and the
+fixture takes trtol = 2 for about 1.17 times the points of trtol = 3. The ramp core's fixture
+keeps trtol = 3: `numerics` measures the whole circuit only, and the core benches' rows were
+set at trtol = 3 (ramp core notes).
+
 Note that ngspice reloads the deck's options on `reset`, and an `option` given before it is
 lost. Each run of `numerics` therefore sets its option after `reset`. Sparse cannot be
 switched back to KLU in the same deck, so the Sparse run comes last. The post script checks
@@ -78,7 +99,7 @@ voltage.
 
 | Bench | Cycles | Stimulus | Figures |
 |---|---|---|---|
-| `transfer` | 66 | codes 0, 1, 64, 127, 128, 192, 254, 255 (12, 9, 7, 8, 7, 8, 8 and 7 cycles) | `errors`, `span_ns`, `lsb_ps`, `unsettled_codes`, `power_mw`, `stop_margin_ns`, `hold_level_v`, `crossing_to_cmp_ns`, `rail_shift_mv`, `rail_ua_codeN`, `rail_change_ua` |
+| `transfer` | 67 | codes 0, 1, 64, 127, 128, 192, 254, 255 (12, 9, 8, 8, 7, 8, 8 and 7 cycles) | `errors`, `span_ns`, `lsb_ps`, `unsettled_codes`, `power_mw`, `stop_margin_ns`, `hold_level_v`, `crossing_to_cmp_ns`, `rail_shift_mv`, `rail_ua_codeN`, `rail_change_ua` |
 | `inl` | 333 | code 0 for 12 cycles, then the other 32 test codes for 10 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
 | `numerics` | 3 x 18 | code 0 for 8 cycles, then 255 for 10 | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
 | `wakeup` | 2 x 140 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
@@ -187,3 +208,26 @@ the numerical scatter means that something other than the ripple moves the delay
   387.6 ns at tt, ss and ff (the later of codes 0 and 255; code 0 at 311.6, 267.7 and
   343.6 ns), about 95 CPU-minutes a corner (`make long BENCH=wakeup`). On the final circuit the
   code-255 halves read 339.6, 291.7 and 383.6 ns, judged with the LSB of the CI transfer run.
+
+## Supply ripple by path
+
+The `ripple` figure splits cleanly by supply path. In a scratch copy of the top level each
+block's VDD pin is its own port. One group at a time takes the rippled VDD (10 mV amplitude at
+10 MHz), the rest a clean copy at the same DC level, and the 10 MHz sine of the delay is fitted
+as in `ripple`. The run below is at ss, code 128, on the circuit with the regulated rail, the
+new comparator and the 1 um MXNA (scratch runs of the `ripple` deck through `signoff sim`,
+schematic). The share switch's MXNA went to 2 um after these runs.
+
+| Path | Amplitude | Phase | Before the regulated rail |
+|---|---|---|---|
+| the tree's VDD (select drivers and PMOS n-wells) | 7.00 ps | -173 deg | 7.0 ps |
+| the regulator's VDD, the only way into VDDT | 0.35 ps | 171 deg | 3.6 ps (the RC rail) |
+| the ramp core's VDD | 2.43 ps | -150 deg | 2.7 ps |
+| buffer, phase generator and code register | 0.50 ps | 21 deg | 0.6 ps |
+| sum of the parts as phasors | 9.11 ps | -168 deg | 11.1 ps |
+| whole, ripple on every path (`ripple`) | 9.20 ps (19.6 ps peak to peak) | -168 deg | 11.25 ps (22.8 ps) |
+
+The regulator took the timing rail's part from 3.6 to 0.35 ps. The tree's VDD is now more than
+three quarters of the whole, through `vdac`, which the select drivers and the PMOS n-wells move
+by capacitive coupling into the string. The one-hot selection off the raw supply, with its
+wells on a quiet rail, is the fix for that part.

@@ -310,25 +310,13 @@ the `out2` reset and the extra output inverters, and nothing was taken out elsew
 
 ## Open points
 
-- The hold level is 0.27 V above `vth` at tt and ss and 0.29 V at ff (`transfer`) against
-  0.25 V, and the comparator takes about 0.6 ns from the crossing to `cmp` at ss. Most of the
-  time is the slew of `out2` from its rest near `vdda` down to the trip point of the first
-  output inverter. A faster front end needs more current, which the power budget does not give.
-- `com` still rises by 50 to 71 mV at the stop (block testbench), against a few tens of mV.
-  `g_dump` has to swing about 1 V before the dump device conducts, while `g_ramp` only has to
-  rise about 0.3 V to cut the ramp device off.
-- At ss `cmp` falls close to CLK rise, about 0.1 ns before `share` falls (scratch block
-  testbench with the real ramp core). A later `cmp` sets the `fired` latch and loses a ramp.
-- The preamp is 16 to 45 mV (differential) from rest at `ramp_on` rise (`share` bench), because
-  `d1`, the off side, settles on its 5 uA bleeder.
-- The low-Vt `ramp_on` inverter in `ramp_steer_drv` sits on VDDT, which is not switched off in
-  power-down. The macro still draws 0.064 uA at ff with EN low (`powerdown`, ff).
-
-- The timing gates draw about 125 uA from VDDT, four times the plan's estimate, so VDDT sits
-  85 to 130 mV below VDD. The ramp core's VDDT circuits and the share switch gate drive see
-  that lower level.
-- The rail switch makes VDDT-gated outputs fall to VSS in power-down and adds a wake-up step:
-  the 9.5 pF local decoupling is charged from VDDT when EN rises, which pulls VDDT down by
-  about 0.2 V, and VDDT recovers with the filter's 40 ns time constant.
-- The figures above come from a stand-in ramp and comparator. OUT high time at code 255 and
-  the gate delay must be confirmed in `transfer` with the real ramp core.
+- The timing gates and the ramp core's VDDT circuits now draw 163 to 219 uA from the regulated
+  rail (`transfer`, code 128), more than before, because the steering drivers moved onto VDDT.
+  The regulator holds that load within its 250 uA design range.
+- The `fired` latch sets 0.23 to 0.27 ns after `cmp`, not the 0.15 ns of the plan. It sets at
+  the same point of every cycle, which is what the rail needs.
+- VDDT-gated outputs fall to VSS in power-down, and the regulator pulls VDDT itself to VSS, so
+  wake-up charges the rail and the 9.5 pF behind the rail switch from zero. The wake-up has not
+  been run on the regulated rail yet.
+- The figures in the tables above come from a stand-in ramp and comparator on the RC rail. The
+  whole-circuit figures (`transfer`) are the ones that count.
