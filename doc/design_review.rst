@@ -441,9 +441,13 @@ selection and the wake-up work that come next. Figures are schematic figures fro
        VDD-domain PMOS gates.
      - The steering drivers run on VDDT, every comparator reset sits on the rail of its node,
        ``vcas`` is pulled to VSS in power-down, and a 2 um MXNA holds the bootstrap gate against
-       MXP, which conducts at ff. The comparator gave back 0.065 mW.
+       MXP, which conducts at ff. The comparator gave back 0.065 mW. The three VDDT highs that
+       still reach VDD gates (the share delay, the sequencer clock tap and the divider's flop,
+       all standard-Vt with 0.35 um PMOS) are off the delay path and give clean levels.
      - Row ``active_power``: 1.404 mW at tt (``transfer``); ``powerdown_current`` 0.068 uA at
-       ff; own row ``share_injection`` 0.081, 0.027 and 0.087 LSB.
+       ff; own row ``share_injection`` 0.081, 0.027 and 0.087 LSB. Scratch DC runs of those
+       gates at 1.45 V in, ff, 105 C, 1.98 V: 36 to 49 nA each, output 85 uV over VSS (phase
+       generator notes).
    * - F40
      - high
      - Most of the ripple came through the tree's VDD (7.0 of 11.25 ps at ss).

@@ -22,14 +22,15 @@ class Phase:
 def ramp_phases(time, ramp, vth, ramp_on, share, clk_rises, level):
     """One Phase for each cycle that has a ramp, between consecutive CLK rises.
 
-    The stop is the first ramp_on fall after its rise in the cycle, so a ramp that the share
-    window cuts off gives a negative margin. A cycle without a ramp_on pulse (a skipped ramp,
-    which the edge count already reports) has no stop and is left out. Every cycle must have
-    a share rise.
+    ``level`` is the switching level of ramp_on and share, a number or one value for each
+    time point: half of the rail they swing on. The stop is the first ramp_on fall after its
+    rise in the cycle, so a ramp that the share window cuts off gives a negative margin. A
+    cycle without a ramp_on pulse (a skipped ramp, which the edge count already reports) has
+    no stop and is left out. Every cycle must have a share rise.
     """
-    on_rises = crossings(time, ramp_on, level, "rise")
-    on_falls = crossings(time, ramp_on, level, "fall")
-    share_rises = crossings(time, share, level, "rise")
+    on_rises = crossings(time, ramp_on - level, 0.0, "rise")
+    on_falls = crossings(time, ramp_on - level, 0.0, "fall")
+    share_rises = crossings(time, share - level, 0.0, "rise")
     over = ramp - vth
 
     phases = []

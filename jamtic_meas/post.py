@@ -104,11 +104,15 @@ def covers(time, cycles, path):
         raise WaveformError(f"{path}: does not cover the clock cycles")
 
 
-def stop_and_hold(time, wave, cycles, vdd):
-    """Smallest stop margin (s) and highest hold level over vth (V) of the listed cycles."""
+def stop_and_hold(time, wave, cycles, vddt):
+    """Smallest stop margin (s) and highest hold level over vth (V) of the listed cycles.
+
+    ramp_on and share swing on the timing rail, so they switch at half of ``vddt`` (one value
+    for each time point). At ff the rail is 0.53 V under VDD, and VDD/2 would put the share
+    start at two thirds of its edge, after the share switch has begun to turn on."""
     bounds = np.append([c.start for c in cycles], cycles[-1].end)
     phases = ramp_phases(time, wave["ramp"], wave["vth"], wave["ramp_on"], wave["share"],
-                         bounds, vdd / 2)
+                         bounds, vddt / 2)
     return min(p.margin for p in phases), max(p.hold_level for p in phases)
 
 
@@ -207,15 +211,16 @@ def transfer_bench(run_dir, vdd):
     ramp_path = run_dir / "transfer_ramp.txt"
     time, ramp = read_wrdata(ramp_path, RAMP_VECTORS)
     covers(time, cycles, ramp_path)
-    margin, hold = stop_and_hold(time, ramp, cycles, vdd)
-    figures["stop_margin_ns"] = margin * 1e9
-    figures["hold_level_v"] = hold
-
     rail_path = run_dir / "transfer_rail.txt"
     rail_time, rail = read_wrdata(rail_path, RAIL_VECTORS)
     covers(rail_time, cycles, rail_path)
-    settled_cycles = [cycle for _, run in code_runs(cycles) for cycle in run[-2:]]
     vddt = np.interp(time, rail_time, rail["vddt"])
+
+    margin, hold = stop_and_hold(time, ramp, cycles, vddt)
+    figures["stop_margin_ns"] = margin * 1e9
+    figures["hold_level_v"] = hold
+
+    settled_cycles = [cycle for _, run in code_runs(cycles) for cycle in run[-2:]]
     figures["crossing_to_cmp_ns"] = crossing_to_cmp(time, ramp, vddt, settled_cycles) * 1e9
 
     levels, currents = rail_by_code(rail_time, rail, cycles)

@@ -69,6 +69,33 @@ def test_missing_share_or_ramp_fails():
     assert [p.start for p in phases] == pytest.approx([starts[1]])
 
 
+
+def test_stop_and_share_switch_at_half_of_the_timing_rail():
+    """ramp_on and share swing to a 1.45 V rail under a 1.98 V VDD with slow edges. The share
+    switch kicks the ramp 0.3 V over vth after share passes half of the rail but before it
+    passes VDD/2, and the kick belongs to the share window, not to the hold."""
+    vdd, rail = 1.98, 1.45
+    time = np.arange(0, 5e-9, STEP)
+    fall, rise = 1.0e-9, 3.0e-9       # ramp_on starts to fall, share starts to rise
+    ramp_on = rail * np.clip(np.where(time < fall, (time - 0.2e-9) / 0.2e-9,
+                                      1 - (time - fall) / 0.2e-9), 0, 1)
+    share = rail * np.clip((time - rise) / 0.4e-9, 0, 1)
+    over = np.where((time > fall) & (time < 4.5e-9), 0.2, 0.0)
+    over = np.where(np.abs(time - (rise + 0.24e-9)) < 10e-12, 0.3, over)
+    vth = np.full_like(time, 0.96)
+    cycles = [Cycle(0.0, 0, 1, 1.5e-9, True, 4.5e-9)]
+    wave = {"ramp": vth + over, "vth": vth, "ramp_on": ramp_on, "share": share}
+
+    margin, hold = post.stop_and_hold(time, wave, cycles, np.full_like(time, rail))
+    # half of the rail: ramp_on at 1.1 ns, share at 3.2 ns
+    assert margin == pytest.approx(2.1e-9, abs=1e-13)
+    assert hold == pytest.approx(0.2, abs=1e-6)
+
+    # VDD/2 would take the stop 37 ps early and the share start past the kick
+    wrong = ramp_phases(time, vth + over, vth, ramp_on, share, [0.0, 4.5e-9], vdd / 2)
+    assert wrong[0].hold_level == pytest.approx(0.3, abs=1e-6)
+
+
 LSB = 5e-12
 
 

@@ -74,9 +74,10 @@ def write_transfer(folder, delays=None, cmp_delays=None, rail_levels=None, rail_
     falling = np.clip(1e9 * (since - 2.9e-9), 0, None)
     over = np.maximum(rising - falling, -0.1)
     ramp = vth + np.where((index == 0) | (since < 0), -0.1, over)
-    ramp_on = square(time, sorted(np.concatenate([edges[1:count] + 0.3e-9,
-                                                  edges[1:count] + delays[1:] + 0.2e-9])))
-    share = square(time, sorted(np.concatenate([edges[:count] + 2.9e-9, edges[1:]])))
+    # ramp_on, share and cmp swing on the timing rail, as in the macro
+    on_edges = np.concatenate([edges[1:count] + 0.3e-9, edges[1:count] + delays[1:] + 0.2e-9])
+    ramp_on = square(time, sorted(on_edges)) / VDD * vddt
+    share = square(time, sorted(np.concatenate([edges[:count] + 2.9e-9, edges[1:]]))) / VDD * vddt
     cmp_rises = edges[1:count] + delays[1:] - 0.4e-9 + cmp_delays[1:] - 25e-12
     cmp = square(time, sorted(np.concatenate([cmp_rises, edges[1:count] + 3.0e-9]))) / VDD * vddt
     save(folder / "transfer_ramp.txt", time, ramp, vth, ramp_on, share, cmp)

@@ -46,7 +46,7 @@ rate and its own delay drops out of the linearity.
 | CLK | in | 250 MHz, 50 % duty |
 | EN | in | high for active mode, low for power-down |
 | CODE[7:0] | in | delay code, binary, taken on the falling edge of CLK after it changes (one-cycle latency) |
-| OUT | out | delayed clock, its rising edge is the product |
+| OUT | out | delayed clock, its rising edge is the product; it swings from VSS to the 1.45 V timing rail |
 | OUT_DIV2 | out | OUT divided by two, for the self-test spectrum |
 | CLK_SEQ | out | CLK gated by EN, for the sequencer |
 

@@ -116,7 +116,7 @@ difference of the cycle mean of VDDT between the codes, each taken over the code
 and `rail_ua_codeN` the mean current of the regulator's pass device over the same cycle.
 
 The stop of a cycle is the fall of `ramp_on` and the share start is the rise of `share`,
-both at VDD/2. `stop_margin_ns` is the smallest share start minus stop over all cycles, so a
+both at half of VDDT, the rail they swing on (read from the same run). `stop_margin_ns` is the smallest share start minus stop over all cycles, so a
 ramp that the share window cuts off gives a negative figure. `hold_level_v` is the highest
 level of `Xramp.ramp` over `vth` between the stop and the share start, over all cycles. A
 cycle without a `ramp_on` pulse (a skipped ramp) has no stop and is already counted in
@@ -180,8 +180,13 @@ the numerical scatter means that something other than the ripple moves the delay
   code-0 runs of 160 to 200 ns settled 42, 40 and 97 mV lower at tt, ss and ff (exponential
   fit of the cycle means, scratch runs). The delay follows VDDT by -0.47, -1.2 and -0.32 ps/mV,
   so `inl` at ss still found code 0 rising by about 0.9 ps a cycle after 25 cycles, and every
-  bench measured its first codes on a drifting rail. `benches/start_state.inc` now starts both
-  timing rails at the settled levels, and the code register starts at the first code.
+  bench measured its first codes on a drifting rail. For a while `benches/start_state.inc`
+  started both timing rails at fitted levels. The regulated rail replaced that: `vddt_reg`
+  holds VDDT at the same level at every load, and from the operating point it comes within
+  0.1 mV in about 12 cycles (it starts about 57 mV high, being slow at light load), so
+  `transfer` and `inl` hold their first code, and `ripple` its clean supply, for 12 cycles, and
+  the start state file is gone.
+  The code register still starts at the first code, and each post script checks it.
 - **Simulation cost is far above the plan.** The plan assumed 4.5 ms a time point. A profile
   of `transfer` at tt (40 ns, ngspice `rusage`) is given in the README: the whole circuit
   has about 1,700 MOSFETs, 1,020 of them in the DAC tree, and ngspice spends about 65 s
@@ -231,3 +236,18 @@ The regulator took the timing rail's part from 3.6 to 0.35 ps. The tree's VDD is
 three quarters of the whole, through `vdac`, which the select drivers and the PMOS n-wells move
 by capacitive coupling into the string. The one-hot selection off the raw supply, with its
 wells on a quiet rail, is the fix for that part.
+- **The regulated rail took `numerics` over its limit.** With trtol = 3, the circuit with the
+  regulated rail read 0.102 LSB at tt (the CI run of the 2 um MXNA) and at ff (scratch run),
+  nearly all of it KLU at half the reltol reading code 255 about 0.35 ps early once the code had
+  run a few cycles. The fixture now sets trtol = 2, which gives 0.047, 0.066 and 0.081 LSB for
+  about 1.17 times the points; trapezoidal integration at reltol 7e-5 missed at ss (see
+  Accuracy above).
+- **The hold level counted the share switch's turn-on at ff.** `transfer` took the stop and the
+  share start at VDD/2, as when the timing gates ran on a rail 0.1 V under VDD. On the
+  regulated rail `share` swings to 1.45 V, so at ff VDD/2 (0.99 V) lies two thirds of the way
+  up its edge, and the share switch had already kicked the ramp about 10 mV up. The first CI
+  run of this circuit read 0.2566 V of hold level at ff against 0.25 V, while the hold plateau
+  itself sat at 0.241 V. Both edges are now taken at half of VDDT, and a unit test holds a kick
+  between the two levels. The same run re-read that way gives 0.234, 0.229 and 0.245 V of hold
+  level and 0.201, 0.215 and 0.354 ns of stop margin at tt, ss and ff (0.268, 0.240 and
+  0.478 ns at VDD/2, which took the stop early).

@@ -308,6 +308,20 @@ the `out2` reset and the extra output inverters, and nothing was taken out elsew
   54.7, 31.7 and 21.3 mV at ss, tt and ff, with `ramp_on` rising 150 to 220 ps after the
   window's end (`share` bench).
 
+## VDDT levels into VDD gates
+
+VDDT sits 0.53 V under VDD at ff, so a high from a VDDT gate leaves a VDD-domain PMOS with
+0.53 V of gate drive. Three such inputs remain, none on the delay path: `clkb_gated` into the
+share delay (`pg_dly`) and the sequencer clock tap (`pg_inv1_svt`), and OUT into the divider's
+flop (`pg_dffr`). All three are standard-Vt with 0.35 um PMOS. Driven at 1.45 V with VDD at
+1.98 V, ff, 105 C (scratch DC runs of the cells alone), each draws 36 to 49 nA while the input
+is high, against 0.03 nA at a full high, and the inverter's output sits 85 uV over VSS. The
+levels are clean and the current is nothing against the active power, so no level shifter is
+needed. CLK_SEQ and OUT_DIV2 are driven on VDD and swing rail to rail.
+
+OUT itself swings from VSS to VDDT. A kit `buf_2` on VDD as its load (as in the benches) reads
+it cleanly and draws 1.1 uA while OUT is high at ff, 105 C, 1.98 V (the same scratch runs).
+
 ## Open points
 
 - The timing gates and the ramp core's VDDT circuits now draw 163 to 219 uA from the regulated
