@@ -322,8 +322,9 @@ Review of the circuit after the accurate benches, and of the plan revised for th
 Settled whole-circuit runs of the earlier circuit at ss, with ammeters in the timing rail's
 branches, found F26 to F34. A reading of the plan revised for the timing rail found F35 to F40,
 which changed it. F31, F38 and the selection's part of F40 are answered by the one-hot
-selection and the wake-up work that come next. Figures are schematic figures from
-``signoff sim`` on the named bench and corner unless the entry says otherwise.
+selection and the wake-up work that come next. Figures are schematic figures at tt, ss and ff
+from the whole ``signoff run`` of a clean clone on the commit that takes the stop and the share
+start at half of the timing rail, on the named bench, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -343,15 +344,18 @@ selection and the wake-up work that come next. Figures are schematic figures fro
      - ``vddt_reg`` regulates VDDT from VREF, and the timing load no longer follows the code:
        the ``fired`` latch sets 0.23 to 0.27 ns after ``cmp`` at every code and only pulls the
        ramp gate down, and the comparator fires within 0.5 ns at ss.
-     - Own row ``rail_shift`` (``transfer``): 0.068, 0.050 and 0.137 mV at tt, ss and ff; the
-       rail current changes by 0.73, 0.62 and 1.15 uA from code 0 to code 255. INL_SPLIT_ENTRY
+     - Own row ``rail_shift`` (``transfer``): 0.053, 0.035 and 0.164 mV at tt, ss and ff; the
+       rail current changes by 0.54, 0.47 and 1.40 uA over the codes. ``inl`` at ss
+       (outside CI, split by segment as before): 0.34 LSB, against 1.26 to 1.43 LSB on the RC
+       rail; CLK to ``ramp_on`` 0.05 LSB, ramp time 0.45 LSB, crossing to ``cmp`` -0.16 LSB,
+       ``cmp`` to OUT 0.04 LSB, VDDT within 0.04 mV over the codes (top-level notes).
    * - F27
      - high
      - The RC rail passed VDD ripple 9.5 dB down at 10 MHz, so 20 mV of ripple left about
        6.7 mV on VDDT and about 8 ps peak to peak in the gate path alone at ss.
      - The regulator's pass gate follows VDD, and its loop holds VDDT at 10 MHz.
      - Own row ``rail_rejection`` (``rail_loop``): -38.6, -35.5 and -37.5 dB. In the split of
-       ``ripple`` by supply path at ss the timing rail carries 0.35 ps of the 9.2 ps amplitude,
+       ``ripple`` by supply path at ss (scratch runs) the timing rail carries 0.35 ps of the 9.2 ps amplitude,
        against 3.6 ps through the RC rail (top-level notes).
    * - F28
      - medium
@@ -378,8 +382,9 @@ selection and the wake-up work that come next. Figures are schematic figures fro
      - ``out2`` rests at VSS and trips ``out3``, whose trip point is set by its NMOS, so both
        are tied to VSS and the node swings a few hundred mV. Two inverters to ``cmp``, and
        ``stop_n`` cuts the ramp device one gate after the comparator.
-     - Own rows ``hold_level`` (0.234, 0.229 and 0.247 V) and ``stop_margin`` (0.263, 0.239
-       and 0.470 ns), ``transfer``; crossing to ``cmp`` 0.408, 0.488 and 0.342 ns.
+     - Own rows ``hold_level`` (0.234, 0.229 and 0.245 V) and ``stop_margin`` (0.201, 0.215
+       and 0.354 ns), ``transfer``, both edges taken at half of VDDT; crossing to ``cmp`` 0.409,
+       0.488 and 0.342 ns.
    * - F31
      - medium
      - The 4 ns reservoir settles an 8-code step by about half of what is left each cycle, and
@@ -387,16 +392,22 @@ selection and the wake-up work that come next. Figures are schematic figures fro
      - ``transfer`` holds each code 7 to 12 cycles and takes a code into the rising-delay check
        only once its last two cycles agree within 0.2 LSB; a pair of codes one apart with an
        unsettled member counts as an error. The cost of settling is the next stage's.
-     - ``transfer``: no errors and at most one unsettled code (64 or 192) at every corner.
+     - ``transfer``: no errors at any corner; one code left out as unsettled, code 64 at ff
+       (0.249 LSB between its last two cycles), none at tt and ss.
    * - F32
      - medium
      - Simulation cost: the tree is 1084 of 1719 MOSFETs, and ``method=trap`` promised 1.34 times
        fewer iterations.
      - Trapezoidal integration at reltol 7e-5 held ``numerics`` at ss (0.091 LSB) and ff
-       (0.074 LSB) on the circuit before this stage, but took 0.82 times the time points and
-       0.83 times the iterations of gear at reltol 1e-4, and the same CPU time (483 s against
-       474 s for the KLU run at ss), so gear stays. The selection comes next.
-     - README cost table; ``whole_circuit_run_time`` in the pending list.
+       (0.074 LSB) on the circuit before this stage, for the same CPU time as gear at reltol
+       1e-4. On the regulated rail gear at trtol 3 read 0.102 LSB at tt and ff, so all three
+       corners were run again (scratch copies): trap at reltol 7e-5 read 0.070, 0.147 and
+       0.084 LSB, gear at reltol 7e-5 0.091, 0.078 and 0.096 LSB, and gear at trtol 2 0.047,
+       0.066 and 0.081 LSB. Trap took 0.74 times the iterations of gear at trtol 2 but misses
+       at ss, so gear stays and the fixture takes trtol 2 (about 1.17 times the points of
+       trtol 3). The selection comes next.
+     - Row ``numerics``: 0.047, 0.066 and 0.081 LSB. README cost table;
+       ``whole_circuit_run_time`` in the pending list; table in the top-level notes.
    * - F33
      - medium
      - Six one-line changes to the measurement code left every test passing.
@@ -428,7 +439,7 @@ selection and the wake-up work that come next. Figures are schematic figures fro
      - The ripple budget left out the paths that do not pass VDDT, among them ``out2``, which
        rested at VDD and tripped an inverter on VDDT.
      - ``out2`` rests at VSS and ``out3`` trips on its NMOS, so neither follows a supply.
-     - Row ``supply_ripple``, listed: 19.6 ps peak to peak at ss. Split by supply path at ss the
+     - Row ``supply_ripple``, listed: 19.7 ps peak to peak at ss. Split by supply path at ss the
        ramp core's VDD carries 2.4 ps of the 9.2 ps amplitude (2.7 ps before), the tree 7.0 ps.
    * - F38
      - high
@@ -444,7 +455,7 @@ selection and the wake-up work that come next. Figures are schematic figures fro
        MXP, which conducts at ff. The comparator gave back 0.065 mW. The three VDDT highs that
        still reach VDD gates (the share delay, the sequencer clock tap and the divider's flop,
        all standard-Vt with 0.35 um PMOS) are off the delay path and give clean levels.
-     - Row ``active_power``: 1.404 mW at tt (``transfer``); ``powerdown_current`` 0.068 uA at
+     - Row ``active_power``: 1.408 mW at tt (``transfer``); ``powerdown_current`` 0.073 uA at
        ff; own row ``share_injection`` 0.081, 0.027 and 0.087 LSB. Scratch DC runs of those
        gates at 1.45 V in, ff, 105 C, 1.98 V: 36 to 49 nA each, output 85 uV over VSS (phase
        generator notes).

@@ -62,98 +62,77 @@ at code 255 at tt after the switch's injection, from taps of 0.739 and 0.200 V).
 Every gate between CLK and OUT runs on VDDT, a 1.45 V rail that `vddt_reg` regulates from VREF
 at every corner. The delay follows that rail by about -1.2 ps/mV at ss, so it must not follow
 VDD, its ripple or the gates' own load: the regulator passes VDD ripple about 36 dB down at
-10 MHz, and the gates draw the same current at every code (within about 1 uA), so VDDT moves by
+10 MHz, and the gates draw the same current at every code (within 1.4 uA), so VDDT moves by
 well under 0.25 mV over the code range.
 
 ## Results
 
-Every figure below is a schematic figure: the blocks are transistors with junction areas
-and estimated wire loads, and nothing is drawn yet. Unless the row says otherwise, each comes
-from the whole `signoff run` of a clean clone on this machine (`bash .ci/run`, 53 minutes of wall
-time, on the commit that holds codes 1 and 255 for seven cycles in `transfer`) on the named
-bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and
-capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not built yet, are
-listed in `signoff/pending` with their reasons.
+Every figure below is a schematic figure: the blocks are transistors with junction areas and
+estimated wire loads, and nothing is drawn yet. Unless the row says otherwise, each comes from
+one whole `signoff run` of a clean clone on this machine (`bash .ci/run`, 75 minutes of
+wall time, on the commit that takes the stop and the share start at half of the timing rail),
+on the named bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high
+resistors and capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not
+built yet, are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | function (cycles in error) | 0 | 0 | 0 | 0 | `transfer` |
-| full-scale span | 1.0 to 1.6 ns | 1.170 ns | 1.326 ns | 1.021 ns | `transfer` |
-| LSB | about 5 ps | 4.59 ps | 5.20 ps | 4.00 ps | `transfer` |
-| active power at 250 MHz | 1.5 mW at tt | 1.436 mW | 1.140 mW | 1.840 mW | `transfer` |
-| INL, endpoint fit, 33 codes | 1 LSB | 0.84 LSB (outside CI) | 1.43 LSB, unmet (outside CI) | 0.29 LSB (outside CI) | `inl` |
-| supply ripple, code 128 | 8 ps | 17.1 ps, unmet | 22.8 ps, unmet | 14.3 ps, unmet | `ripple` |
-| power-down current | 5 uA at ff | | | 0.067 uA | `powerdown` |
-| wake-up, codes 0 and 255 | 500 ns | 343.6 ns (outside CI) | 287.7 ns (outside CI) | 387.6 ns (outside CI) | `wakeup` |
+| full-scale span | 1.0 to 1.6 ns | 1.171 ns | 1.331 ns | 1.011 ns | `transfer` |
+| LSB | about 5 ps | 4.59 ps | 5.22 ps | 3.96 ps | `transfer` |
+| active power at 250 MHz | 1.5 mW at tt | 1.408 mW | 1.156 mW | 1.742 mW | `transfer` |
+| INL, endpoint fit, 33 codes | 1 LSB | 0.84 LSB (earlier circuit, outside CI) | 0.34 LSB (outside CI) | 0.29 LSB (earlier circuit, outside CI) | `inl` |
+| supply ripple, code 128 | 8 ps | 16.5 ps, unmet | 19.7 ps, unmet | 13.9 ps, unmet | `ripple` |
+| power-down current | 5 uA at ff | | | 0.073 uA | `powerdown` |
+| wake-up, codes 0 and 255 | 500 ns | 343.6 ns (earlier circuit, outside CI) | 287.7 ns (earlier circuit, outside CI) | 387.6 ns (earlier circuit, outside CI) | `wakeup` |
 | buffer phase margin | 60 deg | 75.7 deg | 78.6 deg | 64.0 deg | `buffer_loop` |
 | buffer unity-gain frequency | 50 MHz | 77.7 MHz | 101.6 MHz | 62.1 MHz | `buffer_loop` |
 | buffer loop gain, codes 0 and 255 | 70 dB | 81.8 dB | 83.8 dB | 75.1 dB | `headroom` |
-| numerical agreement of three solver runs | 0.1 LSB | 0.056 LSB | 0.087 LSB | 0.076 LSB | `numerics` |
-| stop margin before the share window | 0.1 ns | 0.149 ns | 0.128 ns | 0.277 ns | `transfer` |
-| hold level above `vth` | 0.25 V | 0.267 V, unmet | 0.265 V, unmet | 0.287 V, unmet | `transfer` |
-| ramp settling in the share window | 0.1 LSB | 0.079 LSB | 0.058 LSB | 0.152 LSB, unmet | `share` |
-| bootstrap stress above VDD | 50 mV | 32.1 mV | 55.6 mV, unmet | 21.7 mV | `share` |
-| non-linear share injection | 0.1 LSB | 0.011 LSB | 0.009 LSB | 0.065 LSB | `share` |
-| ramp node capacitance change | 0.5 fF | 2.84 fF, unmet | 2.77 fF, unmet | 3.04 fF, unmet | `ramp_cv` |
+| timing rail phase margin, 20 and 250 uA | 60 deg | 63.2 deg | 63.7 deg | 67.4 deg | `rail_loop` |
+| timing rail against VDD at 10 MHz | -20 dB | -38.6 dB | -35.5 dB | -37.5 dB | `rail_loop` |
+| timing rail shift over the codes | 0.25 mV | 0.053 mV | 0.035 mV | 0.164 mV | `transfer` |
+| numerical agreement of three solver runs | 0.1 LSB | 0.047 LSB | 0.066 LSB | 0.081 LSB | `numerics` |
+| stop margin before the share window | 0.1 ns | 0.201 ns | 0.215 ns | 0.354 ns | `transfer` |
+| hold level above `vth` | 0.25 V | 0.234 V | 0.229 V | 0.245 V | `transfer` |
+| ramp settling in the share window | 0.1 LSB | 0.050 LSB | 0.053 LSB | 0.141 LSB, unmet | `share` |
+| bootstrap stress above VDD | 50 mV | 39.2 mV | 65.1 mV, unmet | 28.7 mV | `share` |
+| non-linear share injection | 0.1 LSB | 0.081 LSB | 0.027 LSB | 0.087 LSB | `share` |
+| ramp node capacitance change | 0.5 fF | 2.92 fF, unmet | 2.87 fF, unmet | 3.05 fF, unmet | `ramp_cv` |
 | toggle gain spread, 11 pairs | 0.1 % | 57.2 %, unmet | 49.7 %, unmet | 71.1 %, unmet | `toggle` |
-| random jitter, estimate from .noise (stretch) | 0.5 ps | 3.8 ps | 8.9 ps | 3.2 ps | `jitter` |
+| random jitter, estimate from .noise (stretch) | 0.5 ps | 3.9 ps | 4.4 ps | 3.6 ps | `jitter` |
 
-The INL and wake-up rows come from runs outside CI (`make long`), one a corner. The wake-up
-runs (140 cycles a code) come from the circuit before the ramp gate changed; each shows more
-than 100 ns of settled delay after its figure. On the final circuit the code-255 halves of the
-same deck read 339.6, 291.7 and 383.6 ns, judged with the LSB of the CI transfer run (the
-code-0 halves had not ended when these figures were taken). The INL deck now starts at the first code with the loaded timing rails, holds code 0 for 12
-cycles and each other test code for 10 (333 cycles). Its ss run on this circuit (`make long`,
-on the commit that added the start state) settled by the bench's rule (at most 0.077 LSB between the
-last two cycles of a code) and reads 1.43 LSB in an LSB of 5.18 ps: a smooth bow, highest near
-codes 159 to 175, that falls steeply over the top 60 codes. The tt run reads 0.84 LSB (LSB
-4.58 ps, a bow highest near code 159) and the ff run 0.29 LSB (LSB 4.00 ps), both settled by
-the same rule (at most 0.061 and 0.093 LSB). The row stays open: ss misses it, and no INL runs
-in CI.
-
-Until this run every whole-circuit bench started with the code register in an arbitrary state
-and the timing rail 40 to 97 mV above its loaded level, and the delay follows that rail by 0.3
-to 1.2 ps/mV. The span at ss read 1.356 ns with that start and the default trtol, and reads 1.326 ns now,
-and the earlier INL runs drifted through their schedule: at ss the deck with 25 cycles at code
-0 read 2.11 LSB, rising steeply over codes 0 to 40. Taking the drift out of that run with the
-fitted rail and the measured -1.2 ps/mV leaves about 1.5 LSB, a bow highest near code 175 (an
-estimate from the recorded waveform, not a run).
-
-A step that toggles the tree's lowest level (codes 0 to 1 and 254 to 255) kicks the string, and
-at ss the delay dips by up to 15 ps and recovers over about five cycles, so `transfer` holds
-those codes for seven. The numerics figures are mostly the step from reltol 1e-4 to 5e-5 at
-trtol 3 (KLU against Sparse: 0.040, under 0.001 and 0.049 LSB). The jitter figure is an estimate from three .noise runs (ramp
-current over the longest ramp, kT/C of the ramp when the share switch opens, and the
-comparator preamp at its trip point, integrated from 1 kHz), because ngspice has no periodic
-noise analysis. The power-down figure counts VDD, VREF and IBIAS with 24 kit reset flops
-standing in for the sequencer.
+The INL and wake-up rows are not judged in CI. The ss INL figure comes from one run of the
+`inl` deck on this circuit outside CI (a copy of the deck that also saves the segment nodes,
+`signoff sim` at ss, with the fixture at trtol = 3 before it went to 2, settled by the bench's
+rule). The tt and ff INL figures and the wake-up figures come from runs of the circuit before
+the regulated rail, and are kept only as a guide.
+The jitter figure is an estimate from three .noise runs, because ngspice has no periodic noise
+analysis. The power-down figure counts VDD, VREF and IBIAS with 24 kit reset flops standing in
+for the sequencer. The block notes in `doc/notes/` hold the history of each row.
 
 ### Simulation cost
 
-CPU time of each bench in the CI run above (one ngspice thread a run, eight runs sharing the
-8 cores) and of the runs outside CI. The analysis time is ngspice's own figure and leaves out
-the 65 to 75 s it spends expanding the kit's subcircuits; where a deck does not report it, the
-wall time of the run is given. A whole-circuit time point costs about 38 ms when ngspice runs
-alone and about 60 ms with the machine loaded (65 to 105 ms in earlier runs that started with
-more benches at once). Since trtol went from 7 to 3 a cycle takes about 1.4 times the points.
+Time of each bench at tt in the same CI run, one ngspice thread a run and eight runs sharing
+the 8 cores: ngspice's own analysis time, without the 6 to 8 s of set-up, or the wall time of
+the run where the deck does not report it. The `inl` row is the run outside CI named above.
+With the machine loaded a whole-circuit time point costs 71 to 78 ms, and a clock cycle of
+`transfer` about 476 points at trtol = 2, 37 CPU-seconds (386 points and 29 s at trtol = 3).
 
-| Bench | Simulated | Time at tt | Time points | ms per point |
+| Bench | Simulated | Analysis time at tt | Time points | ms per point |
 |---|---|---|---|---|
-| `transfer` | 51 cycles | 1437 s | 22224 | 65 |
-| `ripple` | 55 cycles | 1430 s | 23014 | 62 |
-| `numerics` | 3 x 18 cycles | 1564 s | 26560 | 59 |
-| `inl` (outside CI, trtol 7, six cycles a code) | 205 cycles | 5210 s | 64866 | 80 |
-| `wakeup` (outside CI, trtol 7) | 2 x 140 cycles | 5653 s | 85001 | 67 |
-| `toggle` | 1584 ns of the DAC path | 1239 s wall | | |
-| `powerdown` (at ff) | 60 ns | 127 s wall | | |
-| `share` | 3 x 6 cycles of the ramp core | 111 s wall | | |
-| `core_linearity` (outside CI, trtol 7) | 33 x 4 cycles of the ramp core | about 6 minutes wall | | |
-| `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | a few seconds each | | |
+| `transfer` | 67 cycles | 2476 s | 31889 | 78 |
+| `ripple` | 62 cycles | 2200 s | 28427 | 77 |
+| `numerics` | 3 x 18 cycles | 2073 s | 29140 | 71 |
+| `inl` (outside CI, ss, trtol 3) | 333 cycles | 9779 s | 128494 | 76 |
+| `toggle` | 1584 ns of the DAC path | 1661 s wall | | |
+| `powerdown` (at ff) | 60 ns | 183 s wall | | |
+| `share` | 3 x 6 cycles of the ramp core | 173 s wall | | |
+| `rail_loop`, `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | 15 s wall at most | | |
 
-The whole `signoff run` took 3036 s in its spec check and 105 s in its fault check. `inl` at
-three corners and five mismatch samples (eight runs of 333 cycles) and `wakeup` at three
-corners would add well over 20 CPU-hours, which does not fit the CI time limit, so both run
-outside CI and their rows stay in `signoff/pending`.
+The whole `signoff run` took 4270 s in its spec check and 149 s in its fault check.
+`inl` at three corners and five mismatch samples (eight runs of 333 cycles) and `wakeup` at
+three corners (six runs of 140 cycles) would add well over 20 CPU-hours, which does not fit the
+CI time limit, so both run outside CI and their rows stay in `signoff/pending`.
 
 ## Sign-off
 
@@ -169,7 +148,7 @@ The tools (ngspice, xschem, signoff), the SKY130 kit under `$PDK_ROOT` and Pytho
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the pinned packages of `requirements.txt` into a virtual environment in `build/venv` (once, and again after the file changes), netlists the cells and runs the typical transfer bench (`signoff sim`, about 20 minutes) |
+| `make sim` | installs the pinned packages of `requirements.txt` into a virtual environment in `build/venv` (once, and again after the file changes), netlists the cells and runs the typical transfer bench (`signoff sim`; 2476 s of analysis in the CI run, with the machine loaded) |
 | `make test` | installs the same environment if needed and runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 
 `make sim` prints the transfer figures at tt on one line (`transfer tt: errors=0, span_ns=...`),
@@ -196,7 +175,7 @@ tests and the whole sign-off, and prints the open items.
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted by `make cells` into `build/cells/` |
 | `spice/` | hand-written blocks above them and the top level `jamtic` |
-| `benches/` | plain ngspice decks, one per bench, their shared fixtures (`fixture.inc` around the whole macro, `core_fixture.inc` around the ramp core, `start_state.inc` for the loaded timing rails at the start), and `long.toml`, the benches run outside CI |
+| `benches/` | plain ngspice decks, one per bench, their shared fixtures (`fixture.inc` around the whole macro and `core_fixture.inc` around the ramp core), and `long.toml`, the benches run outside CI |
 | `jamtic_meas/` | delay extraction, endpoint INL and the benches' post scripts |
 | `tools/` | generators of netlists and bench sources (their outputs say so) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

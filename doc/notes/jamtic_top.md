@@ -105,6 +105,13 @@ voltage.
 | `wakeup` | 2 x 140 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
 | `ripple` | 62 | code 128, 10 mV at 10 MHz on VDD from 49 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
 
+A step that toggles the tree's lowest level (codes 0 to 1 and 254 to 255) kicks the string,
+and on the earlier circuit at ss the delay dipped by up to 15 ps and recovered over about five
+cycles, so `transfer` holds those codes for at least seven cycles. Code 64
+follows a 63-code step and is still moving at ff after eight cycles (0.249 LSB between its
+last two in the CI run of the circuit with the regulated rail); it has no neighbour one code
+apart, so it only drops out of the rising-delay check.
+
 `errors` counts the cycles without exactly one OUT edge, the cycles with a wrong OUT_DIV2
 toggle, and the code steps whose settled delay does not rise. A code takes part in that check
 only once its last two cycles agree within 0.2 LSB; a code that has not settled is left out and
@@ -150,6 +157,30 @@ at the loaded rail and the first code, and holds code 0 for 12 cycles. Its ss ru
 cycles) settles by the rule, at most 0.077 LSB between the last two cycles of a code, and reads
 1.43 LSB with an LSB of 5.18 ps, the bow of the estimate above. The tt and ff runs of the same
 deck settle too and read 0.84 LSB (highest near code 159) and 0.29 LSB.
+
+Split by segment, that bow was the timing rail (design review, F26): where `cmp` came close to
+the share start, the timing gates drew less, the RC rail rose and the gate path sped up. On the
+regulated rail the same deck at ss reads 0.34 LSB (a copy of `inl` that also saves `ramp_on`,
+`ramp`, `vth`, `cmp`, VDDT, `vdac` and `vres`, `signoff sim` at ss, schematic, the circuit
+with the 2 um MXNA, the fixture still at trtol 3; 9779 s of analysis for 128494 points). It
+settles by the rule (at most 0.083 LSB between the last two cycles of a code), with an LSB of
+5.21 ps. Each segment is the mean of the last two cycles of a code, fitted end to end like the
+delay:
+
+| Segment | Largest INL | Where |
+|---|---|---|
+| CLK rise to `ramp_on` rise | -0.045 LSB | code 80 |
+| `ramp_on` rise to the crossing of `vth` (ramp time) | +0.450 LSB | code 120, a smooth bow |
+| crossing to `cmp` rise | -0.157 LSB | code 128, a bow of the other sign |
+| `cmp` rise to OUT rise | +0.044 LSB | code 56 |
+| CLK rise to OUT rise | +0.344 LSB | code 88 |
+
+The gate path (CLK to `ramp_on` and `cmp` to OUT) is flat within 0.05 LSB, against 0.85 LSB on
+the RC rail, and VDDT moves by 0.037 mV over the 33 codes (6.8 mV before). The start voltage
+falls by 14.95 to 15.29 mV each 8 codes and stays within 0.4 mV (0.21 LSB) of its end-to-end
+line. What is left is the ramp core's own bend (0.37 LSB at
+ss on `core_linearity`), part of which the comparator's crossing time takes back. The tt and ff
+runs of this circuit have not been made (about 160 CPU-minutes each); the row stays outside CI.
 
 `wakeup` raises EN at 1.5 ns while CLK is high, with the reservoir at 0 V and IBIAS ramping
 from 0 to 10 uA over the next 50 ns. The settling time is measured from EN to the end of the

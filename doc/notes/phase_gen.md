@@ -150,7 +150,7 @@ ramp gate without a clock input: `ramp_on` now rises after `share_b` and `share_
 bench), and the stop margin in the whole circuit fell accordingly (`transfer`: 0.150, 0.129 and
 0.278 ns at tt, ss and ff).
 
-Power-down leakage of `phase_gen`, `vddt_filter` and `code_reg` together at ff, 105 C,
+Power-down leakage of `phase_gen`, `vddt_filter` (the RC rail before the regulator) and `code_reg` together at ff, 105 C,
 1.98 V, from an operating point with EN low (scratch run): 12.5 nA from VDD and 0.35 nA
 through VDDT, the same with CLK high or low.
 
