@@ -14,9 +14,10 @@ Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
 * Code 0 holds for 12 cycles while the timing rail leaves its unloaded operating point (the
 * regulator's loop is slow at light load). A code counts in the rising-delay check once its
-* last two cycles agree within 0.2 LSB, which takes 8 cycles after a step of 64 codes,
-* and after the steps that toggle the tree's lowest level (to codes 1 and 255), whose kick on the
-* string takes up to nine cycles to die away at ss.
+* last two cycles agree within 0.2 LSB, which takes 7 to 8 cycles after a step of 64 codes at
+* tt and ss (at ff code 64 still moves 0.25 LSB after eight and drops out of the check, which it
+* may, having no neighbour one code apart), and after the steps that toggle the tree's lowest
+* level (to codes 1 and 255), whose kick on the string takes up to nine cycles to die away at ss.
 * code sources written by tools/code_schedule.py 0:12 1:9 64:8 127:8 128:7 192:8 254:8 255:7
 Vcode code_sched 0 pwl(0.0000n 0 49.5000n 0 49.5010n 1 85.5000n 1 85.5010n 64 117.5000n 64
 + 117.5010n 127 149.5000n 127 149.5010n 128 177.5000n 128 177.5010n 192 209.5000n 192 209.5010n
