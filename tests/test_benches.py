@@ -69,7 +69,6 @@ def test_missing_share_or_ramp_fails():
     assert [p.start for p in phases] == pytest.approx([starts[1]])
 
 
-
 def test_stop_and_share_switch_at_half_of_the_timing_rail():
     """ramp_on and share swing to a 1.45 V rail under a 1.98 V VDD with slow edges. The share
     switch kicks the ramp 0.3 V over vth after share passes half of the rail but before it

@@ -123,7 +123,9 @@ difference of the cycle mean of VDDT between the codes, each taken over the code
 and `rail_ua_codeN` the mean current of the regulator's pass device over the same cycle.
 
 The stop of a cycle is the fall of `ramp_on` and the share start is the rise of `share`,
-both at half of VDDT, the rail they swing on (read from the same run). `stop_margin_ns` is the smallest share start minus stop over all cycles, so a
+both at half of VDDT, the rail they swing on (read from the same run). OUT also swings on
+VDDT, but its delay is read at VDD/2 like CLK, because the user's receiver sits on VDD and
+switches there. `stop_margin_ns` is the smallest share start minus stop over all cycles, so a
 ramp that the share window cuts off gives a negative figure. `hold_level_v` is the highest
 level of `Xramp.ramp` over `vth` between the stop and the share start, over all cycles. A
 cycle without a `ramp_on` pulse (a skipped ramp) has no stop and is already counted in
