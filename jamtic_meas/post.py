@@ -231,17 +231,21 @@ def transfer_bench(run_dir, vdd):
     return figures
 
 
-# largest change between the last two cycles of a code that still counts as settled
-SETTLED_LSB = 0.1
+# A code counts as settled when its last two cycles agree within SETTLED_LSB and the cycle
+# mean of VDDT moved by less than SETTLED_RAIL_V between them.
+SETTLED_LSB = 0.05
+SETTLED_RAIL_V = 0.05e-3
 
 
-def inl(cycles, settled_lsb=SETTLED_LSB):
+def inl(cycles, rail=None, settled_lsb=SETTLED_LSB, settled_rail=SETTLED_RAIL_V):
+    """INL at the test codes from the mean of each code's last two cycles. ``rail`` is
+    (time, VDDT); without it the rail part of the settling rule is not judged."""
     segments = []
     for cycle in cycles:
         if segments and segments[-1][0] == cycle.code:
-            segments[-1][1].append(cycle.delay)
+            segments[-1][1].append(cycle)
         else:
-            segments.append((cycle.code, [cycle.delay]))
+            segments.append((cycle.code, [cycle]))
     runs = dict(segments)
     if len(runs) != len(segments):
         raise WaveformError("inl: a code is run twice")
@@ -252,16 +256,40 @@ def inl(cycles, settled_lsb=SETTLED_LSB):
     short = [code for code in codes if len(runs[code]) < 2]
     if short:
         raise WaveformError(f"inl: codes {short} have fewer than two cycles")
-    values, lsb = endpoint_fit(codes, [np.mean(runs[code][-2:]) for code in codes])
+    delays = {code: [cycle.delay for cycle in runs[code]] for code in codes}
+    values, lsb = endpoint_fit(codes, [np.mean(delays[code][-2:]) for code in codes])
 
     # the last two cycles of every code must agree, or the code had not settled
-    change = {code: abs(runs[code][-1] - runs[code][-2]) / abs(lsb) for code in codes}
+    change = {code: abs(delays[code][-1] - delays[code][-2]) / abs(lsb) for code in codes}
     moving = [code for code in codes if not change[code] <= settled_lsb]
     if moving:
         listed = ", ".join(f"{code} ({change[code]:.3f} LSB)" for code in moving)
         raise WaveformError(f"inl: not settled at code {listed}")
-    return {"inl_lsb": abs(worst(values)), "inl_signed_lsb": worst(values),
-            "lsb_ps": lsb * 1e12, "settle_change_lsb": max(change.values())}
+    figures = {"inl_lsb": abs(worst(values)), "inl_signed_lsb": worst(values),
+               "lsb_ps": lsb * 1e12, "settle_change_lsb": max(change.values())}
+
+    if rail is not None:
+        time, vddt = rail
+        last, before = {}, {}
+        for code in codes:
+            first, second = runs[code][-2:]
+            before[code] = cycle_mean(time, vddt, first.start, first.end)
+            last[code] = cycle_mean(time, vddt, second.start, second.end)
+        moved = {code: abs(last[code] - before[code]) for code in codes}
+        rail_moving = [code for code in codes if not moved[code] < settled_rail]
+        if rail_moving:
+            listed = ", ".join(f"{code} ({moved[code] * 1e3:.4f} mV)" for code in rail_moving)
+            raise WaveformError(f"inl: VDDT not settled at code {listed}")
+        figures["settle_rail_mv"] = max(moved.values()) * 1e3
+    return figures
+
+
+def inl_bench(run_dir, vdd):
+    cycles, _, _ = load(run_dir / "inl.txt", vdd, register=run_dir / "inl_register.txt")
+    rail_path = run_dir / "inl_rail.txt"
+    time, rail = read_wrdata(rail_path, ("vddt",))
+    covers(time, cycles, rail_path)
+    return inl(cycles, rail=(time, rail["vddt"]))
 
 
 # the ripple bench starts its 10 MHz sine at 49 ns, after twelve cycles of settling
@@ -489,10 +517,11 @@ def main(argv):
             figures = jitter(run_dir, float(os.environ.get("SIGNOFF_TEMP", "27")))
         elif bench == "transfer":
             figures = transfer_bench(run_dir, vdd)
-        elif bench in ("inl", "ripple"):
-            cycles, _, _ = load(run_dir / f"{bench}.txt", vdd,
-                                register=run_dir / f"{bench}_register.txt")
-            figures = {"inl": inl, "ripple": ripple}[bench](cycles)
+        elif bench == "inl":
+            figures = inl_bench(run_dir, vdd)
+        elif bench == "ripple":
+            cycles, _, _ = load(run_dir / "ripple.txt", vdd, register=run_dir / "ripple_register.txt")
+            figures = ripple(cycles)
         else:
             print(f"post: no post-processing for bench {bench}", file=sys.stderr)
             return 2

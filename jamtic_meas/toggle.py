@@ -14,7 +14,9 @@ import numpy as np
 from .waveform import WaveformError, read_wrdata
 
 CLOCK = 4e-9
-PAIRS = (0, 32, 63, 64, 96, 127, 128, 160, 192, 224, 254)
+# a pair from each class: steps inside a group at the top, upper middle, middle and bottom
+# (0, 64, 135, 254, the last also the two ends' pairs) and steps between groups (15, 127, 239)
+PAIRS = (0, 15, 64, 127, 135, 239, 254)
 HALF = 10
 SETTLE = 16
 PERIODS = 1

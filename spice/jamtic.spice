@@ -4,7 +4,7 @@
 .include bias.spice
 .include code_reg.spice
 .include dac_string.spice
-.include dac_tree.spice
+.include dac_select.spice
 .include dac_buffer.spice
 .include ramp_core.spice
 .include phase_gen.spice
@@ -32,7 +32,7 @@ Xstring VREF VSS en_core vth t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t
 + t209 t210 t211 t212 t213 t214 t215 t216 t217 t218 t219 t220 t221 t222 t223 t224 t225 t226 t227
 + t228 t229 t230 t231 t232 t233 t234 t235 t236 t237 t238 t239 t240 t241 t242 t243 t244 t245 t246
 + t247 t248 t249 t250 t251 t252 t253 t254 t255 dac_string
-Xtree VDD VSS g0 g1 g2 g3 g4 g5 g6 g7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
+Xselect VDD VSS g0 g1 g2 g3 g4 g5 g6 g7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 + t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41
 + t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 t64 t65
 + t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79 t80 t81 t82 t83 t84 t85 t86 t87 t88 t89
@@ -44,7 +44,7 @@ Xtree VDD VSS g0 g1 g2 g3 g4 g5 g6 g7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 
 + t187 t188 t189 t190 t191 t192 t193 t194 t195 t196 t197 t198 t199 t200 t201 t202 t203 t204 t205
 + t206 t207 t208 t209 t210 t211 t212 t213 t214 t215 t216 t217 t218 t219 t220 t221 t222 t223 t224
 + t225 t226 t227 t228 t229 t230 t231 t232 t233 t234 t235 t236 t237 t238 t239 t240 t241 t242 t243
-+ t244 t245 t246 t247 t248 t249 t250 t251 t252 t253 t254 t255 vdac dac_tree
++ t244 t245 t246 t247 t248 t249 t250 t251 t252 t253 t254 t255 vdac dac_select
 Xbuffer VDD VSS en_core enb_core ib_buf vdac vres dac_buffer
 
 * ramp, comparator and phases

@@ -209,7 +209,7 @@ def inl_cycles(bow, change_lsb=None, lsb=LSB, cycles=6):
             delay = final - 4 * lsb * 0.25 ** index
             if change_lsb and code == change_lsb[0] and index == cycles - 1:
                 delay = result[-1].delay + change_lsb[1] * lsb
-            result.append(Cycle(start, code, 1, delay, True))
+            result.append(Cycle(start, code, 1, delay, True, start + PERIOD))
             start += PERIOD
     return result
 
@@ -230,11 +230,39 @@ def test_inl_known_bow_from_settling_codes():
 @pytest.mark.parametrize("code", [0, 128, 255])
 def test_inl_fails_on_a_code_that_has_not_settled(code):
     flat = lambda code: 0.0
-    assert post.inl(inl_cycles(flat, (code, 0.08)))["settle_change_lsb"] == pytest.approx(0.08, abs=1e-3)
+    assert post.inl(inl_cycles(flat, (code, 0.04)))["settle_change_lsb"] == pytest.approx(0.04, abs=1e-3)
     with pytest.raises(WaveformError):
-        post.inl(inl_cycles(flat, (code, 0.12)))
+        post.inl(inl_cycles(flat, (code, 0.06)))
     with pytest.raises(WaveformError):
-        post.inl(inl_cycles(flat, (code, -0.12)))
+        post.inl(inl_cycles(flat, (code, -0.06)))
+
+
+def rail_for(cycles, moving_code=None, step=0.0):
+    """VDDT sampled ten times a cycle: 1.45 V, with a step of ``step`` volts in the middle of
+    the last cycle of ``moving_code``."""
+    times, levels = [], []
+    for index, cycle in enumerate(cycles):
+        last = index + 1 == len(cycles) or cycles[index + 1].code != cycle.code
+        for k in range(10):
+            t = cycle.start + k * PERIOD / 10
+            times.append(t)
+            levels.append(1.45 + (step if last and cycle.code == moving_code and k >= 5 else 0.0))
+    times.append(cycles[-1].start + PERIOD)
+    levels.append(levels[-1])
+    return np.array(times), np.array(levels)
+
+
+@pytest.mark.parametrize("code", [0, 128, 255])
+def test_inl_fails_on_a_rail_that_has_not_settled(code):
+    flat = lambda code: 0.0
+    cycles = inl_cycles(flat)
+    # a step of s in the middle of the last cycle moves that cycle's mean by about s / 2
+    figures = post.inl(cycles, rail=rail_for(cycles, code, 0.08e-3))
+    assert figures["settle_rail_mv"] == pytest.approx(0.04, abs=5e-3)
+    with pytest.raises(WaveformError):
+        post.inl(cycles, rail=rail_for(cycles, code, 0.12e-3))
+    with pytest.raises(WaveformError):
+        post.inl(cycles, rail=rail_for(cycles, code, -0.12e-3))
 
 
 def test_inl_missing_repeated_or_short_codes_fail():

@@ -11,11 +11,11 @@ rate and its own delay drops out of the linearity.
 ```
             VREF 1.0 V                                    VDD          IBIAS 10 uA
                |                                           |               |
-        +------+-------+   taps t0..t255   +----------+    |         +-----+-----+
-        | dac_string   |------------------>| dac_tree |    |         |   bias    |
-        | 256 x        |                   | Gray     |    |         +--+--+--+--+
-        | res_high_po  |         g[7:0]--->| selected |    |            |  |  |
-        +---+------+---+                   +----+-----+    |   ib_buf   |  |  | ib_ramp, ib_cmp
+        +------+-------+   taps t0..t255   +------------+  |         +-----+-----+
+        | dac_string   |------------------>| dac_select |  |         |   bias    |
+        | 256 x        |                   | 16 x 16    |  |         +--+--+--+--+
+        | res_high_po  |         g[7:0]--->| one-hot    |  |            |  |  |
+        +---+------+---+                   +----+-------+  |   ib_buf   |  |  | ib_ramp, ib_cmp
             |      |                            | vdac     |     +------+  |  +----------+
             |     vth                           v          |     v         |             |
             |      |                      +------------+   |                             v
@@ -50,8 +50,10 @@ rate and its own delay drops out of the linearity.
 | OUT_DIV2 | out | OUT divided by two, for the self-test spectrum |
 | CLK_SEQ | out | CLK gated by EN, for the sequencer |
 
-Inside, CODE is turned into its Gray code and registered on the falling edge of CLK, so that
-adjacent codes switch exactly one level of the DAC tree. A cycle starts at CLK rise: the share
+Inside, CODE is turned into its Gray code and registered on the falling edge of CLK. The
+selection decodes the upper four Gray bits into one of 16 groups of taps and the lower four
+into one of 16 positions, in boustrophedon order, so adjacent codes move exactly one select
+line. A cycle starts at CLK rise: the share
 switch opens, 75 uA is steered onto the ramp, and the comparator fires when the ramp crosses
 `vth` (a string tap at 0.96 V). The comparator then steers the current to a dump, and the ramp
 holds until the share window, which starts a delay d after CLK falls and ends at the next CLK

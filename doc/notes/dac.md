@@ -1,19 +1,22 @@
-# DAC path: string, tree and buffer
+# DAC path: string, selection and buffer
 
 The DAC turns the registered Gray code into the start voltage of the ramp. A resistor string
-makes 256 taps between about 0.20 V and 0.74 V, a tree of transmission-gate muxes picks one
-tap, and a two-stage opamp in unity gain copies it onto a 4 pF reservoir through an isolation
-resistor. The ramp is shared with the reservoir once a cycle, so the reservoir node `vres`
-is what the ramp core sees.
+makes 256 taps between about 0.20 V and 0.74 V, a one-hot selection of two switches in series
+joins one tap to the buffer input `vdac`, and a two-stage opamp in unity gain copies it onto
+a 4 pF reservoir through an isolation resistor. The ramp is shared with the reservoir once a
+cycle, so the reservoir node `vres` is what the ramp core sees.
 
 ## String (`dac_string`)
 
 The string is 472 identical `dac_unit` cells in series from VREF to an enable switch at the
-bottom. Each unit is one res_high_po, W = 6.5 um and L = 0.5 um, about 89 Ohm. The unit is wide
-and short because the head resistance (about 346 Ohm um over W + 0.16 um) is more than half of
-it, and a wide head keeps its mismatch small. The segments above and below the code taps are
-built from the same unit, so every tap is a fixed ratio of VREF at every corner and temperature.
-No unit uses `m`, so each one takes its own mismatch draw.
+bottom. Each unit is one res_high_po, W = 20.5 um and L = 0.5 um, 28.3 Ohm at tt (scratch
+operating point), so the string carries about 75 uA from the 1.0 V VREF and its Thevenin
+resistance is at most about 3.3 kOhm, at mid-string. The first string had units of
+W = 6.5 um (89 Ohm, 25 uA, up to 10.5 kOhm). The unit is wide and short because the head
+resistance (about 424 Ohm um, from the two widths' resistances) is most of it, and a wide head
+keeps its mismatch small. The segments above and below the code taps are built from the same
+unit, so every tap is a fixed ratio of VREF at every corner and temperature. No unit uses `m`,
+so each one takes its own mismatch draw.
 
 | Segment | Units | Bottom node |
 |---|---|---|
@@ -22,45 +25,79 @@ No unit uses `m`, so each one takes its own mismatch draw.
 | code taps | 256 | `t0` to `t255`, one unit each |
 | bottom | 94 | enable switch |
 
-The enable switch is an nfet_01v8, W = 20 um, L = 0.3 um, about 58 Ohm when on. With `en` low
-the string draws 5 nA from VREF at ff and 105 C.
-
-Operating point with VREF = 1.0 V through 50 Ohm (scratch runs of `dac_string` alone, schematic):
-
-| Figure | tt, 27 C | ss, -40 C, res high |
-|---|---|---|
-| string current | 23.67 uA | 21.24 uA |
-| `vth` | 0.9587 V | 0.9588 V |
-| `t0` | 0.7389 V | 0.7389 V |
-| `t255` | 0.2000 V | 0.1997 V |
-| LSB | 2.113 mV | 2.114 mV |
+The enable switch is an nfet_01v8, W = 64 um, L = 0.3 um, about 18 Ohm when on, two thirds of
+a unit as before.
 
 We keep `vth` about 0.2 V above `t0` so that the comparator sees at least 0.2 V of ramp before
 the earliest crossing at every corner, once the share current through `R_iso` has lifted the
 start voltage by about 20 mV. The first string put `vth` at 0.90 V, only 0.13 V above `t0`, and
 at ff and 105 C the comparator fired 8 ps early at code 0.
 
-The Thevenin resistance is largest at mid-string, about 10 kOhm at `t128`.
+The string is also a distributed RC line. The kit gives each res_high_po a capacitance to the
+substrate over its length plus the two 2.08 um heads, so a unit of 20.5 by 0.5 um carries about
+12 fF, 5.7 pF over the string, nine tenths of it in the heads. Widening a unit lowers its
+resistance and raises its capacitance alike, so the 75 uA string has the same line time constant
+as the 25 uA one, about 8 ns for its slowest mode (R C / pi^2 with both ends held). A tap's
+impedance at 12.5 MHz therefore has a phase of 8 to 17 degrees (`tau` scratch AC runs below).
 
-## Tree (`dac_tree`, leaf `tg_mux2`)
+## Selection (`dac_select`, leaves `sel_sw2` to `sel_sw6`, `sel_and2`, `sel_inv`)
 
-The tree is a binary tree of 255 `tg_mux2` cells in 8 levels, leaves first. Level i is steered
-by `g[i]`. The leaves are permuted so that the mux address `g` reaches tap `t[k]` with
-gray(k) = g, so a one-code step toggles exactly one level, and every node of the tree moves by
-at most one tap.
+`dac_select` is written by `tools/gen_dac.py`. The 256 taps form 16 groups of 16 in
+boustrophedon order: group r holds taps 16 r to 16 r + 15, and position p of the group is tap
+16 r + p in even groups and 16 r + 15 - p in odd ones, so the last tap of a group and the first
+of the next sit at the same position. Column line j turns on the switch at position j of every
+group, joining one tap of each group to its group line `q<r>`, and row line r joins group line
+r to `vdac`. Two switches stand in series.
 
-Each mux is two transmission gates, an nfet_01v8_lvt of W = 2 um, L = 0.15 um and a pfet_01v8_lvt
-of W = 1 um, L = 0.35 um (the shortest the low-Vt PMOS model allows). Note that the NMOS carries
-the signal almost alone. At 0.77 V a 1 um NMOS measures 2.1 kOhm at tt and 15.4 kOhm at ss,
--40 C, 1.62 V, while a 1 um PMOS with its well on VDD measures 26 kOhm and 88 kOhm (scratch
-operating points).
+The upper four Gray bits are the Gray code of the group, and the lower four are the Gray code of
+the position: since gray(k) = gray(k >> 4) << 4 | (gray(k & 15) ^ 8 (k >> 4 & 1)), and
+gray4(15 - c) = gray4(c) ^ 8, the lower bits equal gray4(p) in every group. A one-code step
+therefore flips one Gray bit and moves exactly one column line (every group moves to the
+neighbouring tap) or one row line (between two groups at the same position, whose taps are
+neighbours), and no other line can glitch.
 
-Each level has its own select driver. `s` is two inverters from `g`, and `sb` is an always-on
-pass gate followed by one inverter, so both edges arrive through two stages and the gate
-feedthrough of the two halves of a mux is meant to cancel. The last stages scale with the number of muxes
-on the level (NMOS 32 um for the 128 leaf muxes down to 0.42 um at the root). PMOS in the
-drivers are 0.35 um long because pfet_01v8 at 0.15 um leaks about 0.1 uA per um at ff and
-105 C.
+The decoders are static. Eight `sel_inv` make the complements, 16 `sel_and2` predecode each
+pair of Gray bits into four one-hot lines, and 32 more `sel_and2` make the 16 column and 16 row
+lines. They are standard-Vt with 0.35 um PMOS, because they stay powered in power-down. They
+run from `VDDS`, a copy of VDD through about 5 kOhm of res_high_po (W = 1 um, L = 14 um) onto a
+10 pF MOS capacitor (nfet_01v8, 60 by 20 um), a pole near 3 MHz that puts 10 MHz ripple about
+10 dB down on the select lines. The decoders draw current only at code steps.
+
+The switches are low-Vt NMOS alone. Scratch operating points of one micrometre of each device
+with 1 mV across it, gate at VDD (NMOS) or VSS (PMOS, well on VREF), bulk of the NMOS at VSS:
+
+| Source and drain at | NMOS, ss, -40 C | NMOS, tt | NMOS, ff, 105 C | PMOS, ss | PMOS, tt | PMOS, ff |
+|---|---|---|---|---|---|---|
+| 0.74 V | 9.2 kOhm | 1.8 kOhm | 1.16 kOhm | 66 kOhm | 21 kOhm | 13 kOhm |
+| 0.65 V | 3.5 kOhm | 1.4 kOhm | 1.02 kOhm | 236 kOhm | 31 kOhm | 17 kOhm |
+| 0.55 V | 2.0 kOhm | 1.13 kOhm | 0.91 kOhm | 2 MOhm | 57 kOhm | 23 kOhm |
+| 0.30 V | 0.96 kOhm | 0.80 kOhm | 0.74 kOhm | off | 2.6 MOhm | 79 kOhm |
+
+Over the whole tap range the low-Vt PMOS of a transmission gate carries at most a seventh of
+what the NMOS beside it carries, even at ff, and at ss at the top taps it is off, so a PMOS
+would add junction and gate capacitance, an n-well on the string and its ripple, and nothing
+else. The selection has no PMOS switches and no well on the string. The NMOS junction adds
+about 0.7 fF per micrometre to a node with the switch off and 2.3 fF per micrometre (both sides
+together) with it on (scratch AC at ss).
+
+Widths follow the on-resistance at ss by group:
+
+| Groups | Taps | Tap switch | Group switch |
+|---|---|---|---|
+| 0, 1 | 0.74 to 0.68 V | 5 um (`sel_sw5`) | 6 um (`sel_sw6`) |
+| 2 to 4 | 0.67 to 0.57 V | 3 um (`sel_sw3`) | 4 um (`sel_sw4`) |
+| 5 to 15 | 0.57 to 0.20 V | 2 um (`sel_sw2`) | 2 um (`sel_sw2`) |
+
+A wider tap switch lowers its own resistance but adds 16 junctions to its group line, which the
+string's 2.6 to 3.3 kOhm must charge, so 5 um is about the best the top group can do. By the
+plan's measure (string Thevenin plus two switches, times the group line, `vdac` and the buffer
+input, by estimate from the figures above) the path time constant at code 0 and ss is about
+0.7 ns, against 0.5 ns in the plan; at tt it is about 0.4 ns.
+
+The selection is 272 switches and 304 decoder devices, 577 MOSFETs with the filter capacitor,
+against the tree's 1084. Off switches leak little: a low-Vt NMOS of 1 um with its gate at VSS,
+0.74 V on one side and 0.20 V on the other draws 2 pA at ff and 105 C, because its source sits
+at least 0.2 V above its gate.
 
 ## Buffer (`dac_buffer`, leaves `dac_opamp` and `dac_load`)
 
@@ -83,7 +120,7 @@ and the NMOS bias lines and the first-stage output to VSS, so every branch is of
 | Port | Direction | Notes |
 |---|---|---|
 | `ib_buf` | in | 10 uA sunk by the bias block |
-| `vdac` | in | tree output |
+| `vdac` | in | selection output |
 | `vres` | inout | reservoir, shared with the ramp every cycle |
 | `en`, `enb` | in | VDD-level power-down controls |
 
@@ -98,14 +135,18 @@ switch (nfet_01v8_lvt, W = 4 um, L = 0.15 um) with a 150 fF MIM ramp, open and c
 the input capacitance and the supply current of a closed-loop `dac_buffer` at code 0.
 `headroom` prints the lower DC loop gain of codes 0 and 255.
 
-`toggle` runs the string, the tree and the buffer with the Gray code from sources through kit
-buffers, changing at CLK fall. A kit NMOS shares a 150 fF ramp with `vres` from 2.65 ns to the
-end of each 4 ns cycle, and an ideal bench switch resets the ramp to 1.05 V in the ramp phase.
-Each pair (k = 0, 32, 63, 64, 96, 127, 128, 160, 192, 224, 254 with k + 1) toggles every 10
-clocks for 36 clocks. The post-processing (`python3 -m jamtic_meas.toggle`) samples `vres` at
-the end of every share window and takes the first harmonic over the last 20 clocks of each pair,
-relative to the static step between the ends of its two halves. It prints the in-phase and
-magnitude gains of every pair and their spreads, and `spread_pct` is the larger spread.
+`toggle` runs the string, the selection and the buffer with their real load, the ramp core
+and the phase generator that drives it, wired as in the macro, on an ideal 1.45 V timing rail
+and ideal 10 uA bias currents. The Gray code comes from sources through kit buffers and
+changes 0.4 ns after CLK fall, as the code register's outputs do. Each pair (k = 0, 15, 64,
+127, 135, 239, 254 with k + 1: steps inside a group at the top, upper middle, middle and
+bottom of the range, which are also the two ends, and steps between groups at the top, middle
+and bottom) toggles every 10 clocks for 36 clocks, 252 clocks in all. The post-processing
+(`python3 -m jamtic_meas.toggle`) samples `vres` at the end of every share window and takes
+the first harmonic over the last 20 clocks of each pair, relative to the static step between
+the ends of its two halves. It prints the in-phase and magnitude gains of every pair and their
+spreads, and `spread_pct` is the larger spread. Until the selection, the bench shared an ideal
+ramp load with `vres` and ran 11 pairs.
 
 ## Results
 
