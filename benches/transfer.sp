@@ -14,30 +14,40 @@ Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Ven en_src 0 {vdd}
 * Code 0 holds for 12 cycles while the timing rail leaves its unloaded operating point (the
 * regulator's loop is slow at light load). A code counts in the rising-delay check once its
-* last two cycles agree within 0.2 LSB, which takes 7 to 8 cycles after a step of 64 codes at
-* tt and ss (at ff code 64 still moves 0.25 LSB after eight and drops out of the check, which it
-* may, having no neighbour one code apart), and after the steps that toggle the tree's lowest
-* level (to codes 1 and 255), whose kick on the string takes up to nine cycles to die away at ss.
-* code sources written by tools/code_schedule.py 0:12 1:9 64:8 127:8 128:7 192:8 254:8 255:7
-Vcode code_sched 0 pwl(0.0000n 0 49.5000n 0 49.5010n 1 85.5000n 1 85.5010n 64 117.5000n 64
-+ 117.5010n 127 149.5000n 127 149.5010n 128 177.5000n 128 177.5010n 192 209.5000n 192 209.5010n
-+ 254 241.5000n 254 241.5010n 255)
-Vbit0 code_in0 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd} 85.5000n {vdd} 85.5500n 0 117.5000n 0
-+ 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0 241.5000n 0 241.5500n {vdd})
-Vbit1 code_in1 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
-+ 209.5000n 0 209.5500n {vdd})
-Vbit2 code_in2 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
-+ 209.5000n 0 209.5500n {vdd})
-Vbit3 code_in3 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
-+ 209.5000n 0 209.5500n {vdd})
-Vbit4 code_in4 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
-+ 209.5000n 0 209.5500n {vdd})
-Vbit5 code_in5 0 pwl(0.0000n 0 117.5000n 0 117.5500n {vdd} 149.5000n {vdd} 149.5500n 0
-+ 209.5000n 0 209.5500n {vdd})
-Vbit6 code_in6 0 pwl(0.0000n 0 85.5000n 0 85.5500n {vdd} 149.5000n {vdd} 149.5500n 0 177.5000n
-+ 0 177.5500n {vdd})
-Vbit7 code_in7 0 pwl(0.0000n 0 149.5000n 0 149.5500n {vdd})
-* schedule ends at 269.5 ns
+* last two cycles agree within 0.2 LSB. After a step of about 64 codes the reservoir settles by
+* about half of what is left each cycle, and the selected tap carries a tail of its own: the
+* buffer input and the group line jump by some 130 mV and take their charge from the tap, which
+* the string's distributed capacitance (about 9 ns at ss) gives back slowly. At ss that needs
+* ten cycles; a one-code step settles in seven.
+* code sources written by tools/code_schedule.py 0:12 1:9 64:10 127:10 128:7 192:10 254:10 255:7
+Vcode code_sched 0 pwl(0.0000n 0 49.5000n 0 49.5010n 1 85.5000n 1 85.5010n 64 125.5000n 64
++ 125.5010n 127 165.5000n 127 165.5010n 128 193.5000n 128 193.5010n 192 233.5000n 192 233.5010n
++ 254 273.5000n 254 273.5010n 255)
+Vbit0 code_in0 0 pwl(0.0000n 0 49.5000n 0 49.5500n {vdd} 85.5000n {vdd} 85.5500n 0 125.5000n 0
++ 125.5500n {vdd} 165.5000n {vdd} 165.5500n 0 273.5000n 0 273.5500n {vdd})
+Vbit1 code_in1 0 pwl(0.0000n 0 125.5000n 0 125.5500n {vdd} 165.5000n {vdd} 165.5500n 0
++ 233.5000n 0 233.5500n {vdd})
+Vbit2 code_in2 0 pwl(0.0000n 0 125.5000n 0 125.5500n {vdd} 165.5000n {vdd} 165.5500n 0
++ 233.5000n 0 233.5500n {vdd})
+Vbit3 code_in3 0 pwl(0.0000n 0 125.5000n 0 125.5500n {vdd} 165.5000n {vdd} 165.5500n 0
++ 233.5000n 0 233.5500n {vdd})
+Vbit4 code_in4 0 pwl(0.0000n 0 125.5000n 0 125.5500n {vdd} 165.5000n {vdd} 165.5500n 0
++ 233.5000n 0 233.5500n {vdd})
+Vbit5 code_in5 0 pwl(0.0000n 0 125.5000n 0 125.5500n {vdd} 165.5000n {vdd} 165.5500n 0
++ 233.5000n 0 233.5500n {vdd})
+Vbit6 code_in6 0 pwl(0.0000n 0 85.5000n 0 85.5500n {vdd} 165.5000n {vdd} 165.5500n 0 193.5000n
++ 0 193.5500n {vdd})
+Vbit7 code_in7 0 pwl(0.0000n 0 165.5000n 0 165.5500n {vdd})
+* schedule ends at 301.5 ns
+* code register holding the first code at the operating point
+.ic v(Xdut.Xcode.xreg0.a_761_289#)=0 v(Xdut.Xcode.xreg0.a_543_47#)={vdd} v(Xdut.Xcode.xreg0.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg1.a_761_289#)=0 v(Xdut.Xcode.xreg1.a_543_47#)={vdd} v(Xdut.Xcode.xreg1.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg2.a_761_289#)=0 v(Xdut.Xcode.xreg2.a_543_47#)={vdd} v(Xdut.Xcode.xreg2.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg3.a_761_289#)=0 v(Xdut.Xcode.xreg3.a_543_47#)={vdd} v(Xdut.Xcode.xreg3.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg4.a_761_289#)=0 v(Xdut.Xcode.xreg4.a_543_47#)={vdd} v(Xdut.Xcode.xreg4.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg5.a_761_289#)=0 v(Xdut.Xcode.xreg5.a_543_47#)={vdd} v(Xdut.Xcode.xreg5.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg6.a_761_289#)=0 v(Xdut.Xcode.xreg6.a_543_47#)={vdd} v(Xdut.Xcode.xreg6.a_1108_47#)=0
+.ic v(Xdut.Xcode.xreg7.a_761_289#)=0 v(Xdut.Xcode.xreg7.a_543_47#)={vdd} v(Xdut.Xcode.xreg7.a_1108_47#)=0
 * code register holding the first code at the operating point
 .ic v(Xdut.Xcode.xreg0.a_761_289#)=0 v(Xdut.Xcode.xreg0.a_543_47#)={vdd} v(Xdut.Xcode.xreg0.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg1.a_761_289#)=0 v(Xdut.Xcode.xreg1.a_543_47#)={vdd} v(Xdut.Xcode.xreg1.a_1108_47#)=0
@@ -48,7 +58,7 @@ Vbit7 code_in7 0 pwl(0.0000n 0 149.5000n 0 149.5500n {vdd})
 .ic v(Xdut.Xcode.xreg6.a_761_289#)=0 v(Xdut.Xcode.xreg6.a_543_47#)={vdd} v(Xdut.Xcode.xreg6.a_1108_47#)=0
 .ic v(Xdut.Xcode.xreg7.a_761_289#)=0 v(Xdut.Xcode.xreg7.a_543_47#)={vdd} v(Xdut.Xcode.xreg7.a_1108_47#)=0
 
-.tran 50p 270n
+.tran 50p 306n
 
 .control
 set num_threads=1

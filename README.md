@@ -164,9 +164,9 @@ starts (`python3 -m jamtic_meas.post ...`) run in the same environment. `make cl
 everything under `build/` but the environment, and `make distclean` removes that as well.
 
 `make signoff` runs the whole sign-off. `make long BENCH=inl CORNER=tt` runs one of the benches
-kept out of CI (`inl` and `wakeup`, over the CI time budget, and the design bench
-`core_linearity` of the ramp core, which has no row yet; all listed in `benches/long.toml`) with
-a 240-minute limit. `make mutants` applies each deliberate bug in `tests/mutants/` to a copy of
+kept out of CI (`inl`, over the CI time budget, and the design bench `core_linearity` of the
+ramp core, which has no row yet; both listed in `benches/long.toml`), or a bench of the
+configuration, with a 240-minute limit. `make mutants` applies each deliberate bug in `tests/mutants/` to a copy of
 the measurement code and checks that a unit test fails; it is not part of CI. `bash .ci/run`
 does what CI does: it builds every netlist from source, installs the Python packages, runs the
 tests and the whole sign-off, and prints the open items.

@@ -269,6 +269,21 @@ The regulator took the timing rail's part from 3.6 to 0.35 ps. The tree's VDD is
 three quarters of the whole, through `vdac`, which the select drivers and the PMOS n-wells move
 by capacitive coupling into the string. The one-hot selection off the raw supply, with its
 wells on a quiet rail, is the fix for that part.
+
+The same split on the one-hot selection (the selection's VDD feeds only its decoder filter),
+again at ss, code 128, schematic, with the same scratch top level through `signoff sim`
+(853 s of analysis for the selection's run):
+
+| Path | Amplitude at ss, selection | Peak to peak | On the binary tree |
+|---|---|---|---|
+| the selection's VDD (decoders behind 5 kOhm and 10 pF) | 0.16 ps | 0.60 ps | 7.00 ps |
+| the regulator's VDD | 0.29 ps | 0.78 ps | 0.35 ps |
+| the ramp core's VDD | 2.41 ps | 4.94 ps | 2.43 ps |
+| buffer, phase generator and code register | 0.50 ps | 1.31 ps | 0.50 ps |
+
+The selection's part fell from 7.0 to 0.16 ps: no switch well sits on the string, and the
+select lines carry VDD's ripple about 10 dB down onto NMOS gates that touch a string four times
+stiffer than before. The ramp core's VDD is now the largest part.
 - **The regulated rail took `numerics` over its limit.** With trtol = 3, the circuit with the
   regulated rail read 0.102 LSB at tt (the CI run of the 2 um MXNA) and at ff (scratch run),
   nearly all of it KLU at half the reltol reading code 255 about 0.35 ps early once the code had
