@@ -223,15 +223,20 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - high
      - The binary tree kicks the string by the level that a step toggles, so the toggle gain
        reads 0.816 at pairs 0/1 and 254/255 against 0.871 at 127/128.
-     - Not built yet. A two-level one-hot selection replaces the tree in the next stage.
-     - Own row ``toggle``, listed.
+     - ``dac_select``: 16 groups of 16 taps in boustrophedon order on Gray row and column
+       lines, so a step inside a group moves one column line in every group and a step
+       between groups one row line. ``toggle`` runs it on its real load, the ramp core and the
+       phase generator, with a pair from each class.
+     - Own row ``toggle``, listed: 17.95, 35.16 and 10.33 % at tt, ss and ff against 0.1 %
+       (``toggle``, CI run of the selection), against 57.2, 49.7 and 71.1 % on the tree.
    * - F17
      - medium
      - The ripple figure held numerical error and a settling drift.
      - ``ripple`` runs at the ``numerics`` tolerances from a settled start and takes out a
-       linear drift fitted together with the 10 MHz sine. The split between blocks and the fix
-       come in the next stage.
-     - Row ``supply_ripple``, listed.
+       linear drift fitted together with the 10 MHz sine. The split between blocks is in the
+       top-level notes, and the fix is F40.
+     - Row ``supply_ripple``: 2.91, 4.45 and 2.52 ps peak to peak at tt, ss and ff
+       (``ripple``, CI run of the selection).
    * - F18
      - medium
      - Parent blocks were listed as cells, which would hide a drawn leaf's layout.
@@ -249,15 +254,24 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
    * - F20
      - high
      - A 25 uA string and NMOS-only switches give a path time constant of up to 1.1 ns at ss.
-     - Not built yet. The stiffer string and the one-hot selection come in the next stage.
-     - Own row ``toggle``, listed.
+     - A 75 uA string (Thevenin at most 3.3 kOhm) and two low-Vt NMOS switches in series,
+       5 and 6 um at the top groups. The PMOS of a transmission gate is left out because it
+       carries at most a seventh of the NMOS's current over the tap range (DAC notes). By
+       estimate the path time constant is about 0.7 ns at code 0 and ss and 0.4 ns at tt,
+       over the plan's 0.5 ns. The string is also a distributed line of about 5.7 pF (the
+       resistor heads) with a slowest mode near 8 ns, whatever the unit width, and after a
+       large code step the selected tap gives back the charge of ``vdac`` and the group line
+       through it.
+     - Own row ``toggle``, listed; ``transfer`` holds the codes after steps of about 64 codes
+       ten cycles.
    * - F21
      - medium
      - The plan's bench cost was sized at default tolerances.
      - Benches are sized in cycles at the accurate cost. A whole-circuit cycle costs about
        25 CPU-seconds with the machine loaded, so ``inl`` and ``wakeup`` run outside CI. The
        start state of F25 shortened the warm-up, which paid for the tighter step control of
-       F13: the whole CI run on a clean clone took 53 minutes.
+       F13: the whole CI run on a clean clone took 53 minutes. With the one-hot selection a
+       cycle costs about 18 CPU-seconds in CI, so ``wakeup`` runs in CI (see F32).
      - README, simulation cost table. Listed as ``whole_circuit_run_time``.
    * - F22
      - medium
@@ -321,8 +335,8 @@ Review of the circuit after the accurate benches, and of the plan revised for th
 
 Settled whole-circuit runs of the earlier circuit at ss, with ammeters in the timing rail's
 branches, found F26 to F34. A reading of the plan revised for the timing rail found F35 to F40,
-which changed it. F31, F38 and the selection's part of F40 are answered by the one-hot
-selection and the wake-up work that come next. Figures are schematic figures at tt, ss and ff
+which changed it. F31, F32 and F40 were answered with the one-hot selection, in the entries
+below. The start-up aid of F38 is not built. Figures are schematic figures at tt, ss and ff
 from the whole ``signoff run`` of a clean clone on the commit that takes the stop and the share
 start at half of the timing rail, on the named bench, unless the entry says otherwise.
 
@@ -391,9 +405,17 @@ start at half of the timing rail, on the named bench, unless the entry says othe
        ``transfer`` judged codes that had not settled.
      - ``transfer`` holds each code 7 to 12 cycles and takes a code into the rising-delay check
        only once its last two cycles agree within 0.2 LSB; a pair of codes one apart with an
-       unsettled member counts as an error. The cost of settling is the next stage's.
-     - ``transfer``: no errors at any corner; one code left out as unsettled, code 64 at ff
-       (0.249 LSB between its last two cycles), none at tt and ss.
+       unsettled member counts as an error. ``inl`` holds code 0 for 14 cycles and each test
+       code for 11, and fails unless a code's last two cycles agree within 0.05 LSB and the
+       cycle mean of VDDT moved by less than 0.05 mV between them. Seven cycles a code, as the
+       plan counted, left 0.1 to 0.27 LSB between the last two cycles at every corner (CI run
+       of the selection with ``inl`` in it): an 8-code step settles by about 0.5 of what is
+       left each cycle at tt and 0.6 at ss. A faster reservoir path is not built.
+     - ``transfer``: no errors and no unsettled code at tt, ss and ff (CI run of the
+       selection); with eight cycles after the 63-code steps ss counted two errors. ``inl``
+       (``make long``, outside CI for cost): 0.171, 0.154 and 1.091 LSB at tt, ss and ff, and
+       no run passed the rule (3, 2 and 22 codes over it, by at most 0.056, 0.075 and
+       0.123 LSB). At ff the cycle-to-cycle change stays near the ``numerics`` figure.
    * - F32
      - medium
      - Simulation cost: the tree is 1084 of 1719 MOSFETs, and ``method=trap`` promised 1.34 times
@@ -406,8 +428,10 @@ start at half of the timing rail, on the named bench, unless the entry says othe
        0.066 and 0.081 LSB. Trap took 0.74 times the iterations of gear at trtol 2 but misses
        at ss, so gear stays and the fixture takes trtol 2 (about 1.17 times the points of
        trtol 3). The selection comes next.
-     - Row ``numerics``: 0.047, 0.066 and 0.081 LSB. README cost table;
-       ``whole_circuit_run_time`` in the pending list; table in the top-level notes.
+     - Row ``numerics``: 0.047, 0.066 and 0.081 LSB on the tree. The one-hot selection is
+       577 MOSFETs against the tree's 1084, and a whole-circuit point costs 26 to 38 ms in CI
+       against 71 to 78 ms before, about 18 CPU-seconds a cycle. ``numerics`` on the selection:
+       0.060, 0.041 and 0.105 LSB, listed at ff. README cost table; table in the top-level notes.
    * - F33
      - medium
      - Six one-line changes to the measurement code left every test passing.
@@ -444,8 +468,9 @@ start at half of the timing rail, on the named bench, unless the entry says othe
    * - F38
      - high
      - The ramp mirror's bias, not the rail, sets the wake-up.
-     - Not built in this stage; the start-up aid and ``wakeup`` in CI come next.
-     - Row ``wakeup``, listed.
+     - The start-up aid is not built. ``wakeup`` runs in CI, sized as before (140 cycles a
+       code, two codes).
+     - Row ``wakeup``: 351.6, 323.6 and 383.6 ns at tt, ss and ff (CI run of the selection).
    * - F39
      - medium-high
      - The power table did not close, and VDDT logic 0.53 V under VDD at ff would half turn on
@@ -462,6 +487,10 @@ start at half of the timing rail, on the named bench, unless the entry says othe
    * - F40
      - high
      - Most of the ripple came through the tree's VDD (7.0 of 11.25 ps at ss).
-     - Not built in this stage; the selection off the raw supply comes next.
-     - Row ``supply_ripple``, listed. The split by supply path at ss still finds 7.0 ps of the
-       9.2 ps amplitude in the tree's VDD.
+     - ``dac_select`` has NMOS switches alone, so no switch well sits on the string, and its
+       decoders run from ``VDDS``, VDD through about 12 kOhm onto 4 pF of MIM, about 11 dB
+       down at 10 MHz. The select lines drive a string four times stiffer than before.
+     - Row ``supply_ripple``: 2.91, 4.45 and 2.52 ps peak to peak (CI
+       run). Split by supply path at ss (scratch runs, the decoder filter then passing VDD
+       nearly whole) the selection's VDD carries 0.16 ps of amplitude against 7.0 ps, and the
+       ramp core's VDD is the largest part, 2.41 ps (top-level notes).

@@ -38,7 +38,8 @@ substrate over its length plus the two 2.08 um heads, so a unit of 20.5 by 0.5 u
 12 fF, 5.7 pF over the string, nine tenths of it in the heads. Widening a unit lowers its
 resistance and raises its capacitance alike, so the 75 uA string has the same line time constant
 as the 25 uA one, about 8 ns for its slowest mode (R C / pi^2 with both ends held). A tap's
-impedance at 12.5 MHz therefore has a phase of 8 to 17 degrees (`tau` scratch AC runs below).
+impedance at 12.5 MHz therefore has a phase of 7 to 20 degrees (scratch AC runs, see the design
+failures below).
 
 ## Selection (`dac_select`, leaves `sel_sw2` to `sel_sw6`, `sel_and2`, `sel_inv`)
 
@@ -184,6 +185,27 @@ string draws 5 nA from VREF, the tree 5 nA and the buffer 0.7 nA from VDD.
 
 ## Design failures met
 
+- The first decoder filter had its MOS capacitor wired with the drain on `VDDS` and the gate
+  on VSS, so it was a junction of well under a picofarad. An AC run from VDD to `VDDS` read
+  -0.1 dB at 10 MHz, and in a scratch transfer run at ss `VDDS` dipped 150 mV at a 63-code step
+  and came back within 3 ns, dragging the on switches' gates with it. The filter is now 4 pF of
+  MIM behind 12 kOhm: -11.2 dB at 10 MHz at tt, and a dip of 25 mV at a one-code step and 67 mV
+  at a 63-code step (scratch runs at ss).
+- A 63-code step did not settle in eight cycles at ss: in the CI run of the selection
+  `transfer` left codes 64, 127, 192 and 254 moving by 0.24 to 0.63 LSB between their last two
+  cycles, and counted two errors. Split on a scratch run that saved the nodes, the reservoir
+  settled by about 0.4 of what was left each cycle, and the selected tap carried a slower tail
+  of its own, about 0.65 a cycle: the buffer input and the group line jump by some 130 mV and
+  draw their charge from the tap, and the string's distributed capacitance gives it back. With
+  the real filter the tap's tail starts at 1.3 mV (2.3 mV before). `transfer` now holds the codes
+  after 63-code steps for ten cycles; a one-code step settles in seven.
+- The plan's seven cycles a code for `inl` were not enough. With the rule of 0.05 LSB between a
+  code's last two cycles, the CI run of the selection failed at every corner and sample with
+  0.1 to 0.27 LSB; an 8-code step settles by about 0.5 of what is left each cycle at tt and 0.6
+  at ss. The deck now holds each code eleven cycles and code 0 fourteen.
+- A scratch AC run of the selection read the phase of the `vdac` impedance at 12.5 MHz as a
+  time constant of 2 to 4.5 ns. Most of that phase is the string's own line, not the switches,
+  so it is not the plan's path time constant, which is given by estimate above.
 - The toggle spread on three pairs is 6.6 % at tt, 20.7 % at ss and 9.7 % at ff against 0.1 %. The in-phase part is
   sensitive to any code-dependent delay in the path, because the reservoir already lags by
   about 17 degrees at 12.5 MHz, and by our estimate 40 ps of delay difference moves it by 0.1 %. Two scratch

@@ -99,18 +99,18 @@ voltage.
 
 | Bench | Cycles | Stimulus | Figures |
 |---|---|---|---|
-| `transfer` | 67 | codes 0, 1, 64, 127, 128, 192, 254, 255 (12, 9, 8, 8, 7, 8, 8 and 7 cycles) | `errors`, `span_ns`, `lsb_ps`, `unsettled_codes`, `power_mw`, `stop_margin_ns`, `hold_level_v`, `crossing_to_cmp_ns`, `rail_shift_mv`, `rail_ua_codeN`, `rail_change_ua` |
-| `inl` | 333 | code 0 for 12 cycles, then the other 32 test codes for 10 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb` |
+| `transfer` | 75 | codes 0, 1, 64, 127, 128, 192, 254, 255 (12, 9, 10, 10, 7, 10, 10 and 7 cycles) | `errors`, `span_ns`, `lsb_ps`, `unsettled_codes`, `power_mw`, `stop_margin_ns`, `hold_level_v`, `crossing_to_cmp_ns`, `rail_shift_mv`, `rail_ua_codeN`, `rail_change_ua` |
+| `inl` (`make long`) | 366 | code 0 for 14 cycles, then the other 32 test codes for 11 cycles each, and one cycle to finish the last | `inl_lsb`, `inl_signed_lsb`, `lsb_ps`, `settle_change_lsb`, `settle_rail_mv` |
 | `numerics` | 3 x 18 | code 0 for 8 cycles, then 255 for 10 | `diff_lsb`, `solver_lsb`, `half_reltol_lsb`, `lsb_ps` |
 | `wakeup` | 2 x 140 | wake-up at code 0 and at code 255 | `settle_ns`, `settle_code0_ns`, `settle_code255_ns` |
 | `ripple` | 62 | code 128, 10 mV at 10 MHz on VDD from 49 ns | `delay_pp_ps`, `sine_amplitude_ps`, `drift_ps_per_us`, `fit_residual_rms_ps` |
 
-A step that toggles the tree's lowest level (codes 0 to 1 and 254 to 255) kicks the string,
-and on the earlier circuit at ss the delay dipped by up to 15 ps and recovered over about five
-cycles, so `transfer` holds those codes for at least seven cycles. Code 64
-follows a 63-code step and is still moving at ff after eight cycles (0.249 LSB between its
-last two in the CI run of the circuit with the regulated rail); it has no neighbour one code
-apart, so it only drops out of the rising-delay check.
+On the binary tree a step that toggled its lowest level (codes 0 to 1 and 254 to 255) kicked
+the string, and at ss the delay dipped by up to 15 ps and recovered over about five cycles, so
+`transfer` holds those codes for at least seven cycles. Codes 64, 127, 192 and 254 follow steps
+of about 64 codes. On the one-hot selection they moved by 0.24 to 0.63 LSB between their last
+two of eight cycles at ss (the reservoir and the tap's own tail, DAC notes), so they now hold
+ten.
 
 `errors` counts the cycles without exactly one OUT edge, the cycles with a wrong OUT_DIV2
 toggle, and the code steps whose settled delay does not rise. A code takes part in that check
@@ -131,8 +131,9 @@ level of `Xramp.ramp` over `vth` between the stop and the share start, over all 
 cycle without a `ramp_on` pulse (a skipped ramp) has no stop and is already counted in
 `errors`.
 
-In `inl` a code counts as settled when its last two cycles differ by at most 0.1 LSB, and
-the bench fails otherwise. After an 8-code step the first circuit's delay moved by about 18,
+In `inl` a code counts as settled when its last two cycles differ by at most 0.05 LSB and the
+cycle mean of VDDT moved by less than 0.05 mV between them, and the bench fails otherwise (the
+rule was 0.1 LSB, without the rail, until the one-hot selection). After an 8-code step the first circuit's delay moved by about 18,
 11.5, 5, 1.7 and 0.3 ps in the following cycles, so each cycle takes at most about a third
 of what is left. At 0.1 LSB between the last two cycles, the rest is then about 0.05 LSB and
 the mean of the last two stays within 0.1 LSB of the settled value. Six cycles a code were
@@ -182,7 +183,25 @@ the RC rail, and VDDT moves by 0.037 mV over the 33 codes (6.8 mV before). The s
 falls by 14.95 to 15.29 mV each 8 codes and stays within 0.4 mV (0.21 LSB) of its end-to-end
 line. What is left is the ramp core's own bend (0.37 LSB at
 ss on `core_linearity`), part of which the comparator's crossing time takes back. The tt and ff
-runs of this circuit have not been made (about 160 CPU-minutes each); the row stays outside CI.
+runs of that circuit were not made.
+
+On the one-hot selection `inl` holds each code eleven cycles under the rule of 0.05 LSB and
+0.05 mV. Three `make long` runs (one ngspice thread each, with the machine loaded by a CI run,
+about 4900 s of analysis and 170,000 points a run) read:
+
+| Corner | INL, endpoint fit | Codes over the settling rule | Largest change between the last two cycles |
+|---|---|---|---|
+| tt | 0.171 LSB | 3 | 0.056 LSB |
+| ss | 0.154 LSB | 2 | 0.075 LSB |
+| ff | 1.091 LSB | 22 | 0.123 LSB |
+
+So no run passes the bench's rule, and the figures are those of the runs as they stand (the
+mean of the last four cycles gives 0.168, 0.163 and 1.080 LSB). At ff the change between the
+last two cycles no longer falls below about 0.06 LSB, the size of the `numerics` figure there
+(0.08 LSB), so more cycles would not help. The ff INL bows by -1.09 LSB with its deepest
+point near code 90, a start voltage near 0.55 V. Its parts have not been split yet; the ramp
+node capacitance change of 3.05 fF at ff alone bends the line by about 0.55 LSB by the rule of
+the plan's budget.
 
 `wakeup` raises EN at 1.5 ns while CLK is high, with the reservoir at 0 V and IBIAS ramping
 from 0 to 10 uA over the next 50 ns. The settling time is measured from EN to the end of the

@@ -29,3 +29,11 @@ These add to the kit notes the project started from. Each cost a run or more.
 - `signoff` inlines a deck's `.include` files, including the ones they include in turn, and
   drops the copies of listed cells. The top level can therefore include the hand-written blocks
   while only leaf cells are listed.
+- The kit's MOSFET subcircuits take a `mult` parameter and do nothing with it. xschem writes
+  `m=` beside it, which ngspice applies to the instance, but a hand-written line with `mult=4`
+  alone simulates one device.
+- `show m.x1.msky130_fd_pr__nfet_01v8 : cgg` at an operating point reads about 2.1 fF/um2 for an
+  nfet_01v8 in inversion, while an AC run of the same gate reads about 7.8 fF/um2 (0.63 against
+  2.34 pF for 30 by 10 um). Size MOS capacitors from an AC run.
+- Paths as written in a deck are read from the deck's own folder, so a scratch copy of a bench
+  in `build/work/NAME/` includes `../../../spice/...`.
