@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {AND of two predecoded lines: NAND with 1 um stacked NMOS, then an inverter that drives a select line of at most about 100 fF in about 1 ns; standard Vt, PMOS at 0.35 um to keep the power-down leakage low} 0 -300 0 0 0.2 0.2 {}
+T {AND of two predecoded lines: NAND with 1 um stacked NMOS, then an inverter that drives a select line of at most about 100 fF (16 switch gates and the wire); standard Vt, PMOS at 0.35 um to keep the power-down leakage low} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=n}

@@ -164,9 +164,14 @@ These are for the 80 uA output stage. The whole macro drew 1.515 mW at tt with t
 120 uA stage (`transfer`, tt, schematic), over the 1.5 mW row, so the source went from 12 to
 8 units. With 120 uA the figures were 77.4 / 78.4 / 67.5 degrees and 82.3 / 84.2 / 75.9 dB.
 
-The figures below come from the same deck cut down to three pairs
-(k = 0, 127, 254), run with ngspice directly on the sign-off header of each corner and
-post-processed by `jamtic_meas.toggle`. Each of these runs took about 400 s of CPU.
+On the one-hot selection with its real load, the CI run of commit 2c08c4e read a spread of
+17.95, 35.16 and 10.33 % at tt, ss and ff over the seven pairs. The magnitudes agree within 5 to
+6 %, and the in-phase gains less, so the pairs differ mostly in the lag of their path. About
+1960 s of wall time a run with eight runs sharing the machine.
+
+The figures below are from the binary tree, on the earlier deck with an ideal share load, cut
+down to three pairs (k = 0, 127, 254), run with ngspice directly on the sign-off header of each
+corner and post-processed by `jamtic_meas.toggle`. Each of these runs took about 400 s of CPU.
 
 | Figure, pairs 0, 127, 254 only | tt | ss | ff |
 |---|---|---|---|
