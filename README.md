@@ -45,7 +45,7 @@ rate and its own delay drops out of the linearity.
 | IBIAS | in | 10 uA sunk into the macro. The system bias generator is off while EN is low and must reach 10 uA within 50 ns after EN rises; the wake-up time includes those 50 ns |
 | CLK | in | 250 MHz, 50 % duty |
 | EN | in | high for active mode, low for power-down |
-| CODE[7:0] | in | delay code, binary, taken on the falling edge of CLK after it changes (one-cycle latency) |
+| CODE[7:0] | in | delay code, binary, taken on the falling edge of CLK after it changes; the delay then settles over several cycles (DAC notes) |
 | OUT | out | delayed clock, its rising edge is the product; it swings from VSS to the 1.45 V timing rail |
 | OUT_DIV2 | out | OUT divided by two, for the self-test spectrum |
 | CLK_SEQ | out | CLK gated by EN, for the sequencer |
@@ -70,7 +70,8 @@ well under 0.25 mV over the code range.
 ## Results
 
 Every figure below is a schematic figure: the blocks are transistors with junction areas and
-estimated wire loads, and nothing is drawn yet. Unless the row says otherwise, each comes from
+estimated wire loads, except the kit cells of the code register, whose kit netlists carry no
+junction areas, and nothing is drawn yet. Unless the row says otherwise, each comes from
 one whole `signoff run` of a clean clone on this machine (`bash .ci/run` on the commit that
 gives the decoder supply its 4 pF filter capacitor, 2c08c4e, 65 minutes of wall time with
 three `inl` runs of `make long` sharing the machine for its first 40 minutes), on the named

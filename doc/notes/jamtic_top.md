@@ -93,9 +93,9 @@ CLK rise, because ngspice ignores an initial condition on a node that no longer 
 starts at the regulator's unloaded level, about 57 mV above its loaded one, and comes down
 over about 12 cycles once the clock runs (regulator note), so every whole-circuit bench holds
 its first code for 12 cycles and `ripple` starts its sine after them.
-Note that a new code reaches the delay one cycle after it is applied, because the register
-takes it at the next CLK rise and the share window at the end of that cycle sets the start
-voltage.
+Note that the register takes a new code at the first CLK fall after it is applied (its clock
+`clk_code` rises at the CLK fall), and the delay then settles over several cycles, because the
+reservoir and the selected tap settle by only part of what is left each cycle (DAC notes).
 
 | Bench | Cycles | Stimulus | Figures |
 |---|---|---|---|
