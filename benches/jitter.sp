@@ -27,7 +27,7 @@ Hcurrent current_out 0 Vprobe 1
 * Comparator driving the steering as in the macro. Its ramp input sits at the held ramp
 * level, under vth, so stop is low and the current goes to the ramp. The comparator run moves
 * that input to vth, its trip point, and only that run sees stop high.
-Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp_in vth vbn cmp eq stop VDDT ramp_comparator
+Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp_in vth vbn cmp eq stop VDDT 0 ramp_comparator
 Vramp_in ramp_in 0 dc 0.55 ac 1
 
 * share switch closed, ramp node free against a reservoir source

@@ -35,7 +35,7 @@ vramp ramp 0 dc 0.2 ac 1
 Xsource VDD 0 en enb vbn ib_cmp ib_ramp vdda g_ramp g_dump vcas ramp ramp_source
 Xsteer VDD VDDT 0 vcas VDDT g_ramp g_dump stop ramp_steer_drv
 Xshare VDD 0 share VDDT ramp vres ramp_share
-Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp vth vbn cmp eq stop VDDT ramp_comparator
+Xcmp VDD VDDT 0 en enb vdda ib_cmp ramp vth vbn cmp eq stop VDDT 0 ramp_comparator
 Cload cmp 0 5f
 
 .control

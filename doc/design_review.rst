@@ -200,12 +200,12 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
        ``vth``, and 19 edges are missed at codes 0 and 1.
      - A bootstrapped low-Vt NMOS share switch (``ramp_share``, 8 um), whose gate sits about
        0.9 VDD above ``vres`` while ``share`` is high, without a dummy. ``vth`` is a 0.959 V
-       tap. The comparator's output is held reset for the whole share window, so ``cmp``
-       falls before the next CLK rise at ss.
+       tap. The comparator's output is held reset for the whole share window (F41 for the
+       hot end).
      - Row ``function``: no errors at tt, ss and ff (``transfer``). Own rows ``share_settle``
-       (0.079, 0.058 and 0.152 LSB, unmet at ff), ``bootstrap_stress`` (32.1, 55.6 and
-       21.7 mV, unmet at ss) and ``share_injection`` (0.011, 0.009 and 0.065 LSB), bench
-       ``share``. The planted fault ``bootstrap_cap_tenth`` reads 792 LSB of ``share_settle``
+       (0.058, 0.046 and 0.152 LSB, unmet at ff), ``bootstrap_stress`` (40.9, 69.8 and
+       30.6 mV, unmet at ss) and ``share_injection`` (0.035, 0.020 and 0.116 LSB, unmet at
+       ff), bench ``share`` at reltol 5e-6. The planted fault ``bootstrap_cap_tenth`` reads 792 LSB of ``share_settle``
        at ss, but the fault check cannot judge it while the row already fails at ff, so it is
        listed.
    * - F15
@@ -336,7 +336,7 @@ Review of the circuit after the accurate benches, and of the plan revised for th
 Settled whole-circuit runs of the earlier circuit at ss, with ammeters in the timing rail's
 branches, found F26 to F34. A reading of the plan revised for the timing rail found F35 to F40,
 which changed it. F31, F32 and F40 were answered with the one-hot selection, in the entries
-below. The start-up aid of F38 is not built. Figures are schematic figures at tt, ss and ff
+below. A ``ripple`` run at ss, 1.62 V and 105 C found F41. The start-up aid of F38 is not built. Figures are schematic figures at tt, ss and ff
 from the whole ``signoff run`` of a clean clone on the commit that takes the stop and the share
 start at half of the timing rail, on the named bench, unless the entry says otherwise.
 
@@ -477,11 +477,11 @@ start at half of the timing rail, on the named bench, unless the entry says othe
        VDD-domain PMOS gates.
      - The steering drivers run on VDDT, every comparator reset sits on the rail of its node,
        ``vcas`` is pulled to VSS in power-down, and a 2 um MXNA holds the bootstrap gate against
-       MXP, which conducts at ff. The comparator gave back 0.065 mW. The three VDDT highs that
-       still reach VDD gates (the share delay, the sequencer clock tap and the divider's flop,
-       all standard-Vt with 0.35 um PMOS) are off the delay path and give clean levels.
+       MXP, which conducts at ff. The comparator gave back 0.065 mW. The two VDDT highs that
+       still reach VDD gates (the sequencer clock tap and the divider's flop, both
+       standard-Vt with 0.35 um PMOS) are off the delay path and give clean levels.
      - Row ``active_power``: 1.408 mW at tt (``transfer``); ``powerdown_current`` 0.073 uA at
-       ff; own row ``share_injection`` 0.081, 0.027 and 0.087 LSB. Scratch DC runs of those
+       ff; own row ``share_injection`` 0.035, 0.020 and 0.116 LSB (``share`` at reltol 5e-6). Scratch DC runs of those
        gates at 1.45 V in, ff, 105 C, 1.98 V: 36 to 49 nA each, output 85 uV over VSS (phase
        generator notes).
    * - F40
@@ -494,3 +494,9 @@ start at half of the timing rail, on the named bench, unless the entry says othe
        run). Split by supply path at ss (scratch runs, the decoder filter then passing VDD
        nearly whole) the selection's VDD carries 0.16 ps of amplitude against 7.0 ps, and the
        ramp core's VDD is the largest part, 2.41 ps (top-level notes).
+   * - F41
+     - high
+     - At ss, 1.62 V, 105 C ``cmp`` reset after CLK rise, so the ramp start followed d on VDD:
+       33.6 ps of ripple.
+     - d on VDDT; ``share`` resets the comparator's output.
+     - Own row ``ripple_slow_hot``, listed: 8.52 ps.

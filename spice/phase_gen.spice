@@ -41,15 +41,18 @@ xclamp_share_c share_c enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad
 xgate CLK en clkb_gated vddt_gated VSS pg_nand2x4
 
 * share delay d
-* Standard-Vt stages on VDD, so d grows at ss with the comparator and the stop path it has to
-* wait for. Three cells and three small inverters put the share start about 0.25 ns after the
-* code-255 stop at ss, and only the share start depends on them.
-xdelay1 clkb_gated delay1 VDD VSS pg_dly
-xdelay2 delay1 delay2 VDD VSS pg_dly
-xdelay3 delay2 delay3 VDD VSS pg_dly
-xdelay4 delay3 delay4 VDD VSS pg_inv1_svt
-xdelay5 delay4 delay5 VDD VSS pg_inv1_svt
-xdelay_drv delay5 clk_delayed VDD VSS pg_inv1_svt
+* On the switched timing rail, so d follows neither VDD nor its ripple. The standard-Vt stages
+* slow down in the cold and the long low-Vt stages in the heat, and this mix makes d grow by
+* about 0.16 ns from -40 to 105 C at ss, close to the 0.14 ns of the code-255 stop. That keeps
+* the stop margin at the cold end and the comparator's reset inside the window at the hot end.
+xdelay1 clkb_gated delay1 vddt_gated VSS pg_dly
+xdelay2 delay1 delay2 vddt_gated VSS pg_inv1_svt
+xdelay3 delay2 delay3 vddt_gated VSS pg_invslow
+xdelay4 delay3 delay4 vddt_gated VSS pg_invslow
+xdelay5 delay4 delay5 vddt_gated VSS pg_invfall
+xdelay6 delay5 delay6 vddt_gated VSS pg_inv1_svt
+xdelay7 delay6 delay7 vddt_gated VSS pg_invfall
+xdelay_drv delay7 clk_delayed vddt_gated VSS pg_inv4
 
 * share window, CLK fall + d to CLK rise
 * share comes straight from CLK, so the switch opens before ramp_on rises.

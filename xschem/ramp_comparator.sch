@@ -108,7 +108,7 @@ C {lab_pin.sym} 1180 330 0 0 {name=l77 lab=n1}
 C {lab_pin.sym} 1220 330 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l79 lab=out2}
 C {lab_pin.sym} 1220 360 0 0 {name=l80 lab=VSS}
-T {output on vddt_out, a 16 um standard-Vt header that opens in power-down. out2 rests at VSS and out3 trips on its 4 um NMOS near the NMOS threshold, so rest and trip are both referred to VSS; MO3P is minimum so that out3 falls early. cmp (9 um PMOS, about 45 fF of logic) and stop (3 um PMOS, the dump pull-downs in the steering driver) both rise from out3} 1520 -260 0 0 0.2 0.2 {}
+T {output on vddt_out, a 16 um standard-Vt header that opens in power-down. out2 rests at VSS and out3 trips on its 4 um NMOS near the NMOS threshold, so rest and trip are both referred to VSS; MO3P is minimum so that out3 falls early. MO3S (standard-Vt, so a gate at VSS cuts it with its source kicked below VSS) opens the pull-down while hold_b is low. cmp (9 um PMOS, about 45 fF of logic) and stop (3 um PMOS, the dump pull-downs in the steering driver) both rise from out3} 1520 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -150 0 0 {name=MOUTH L=0.35 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -150 0 0 {name=l81 lab=enb}
 C {lab_pin.sym} 1620 -150 0 0 {name=l82 lab=VDDT}
@@ -123,13 +123,13 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 170 0 0 {name=MO3N L=0.15 W=4 nf=1 mult=
 C {lab_pin.sym} 1580 170 0 0 {name=l89 lab=out2}
 C {lab_pin.sym} 1620 170 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 1620 140 0 0 {name=l91 lab=out3}
-C {lab_pin.sym} 1620 200 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1620 200 0 0 {name=l92 lab=o3s}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 330 0 0 {name=MO4P L=0.35 W=9 nf=1 mult=1 ad=2.61 pd=18.58 as=2.61 ps=18.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 330 0 0 {name=l93 lab=out3}
 C {lab_pin.sym} 1620 330 0 0 {name=l94 lab=VDDT}
 C {lab_pin.sym} 1620 300 0 0 {name=l95 lab=vddt_out}
 C {lab_pin.sym} 1620 360 0 0 {name=l96 lab=cmp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 490 0 0 {name=MO4N L=0.15 W=1.2 nf=1 mult=1 ad=0.348 pd=2.98 as=0.348 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 490 0 0 {name=MO4N L=0.15 W=2.4 nf=1 mult=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 490 0 0 {name=l97 lab=out3}
 C {lab_pin.sym} 1620 490 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 1620 460 0 0 {name=l99 lab=cmp}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1580 810 0 0 {name=l105 lab=out3}
 C {lab_pin.sym} 1620 810 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1620 780 0 0 {name=l107 lab=stop}
 C {lab_pin.sym} 1620 840 0 0 {name=l108 lab=VSS}
-T {reset in the share window: eq pulls out2 low (MRSTE) and lifts out3 through eq_n (MRST3E, 2 um), so cmp falls about 0.45 ns after share rises at ss, before the window ends; rst (share_b inverted) and share_b hold both for the rest of the window in case the ramp is still above vth. Every reset PMOS sits on vddt_out, so its VDDT gate turns it fully off} 1920 -260 0 0 0.2 0.2 {}
+T {reset in the share window: hold_b (share through a local inverter with a low trip point) opens MO3S and lifts out3 through MRST3, so cmp falls about 0.4 ns after share rises at ss and 105 C whether or not the ramp has come below vth yet; eq lifts out3 through eq_n as well (MRST3E) and pulls out2 low (MRSTE), and rst (share_b inverted) holds out2 low for the whole window. Every reset PMOS sits on vddt_out, so its VDDT gate turns it fully off} 1920 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -150 0 0 {name=MRSTE L=0.15 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 -150 0 0 {name=l109 lab=eq}
 C {lab_pin.sym} 2020 -150 0 0 {name=l110 lab=VSS}
@@ -180,8 +180,8 @@ C {lab_pin.sym} 1980 810 0 0 {name=l133 lab=rst}
 C {lab_pin.sym} 2020 810 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 2020 780 0 0 {name=l135 lab=out2}
 C {lab_pin.sym} 2020 840 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 970 0 0 {name=MRST3 L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1980 970 0 0 {name=l137 lab=share_b}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 970 0 0 {name=MRST3 L=0.35 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 970 0 0 {name=l137 lab=hold_b}
 C {lab_pin.sym} 2020 970 0 0 {name=l138 lab=VDDT}
 C {lab_pin.sym} 2020 940 0 0 {name=l139 lab=vddt_out}
 C {lab_pin.sym} 2020 1000 0 0 {name=l140 lab=out3}
@@ -237,6 +237,26 @@ C {lab_pin.sym} 2780 330 0 0 {name=l177 lab=vth}
 C {lab_pin.sym} 2820 330 0 0 {name=l178 lab=VSS}
 C {lab_pin.sym} 2820 300 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 2820 360 0 0 {name=l180 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 970 0 0 {name=MO3S L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 970 0 0 {name=l181 lab=hold_b}
+C {lab_pin.sym} 1620 970 0 0 {name=l182 lab=VSS}
+C {lab_pin.sym} 1620 940 0 0 {name=l183 lab=o3s}
+C {lab_pin.sym} 1620 1000 0 0 {name=l184 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1130 0 0 {name=MHBP L=0.35 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1130 0 0 {name=l185 lab=share}
+C {lab_pin.sym} 2020 1130 0 0 {name=l186 lab=VDDT}
+C {lab_pin.sym} 2020 1100 0 0 {name=l187 lab=vddt_out}
+C {lab_pin.sym} 2020 1160 0 0 {name=l188 lab=hold_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1290 0 0 {name=MHBN L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1980 1290 0 0 {name=l189 lab=share}
+C {lab_pin.sym} 2020 1290 0 0 {name=l190 lab=VSS}
+C {lab_pin.sym} 2020 1260 0 0 {name=l191 lab=hold_b}
+C {lab_pin.sym} 2020 1320 0 0 {name=l192 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 810 0 0 {name=MHBOFF L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 810 0 0 {name=l193 lab=enb}
+C {lab_pin.sym} 2420 810 0 0 {name=l194 lab=VSS}
+C {lab_pin.sym} 2420 780 0 0 {name=l195 lab=hold_b}
+C {lab_pin.sym} 2420 840 0 0 {name=l196 lab=VSS}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=VDDT}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=VSS}
@@ -251,3 +271,4 @@ C {opin.sym} -400 200 0 0 {name=p11 lab=cmp}
 C {ipin.sym} -400 240 0 0 {name=p12 lab=eq}
 C {opin.sym} -400 280 0 0 {name=p13 lab=stop}
 C {ipin.sym} -400 320 0 0 {name=p14 lab=share_b}
+C {ipin.sym} -400 360 0 0 {name=p15 lab=share}

@@ -62,10 +62,12 @@ with the 4 pF reservoir and so sets the next start voltage (about 0.70 V at code
 at code 255 at tt after the switch's injection, from taps of 0.739 and 0.200 V).
 
 Every gate between CLK and OUT runs on VDDT, a 1.45 V rail that `vddt_reg` regulates from VREF
-at every corner. The delay follows that rail by about -1.2 ps/mV at ss, so it must not follow
-VDD, its ripple or the gates' own load: the regulator passes VDD ripple about 36 dB down at
-10 MHz, and the gates draw the same current at every code (within 1.4 uA), so VDDT moves by
-well under 0.25 mV over the code range.
+at every corner, and so does the share delay d. The comparator's output is reset as the share
+window opens, so the ramp start follows CLK alone and d sets only the start of the window.
+The delay follows that rail by about -1.2 ps/mV at ss, so it must not follow VDD, its ripple
+or the gates' own load: the regulator passes VDD ripple about 36 dB down at 10 MHz, and the
+gates draw the same current at every code (within 1.4 uA), so VDDT moves by well under
+0.25 mV over the code range.
 
 ## Results
 

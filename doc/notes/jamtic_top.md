@@ -303,6 +303,33 @@ again at ss, code 128, schematic, with the same scratch top level through `signo
 The selection's part fell from 7.0 to 0.16 ps: no switch well sits on the string, and the
 select lines carry VDD's ripple about 10 dB down onto NMOS gates that touch a string four times
 stiffer than before. The ramp core's VDD is now the largest part.
+
+Slow transistors at 1.62 V and 105 C give the largest figure of all. The split below is at
+that crossing, code 128, on the circuit with the share delay on the timing rail and the
+comparator's early reset (scratch runs of the `ripple` deck through `signoff sim`,
+schematic; the code register's and the buffer's parts were not run). The phase is that of the
+fitted sine. Inside the ramp core some nodes cross from the rippled group to the clean one (the
+`ib_cmp` mirror gate, `en`), so those three parts are less clean than the others, and they add
+to 3.14 ps against the core's 3.71 ps.
+
+| Path at ss, 1.62 V, 105 C | Amplitude | Phase |
+|---|---|---|
+| the regulator's VDD | 0.38 ps | 147 deg |
+| the selection's VDD | 0.22 ps | 80 deg |
+| the phase generator's VDD | 0.26 ps | 58 deg |
+| the ramp core's VDD | 3.71 ps | -157 deg |
+| in the core, the share switch's bootstrap | 0.85 ps | 5 deg |
+| in the core, the ramp source on `vdda` | 1.46 ps | 163 deg |
+| in the core, the comparator on a header of its own | 2.87 ps | -147 deg |
+| whole, ripple on every path (`ripple`) | 3.83 ps (8.52 ps peak to peak) | -161 deg |
+
+So the rest of the figure is the ramp core's own sensitivity to VDD. At DC (scratch runs at
+1.62 and 1.98 V, ss, 105 C, code 255) the comparator's crossing-to-`cmp` time moves by
+-0.11 ps/mV and the ramp from `ramp_on` to the crossing by -0.11 ps/mV. Three changes aimed at
+it were tried in scratch copies (`ripple`, ss, 105 C): cascodes on the ramp's and the
+comparator's bias sinks with their gates on VREF read 8.50 ps, the comparator's bias mirror
+(`MCBD`, `MCBC`) at L = 3 um 8.36 ps, and its preamp loads and second stage at L = 0.5 um
+9.11 ps. None was kept.
 - **The regulated rail took `numerics` over its limit.** With trtol = 3, the circuit with the
   regulated rail read 0.102 LSB at tt (the CI run of the 2 um MXNA) and at ff (scratch run),
   nearly all of it KLU at half the reltol reading code 255 about 0.35 ps early once the code had

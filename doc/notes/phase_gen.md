@@ -17,7 +17,9 @@ The share delay runs from `clkb_gated` and gives `clk_delayed`, the clock delaye
   copy of `share` that loads neither `share` nor the bootstrap drive. `ramp_on` rises three
   gates after CLK rise, after `share` has fallen, and falls one gate after `cmp` rises.
   `share_r` has no edge while a ramp runs, so no input of the gate moves between the ramp
-  start and the stop. The `fired` latch is
+  start and the stop. The comparator forces `cmp` low early in the share window (ramp core
+  notes), so `cmp` is already low when `share_r` falls and the ramp start follows CLK alone,
+  not d. The `fired` latch is
   not in the stop path. It keeps `ramp_on` low if `cmp` drops back before the share window.
   The steering itself does not wait for `ramp_on`: the comparator's `stop` output pulls `g_dump`
   to `vcas` one gate ahead of `cmp` (see the stop path below).
@@ -48,14 +50,17 @@ The share delay runs from `clkb_gated` and gives `clk_delayed`, the clock delaye
 - `clk_code` is `clkb_gated` buffered, so it rises at CLK fall and the tree switches during the
   hold and share phases. CLK_SEQ is CLK in phase, gated by `en`.
 
-The share delay d is three `pg_dly` cells (two standard-Vt inverters each, L = 0.35 um), two
-x1 standard-Vt inverters and an x1 standard-Vt driver on VDD, plus the slow rise of the NOR3
-through its three series PMOS. In the whole circuit this puts the share start 0.29 ns after the
-latest stop at tt and ss and 0.41 ns after it at ff (`stop_margin`, `transfer`), and leaves a
-share window of about 0.65 ns at ss.
-Standard-Vt devices were chosen on purpose: their delay grows about 1.4 to 1.6 times from tt to
-ss, which is what the divider needs, while low-Vt gates move only about 10 %. Only the start of
-the share window depends on d, so its supply sensitivity does not reach the delay.
+The share delay d runs on `vddt_gated`, so it follows neither VDD nor its ripple. It is a
+`pg_dly` cell (two standard-Vt inverters), a standard-Vt inverter, two long-channel low-Vt
+inverters (`pg_invslow`), `pg_invfall`, `pg_inv1_svt` and `pg_invfall` again and a `pg_inv4`
+driver, plus the slow rise of the NOR3 through its three series PMOS. d has to follow the
+latest stop, which comes 0.14 ns later at 105 C than at -40 C at ss (code 255, 1.62 V), and
+it has to leave the comparator's reset time inside the window at the hot end. At 1.45 V
+standard-Vt gates are slower in the cold and the long low-Vt gates slower in the heat, and
+this mix makes d grow by about 0.16 ns from -40 to 105 C at ss. At the crossings of 1.62 and
+1.98 V with -40 and 105 C the share start comes at least 0.16 ns after the code-255 stop at
+ss and `cmp` falls at least 71 ps before the CLK rise (scratch whole-circuit runs, design
+failures below).
 
 ## Leaf cells
 
@@ -69,17 +74,17 @@ PMOS, and `pg_dffr` is standard-Vt throughout.
 | `pg_nor3` | `share` | 4.2 | 10.08 in series |
 | `pg_ramp_gate` | `ramp_on` | 0.84 (`share`), 0.42, 2.52 (`cmp`) | 5.04, 3.78, 7.56 in series |
 | `pg_nor2` | `fired` latch | 0.42 | 2.52 in series |
-| `pg_inv4` | `share_b` | 1.68 | 5.04 |
-| `pg_invfall`, `pg_invrise` | OUT driver, `share_r` | 1.68, 1.68 | 1.26, 12.6 |
+| `pg_inv4` | `share_b`, share delay driver | 1.68 | 5.04 |
+| `pg_invfall`, `pg_invrise` | OUT driver, `share_r`, share delay | 1.68, 1.68 | 1.26, 12.6 |
 | `pg_dly` | share delay, two stages, L = 0.35 um | 0.42 | 0.84 |
-| `pg_invslow` | equaliser delay, low-Vt, L = 0.45 um | 0.42 | 0.84 |
+| `pg_invslow` | equaliser and share delay, low-Vt, L = 0.45 um | 0.42 | 0.84 |
 | `pg_inv1_svt` to `pg_inv8_svt` | enables, clocks, delay buffers | 0.42 to 3.36 | 1.26 to 10.08 |
 | `pg_dffr` | divide by two | 0.42 to 0.84 | 0.42 to 2.52 |
 
 ## Supplies and power-down
 
-The gates between CLK and `ramp_on`, the `share` drivers, the `fired` latch and the OUT driver
-are low-Vt gates on the rail `vddt_gated`. A 200 um standard-Vt PMOS (`xheader`, gate driven by
+The gates between CLK and `ramp_on`, the share delay, the `share` drivers, the `fired` latch and
+the OUT driver are on the rail `vddt_gated`. A 200 um standard-Vt PMOS (`xheader`, gate driven by
 the inverse of EN) joins that rail to VDDT, and 9.5 pF of MOS capacitance decouples it. The
 switch is needed because a low-Vt PMOS of L = 0.35 um leaks about 0.65 uA per um at ff and
 105 C, and the timing gates have about 40 um of it turned off in power-down. Small NMOS clamps,
@@ -88,7 +93,7 @@ equaliser nodes (`eq_share_b`, `eq_delay_mid`, `share_late`) at VSS in power-dow
 so neither the VDD gates nor the ramp core see a floating input. In power-down `clk_code` is
 low, CLK_SEQ is high, `en` is low and `enb` is high (block testbench, tt).
 
-Everything that stays powered in power-down (enable buffers, delay, clock taps, divider) uses
+Everything that stays powered in power-down (enable buffers, clock taps, divider) uses
 standard-Vt devices with a 0.35 um PMOS, which leaks a few pA per um at ff and 105 C.
 
 The timing gates used to run on `vddt_filter`, a res_high_po of about 0.81 kOhm from VDD with
@@ -144,8 +149,8 @@ taken over the last 40 ns of a 231 ns run, after VDDT has settled.
 | VDDT ripple at 250 MHz, peak to peak | 5.6 mV | 4.6 mV | 6.1 mV |
 | Gray code registered correctly | yes | yes | yes |
 
-The tt run takes 186 s of CPU time. The figures of this table and the next predate the
-ramp gate without a clock input: `ramp_on` now rises after `share_b` and `share_r`, about
+The tt run takes 186 s of CPU time. The figures of this table and the next predate the share
+delay on the timing rail and the ramp gate without a clock input: `ramp_on` now rises after `share_b` and `share_r`, about
 0.1 ns later than the table gives and 150 to 220 ps after the share window's end (`share`
 bench), and the stop margin in the whole circuit fell accordingly (`transfer`: 0.150, 0.129 and
 0.278 ns at tt, ss and ff).
@@ -308,12 +313,30 @@ the `out2` reset and the extra output inverters, and nothing was taken out elsew
   54.7, 31.7 and 21.3 mV at ss, tt and ff, with `ramp_on` rising 150 to 220 ps after the
   window's end (`share` bench).
 
+- **The comparator's reset ran past the share window at ss, 1.62 V and 105 C.** The share
+  delay was made of standard-Vt gates on VDD, chosen to grow at ss, but it also grew in the
+  heat and shrank at high VDD. Slow and hot at 1.62 V it was 1.55 to 1.57 ns, which left a
+  share window of 0.44 to 0.47 ns. The comparator's reset waited for the share switch to pull
+  the ramp under `vth`, so `cmp` fell 154 to 181 ps after the CLK rise, `ramp_on` waited for
+  it, and the ramp start followed d and with it VDD: `ripple` read 33.6 ps peak to peak there.
+  At ss, 1.98 V and -40 C the same chain put the share start 84 ps before the code-255 stop.
+  No bench ran slow transistors hot at the low supply. d now runs on the timing rail with the
+  mix of stages described above, and the comparator's output is reset from `share` itself
+  (ramp core notes). At the crossings of 1.62 and 1.98 V with -40 and 105 C the share start
+  now comes 0.16 to 0.29 ns after the code-255 stop at ss, 0.27 to 0.40 ns at tt and 0.43 to
+  0.55 ns at ff, and `cmp` falls at least 71 ps before the CLK rise (ss, 1.62 V, 105 C, code
+  0); there CLK rise to `ramp_on` differs by 1.3 ps between codes 0 and 255 (scratch
+  whole-circuit runs, codes 0 and 255, 14 cycles each). `ripple` at ss, 105 C reads 8.52 ps,
+  the rest being the ramp core's own supply sensitivity (top-level notes). Putting `clk_delayed` on the PMOS next to the NOR3's output, or a two-input NOR
+  without the enable, brought `share` up 17 to 60 ps sooner but raised `bootstrap_stress` at
+  ss from 68 to 75 and 84 mV (`share` at reltol 1e-4), so neither was kept.
+
 ## VDDT levels into VDD gates
 
 VDDT sits 0.53 V under VDD at ff, so a high from a VDDT gate leaves a VDD-domain PMOS with
-0.53 V of gate drive. Three such inputs remain, none on the delay path: `clkb_gated` into the
-share delay (`pg_dly`) and the sequencer clock tap (`pg_inv1_svt`), and OUT into the divider's
-flop (`pg_dffr`). All three are standard-Vt with 0.35 um PMOS. Driven at 1.45 V with VDD at
+0.53 V of gate drive. Two such inputs remain, none on the delay path: `clkb_gated` into the
+sequencer clock tap (`pg_inv1_svt`) and OUT into the divider's flop (`pg_dffr`). Both are
+standard-Vt with 0.35 um PMOS. Driven at 1.45 V with VDD at
 1.98 V, ff, 105 C (scratch DC runs of the cells alone), each draws 36 to 49 nA while the input
 is high, against 0.03 nA at a full high, and the inverter's output sits 85 uV over VSS. The
 levels are clean and the current is nothing against the active power, so no level shifter is
