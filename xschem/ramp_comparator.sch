@@ -129,7 +129,7 @@ C {lab_pin.sym} 1580 330 0 0 {name=l93 lab=out3}
 C {lab_pin.sym} 1620 330 0 0 {name=l94 lab=VDDT}
 C {lab_pin.sym} 1620 300 0 0 {name=l95 lab=vddt_out}
 C {lab_pin.sym} 1620 360 0 0 {name=l96 lab=cmp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 490 0 0 {name=MO4N L=0.15 W=2.4 nf=1 mult=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 490 0 0 {name=MO4N L=0.15 W=1.8 nf=1 mult=1 ad=0.522 pd=4.18 as=0.522 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 490 0 0 {name=l97 lab=out3}
 C {lab_pin.sym} 1620 490 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 1620 460 0 0 {name=l99 lab=cmp}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1580 810 0 0 {name=l105 lab=out3}
 C {lab_pin.sym} 1620 810 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1620 780 0 0 {name=l107 lab=stop}
 C {lab_pin.sym} 1620 840 0 0 {name=l108 lab=VSS}
-T {reset in the share window: hold_b (share through a local inverter with a low trip point) opens MO3S and lifts out3 through MRST3, so cmp falls about 0.4 ns after share rises at ss and 105 C whether or not the ramp has come below vth yet; eq lifts out3 through eq_n as well (MRST3E) and pulls out2 low (MRSTE), and rst (share_b inverted) holds out2 low for the whole window. Every reset PMOS sits on vddt_out, so its VDDT gate turns it fully off} 1920 -260 0 0 0.2 0.2 {}
+T {reset in the share window: hold_b (share through a local inverter with a low trip point) opens MO3S and lifts out3 through MRST3, so cmp falls about 0.35 ns after share rises at ss and 105 C whether or not the ramp has come below vth yet; eq lifts out3 through eq_n as well (MRST3E) and pulls out2 low (MRSTE), and rst (share_b inverted) holds out2 low for the whole window. Every reset PMOS sits on vddt_out, so its VDDT gate turns it fully off} 1920 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -150 0 0 {name=MRSTE L=0.15 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 -150 0 0 {name=l109 lab=eq}
 C {lab_pin.sym} 2020 -150 0 0 {name=l110 lab=VSS}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 2780 330 0 0 {name=l177 lab=vth}
 C {lab_pin.sym} 2820 330 0 0 {name=l178 lab=VSS}
 C {lab_pin.sym} 2820 300 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 2820 360 0 0 {name=l180 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 970 0 0 {name=MO3S L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 970 0 0 {name=MO3S L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 970 0 0 {name=l181 lab=hold_b}
 C {lab_pin.sym} 1620 970 0 0 {name=l182 lab=VSS}
 C {lab_pin.sym} 1620 940 0 0 {name=l183 lab=o3s}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1980 1130 0 0 {name=l185 lab=share}
 C {lab_pin.sym} 2020 1130 0 0 {name=l186 lab=VDDT}
 C {lab_pin.sym} 2020 1100 0 0 {name=l187 lab=vddt_out}
 C {lab_pin.sym} 2020 1160 0 0 {name=l188 lab=hold_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1290 0 0 {name=MHBN L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1290 0 0 {name=MHBN L=0.15 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 1290 0 0 {name=l189 lab=share}
 C {lab_pin.sym} 2020 1290 0 0 {name=l190 lab=VSS}
 C {lab_pin.sym} 2020 1260 0 0 {name=l191 lab=hold_b}

@@ -139,7 +139,7 @@ The second stage rests low. `out2` is pulled down by a mirror of the `vth` side 
 
 `out3` drives two outputs on `vddt_out`, the comparator's own VDDT rail behind a 16 um standard-Vt header that opens in power-down: `cmp` through a 9 um PMOS (about 45 fF of phase generator inputs) and `stop` through a 3 um PMOS, which pulls `g_dump` to `vcas` in `ramp_steer_drv`. So the chain from `out2` to `cmp` is two inverters, and the dump device conducts while `cmp` is still pulling `ramp_on` down.
 
-The output is reset at the start of the share window, whether or not the ramp has come below `vth` yet. `hold_b` is `share` through a local inverter with a low trip point (3 um NMOS, 1 um PMOS), so it falls on the slow rising edge of `share` about 0.1 ns after `share` passes mid swing at ss, 105 C. While `hold_b` is low, a standard-Vt NMOS (`MO3S`, 4 um) under `out3`'s 4 um NMOS opens its pull-down, and a 5 um PMOS (`MRST3`) lifts `out3`, so `cmp` falls through a 2.4 um NMOS about 0.33 ns after `share` rises at ss and 105 C. `MO3S` is standard-Vt because `out2` falling kicks its source about 0.19 V under VSS, where a low-Vt device with its gate at VSS still conducted. In the ramp phase `MO3S` costs about 8 ps of comparator delay at ss, and the wider `cmp` pull-down about 9 ps. The preamp recovers as the ramp falls below `vth`. While `eq` is high, a 0.6 um NMOS pulls `out2` to VSS and `out3` is pulled up through `eq_n` as well, for the rest of the window `rst` (`share_b` inverted) holds `out2` low, and a minimum NMOS (`MEQ`) shorts `d1` and `d2` while `eq` is high. Every reset device sits on the rail of the node it holds and is driven from VDDT logic, so none of them is a VDD-domain PMOS with its gate at VDDT.
+The output is reset at the start of the share window, whether or not the ramp has come below `vth` yet. `hold_b` is `share` through a local inverter with a low trip point (5 um NMOS, 1 um PMOS), so it falls on the slow rising edge of `share` about 0.1 ns after `share` passes mid swing at ss, 105 C. While `hold_b` is low, a standard-Vt NMOS (`MO3S`, 8 um) under `out3`'s 4 um NMOS opens its pull-down, and a 5 um PMOS (`MRST3`) lifts `out3`, so `cmp` falls through a 1.8 um NMOS about 0.35 ns after `share` rises at ss and 105 C. `MO3S` is standard-Vt because `out2` falling kicks its source about 0.19 V under VSS, where a low-Vt device with its gate at VSS still conducted. In the ramp phase the reset devices add about 3 ps to the comparator at ss, -40 C and 10 ps at ff, 105 C (350 against 340 ps from the crossing to `cmp`, code 255, scratch whole-circuit runs). The preamp recovers as the ramp falls below `vth`. While `eq` is high, a 0.6 um NMOS pulls `out2` to VSS and `out3` is pulled up through `eq_n` as well, for the rest of the window `rst` (`share_b` inverted) holds `out2` low, and a minimum NMOS (`MEQ`) shorts `d1` and `d2` while `eq` is high. Every reset device sits on the rail of the node it holds and is driven from VDDT logic, so none of them is a VDD-domain PMOS with its gate at VDDT.
 
 | Figure (scratch core bench, 1.45 V rail, codes 0/128/255) | tt | ss | ff |
 |---|---|---|---|
@@ -235,6 +235,6 @@ width halved the bend. With it the `share` bench reads `share_injection` of 0.02
 - At 1 MHz the `ramp_cv` reading at ff was 20 fF, because slow bias loops of the comparator act as capacitance. At 10 and 100 MHz it is 2.8 to 3.1 fF, and the bench reads at 100 MHz.
 - On the 1.45 V rail the previous comparator took 0.70 ns from the crossing to `cmp` at ss. A second stage that sank a copy of `vbn` was fast, but its swinging drain kicked `vbn` by about 15 mV, and the comparator's delay then moved with the code, by 17 ps at ss and 60 ps at ff. The pull-down is now a mirror of the `vth` side through `n1`. Balanced arms gave 0.66 ns at ss, and a 60 uA tail with a wider pair 0.59 to 0.61 ns, so the arms are set 0.68 to 1.
 - With its reset only through `share_b` (122 ps after `share`) and a weak pull-up on `out3`, `cmp` fell after the share window at ss, `fired` latched, and no ramp ran. `eq` now resets `out2` and `out3` as well, and the `fired` latch clears from `share_c`, which ends two gates after `share`.
-- At ss, 1.62 V and 105 C the reset still waited for the share switch to pull the ramp below `vth`, and `cmp` fell up to 181 ps after the share window closed (phase generator notes). Cutting `out3`'s pull-down with a low-Vt NMOS on `share_b` did not open it, because `out2` falling kicked that device's source under VSS, and `share_b` itself came too late on the slow edge of `share`. The cut is now standard-Vt on `hold_b`, and `out3`'s reset PMOS went from 0.84 to 5 um.
+- At ss, 1.62 V and 105 C the reset still waited for the share switch to pull the ramp below `vth`, and `cmp` fell up to 181 ps after the share window closed (phase generator notes). Cutting `out3`'s pull-down with a low-Vt NMOS on `share_b` did not open it, because `out2` falling kicked that device's source under VSS, and `share_b` itself came too late on the slow edge of `share`. The cut is now standard-Vt on `hold_b`, and `out3`'s reset PMOS went from 0.84 to 5 um. A first cut of it with a 4 um `MO3S` and a 2.4 um `cmp` pull-down slowed the comparator by 22 ps at ff, 105 C, and `transfer` read a hold level of 0.251 V there against 0.25 V. An 8 um `MO3S` and a 1.8 um pull-down took 12 ps of it back; moving the `out2` reset onto `share` itself instead was slower still.
 - An NMOS pull-down to `vcas` (0.7 V at ff) with a 1.45 V gate conducts only near the top of `ramp_on`, so the hand-over was slow, `com` rose and the ramp ran up to 20 % fast at ff. A PMOS helper from `vcas`, a wider NMOS pull-down and a faster ramp gate fixed it, with MDUMPP at L = 0.4 um. A NOR-gated pull-down, a self-timed dump release and a second local buffer each made it worse.
 - With `vcas` pulled to VDD in power-down and the drivers on VDDT, which the regulator pulls to VSS, the drivers' PMOS junctions to `vcas` were forward-biased into their well, and `powerdown` read 95 uA at ff. `vcas` is now pulled to VSS (0.068 uA at ff).

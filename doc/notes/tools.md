@@ -37,3 +37,13 @@ These add to the kit notes the project started from. Each cost a run or more.
   2.34 pF for 30 by 10 um). Size MOS capacitors from an AC run.
 - Paths as written in a deck are read from the deck's own folder, so a scratch copy of a bench
   in `build/work/NAME/` includes `../../../spice/...`.
+- `signoff run --only faults` first runs the whole clean specification to learn which checks
+  pass without the fault, so it costs as much as a whole sign-off run.
+- A later `.options reltol=...` line in a deck overrides the one in an included fixture.
+- A supply split is only as clean as the nets that cross it. A mirror gate (`ib_cmp`) or an
+  enable (`en`) driven from the rippled group into devices on the clean copy moves their
+  gate-source voltage by the full ripple, which the whole circuit never does, so such a part
+  reads larger than it is.
+- `signoff sim ... --at temp=105` also judges the rows without an `at`, such as
+  `supply_ripple`, at that crossing, while `signoff run` takes them at the configured corners
+  only.
