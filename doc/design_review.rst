@@ -203,8 +203,8 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
        tap. The comparator's output is held reset for the whole share window (F41 for the
        hot end).
      - Row ``function``: no errors at tt, ss and ff (``transfer``). Own rows ``share_settle``
-       (0.058, 0.046 and 0.152 LSB, unmet at ff), ``bootstrap_stress`` (40.9, 69.8 and
-       30.6 mV, unmet at ss) and ``share_injection`` (0.035, 0.020 and 0.116 LSB, unmet at
+       (0.061, 0.048 and 0.154 LSB, unmet at ff), ``bootstrap_stress`` (39.6, 68.3 and
+       30.0 mV, unmet at ss) and ``share_injection`` (0.037, 0.019 and 0.114 LSB, unmet at
        ff), bench ``share`` at reltol 5e-6. The planted fault ``bootstrap_cap_tenth`` reads 792 LSB of ``share_settle``
        at ss, but the fault check cannot judge it while the row already fails at ff, so it is
        listed.
@@ -481,7 +481,7 @@ start at half of the timing rail, on the named bench, unless the entry says othe
        still reach VDD gates (the sequencer clock tap and the divider's flop, both
        standard-Vt with 0.35 um PMOS) are off the delay path and give clean levels.
      - Row ``active_power``: 1.408 mW at tt (``transfer``); ``powerdown_current`` 0.073 uA at
-       ff; own row ``share_injection`` 0.035, 0.020 and 0.116 LSB (``share`` at reltol 5e-6). Scratch DC runs of those
+       ff; own row ``share_injection`` 0.037, 0.019 and 0.114 LSB (``share`` at reltol 5e-6). Scratch DC runs of those
        gates at 1.45 V in, ff, 105 C, 1.98 V: 36 to 49 nA each, output 85 uV over VSS (phase
        generator notes).
    * - F40
@@ -499,4 +499,4 @@ start at half of the timing rail, on the named bench, unless the entry says othe
      - At ss, 1.62 V, 105 C ``cmp`` reset after CLK rise, so the ramp start followed d on VDD:
        33.6 ps of ripple.
      - d on VDDT; ``share`` resets the comparator's output.
-     - Own row ``ripple_slow_hot``, listed: 8.52 ps.
+     - Own row ``ripple_slow_hot``, listed: 8.28 ps.

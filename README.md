@@ -75,8 +75,8 @@ Every figure below is a schematic figure: the blocks are transistors with juncti
 estimated wire loads, except the kit cells of the code register, whose kit netlists carry no
 junction areas, and nothing is drawn yet. Unless the row says otherwise, each comes from
 one whole `signoff run` of a clean clone on this machine (`bash .ci/run` on the commit that
-gives the decoder supply its 4 pF filter capacitor, 2c08c4e, 65 minutes of wall time with
-three `inl` runs of `make long` sharing the machine for its first 40 minutes), on the named
+takes comparator delay back at ff, 0a54260, 46 minutes of wall time with two scratch
+whole-circuit runs sharing the machine), on the named
 bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and
 capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not built yet, are
 listed in `signoff/pending` with their reasons.
@@ -84,34 +84,37 @@ listed in `signoff/pending` with their reasons.
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | function (cycles in error) | 0 | 0 | 0 | 0 | `transfer` |
-| full-scale span | 1.0 to 1.6 ns | 1.166 ns | 1.326 ns | 1.006 ns | `transfer` |
-| LSB | about 5 ps | 4.57 ps | 5.20 ps | 3.95 ps | `transfer` |
-| active power at 250 MHz | 1.5 mW at tt | 1.461 mW | 1.204 mW | 1.803 mW | `transfer` |
+| full-scale span | 1.0 to 1.6 ns | 1.163 ns | 1.326 ns | 1.002 ns | `transfer` |
+| LSB | about 5 ps | 4.56 ps | 5.20 ps | 3.93 ps | `transfer` |
+| active power at 250 MHz | 1.5 mW at tt | 1.495 mW | 1.236 mW | 1.843 mW | `transfer` |
 | INL, endpoint fit, 33 codes | 1 LSB | 0.171 LSB (outside CI) | 0.154 LSB (outside CI) | 1.091 LSB, unmet (outside CI) | `inl` |
-| supply ripple, code 128 | 8 ps | 2.91 ps | 4.45 ps | 2.52 ps | `ripple` |
-| power-down current | 5 uA at ff | | | 0.071 uA | `powerdown` |
-| wake-up, codes 0 and 255 | 500 ns | 351.6 ns | 323.6 ns | 383.6 ns | `wakeup` |
+| supply ripple, code 128 | 8 ps | 3.21 ps | 4.99 ps | 2.42 ps | `ripple` |
+| supply ripple, code 128, ss at 105 C | 8 ps | | 8.28 ps, unmet | | `ripple` |
+| power-down current | 5 uA at ff | | | 0.068 uA | `powerdown` |
+| wake-up, codes 0 and 255 | 500 ns | 351.6 ns | 323.6 ns | 387.6 ns | `wakeup` |
 | buffer phase margin | 60 deg | 75.7 deg | 78.6 deg | 64.0 deg | `buffer_loop` |
 | buffer unity-gain frequency | 50 MHz | 77.7 MHz | 101.6 MHz | 62.1 MHz | `buffer_loop` |
 | buffer loop gain, codes 0 and 255 | 70 dB | 81.8 dB | 83.8 dB | 75.1 dB | `headroom` |
 | timing rail phase margin, 20 and 250 uA | 60 deg | 63.2 deg | 63.7 deg | 67.4 deg | `rail_loop` |
 | timing rail against VDD at 10 MHz | -20 dB | -38.6 dB | -35.5 dB | -37.5 dB | `rail_loop` |
-| timing rail shift over the codes | 0.25 mV | 0.042 mV | 0.035 mV | 0.157 mV | `transfer` |
-| numerical agreement of three solver runs | 0.1 LSB | 0.060 LSB | 0.041 LSB | 0.105 LSB, unmet | `numerics` |
-| stop margin before the share window | 0.1 ns | 0.206 ns | 0.219 ns | 0.359 ns | `transfer` |
-| hold level above `vth` | 0.25 V | 0.233 V | 0.231 V | 0.242 V | `transfer` |
-| ramp settling in the share window | 0.1 LSB | 0.050 LSB | 0.053 LSB | 0.141 LSB, unmet | `share` |
-| bootstrap stress above VDD | 50 mV | 39.2 mV | 65.1 mV, unmet | 28.7 mV | `share` |
-| non-linear share injection | 0.1 LSB | 0.081 LSB | 0.027 LSB | 0.087 LSB | `share` |
+| timing rail shift over the codes | 0.25 mV | 0.059 mV | 0.190 mV | 0.108 mV | `transfer` |
+| numerical agreement of three solver runs | 0.1 LSB | 0.124 LSB, unmet | 0.073 LSB | 0.106 LSB, unmet | `numerics` |
+| stop margin before the share window | 0.1 ns | 0.355 ns | 0.179 ns | 0.562 ns | `transfer` |
+| hold level above `vth` | 0.25 V | 0.234 V | 0.229 V | 0.246 V | `transfer` |
+| ramp settling in the share window | 0.1 LSB | 0.061 LSB | 0.048 LSB | 0.154 LSB, unmet | `share` |
+| bootstrap stress above VDD | 50 mV | 39.6 mV | 68.3 mV, unmet | 30.0 mV | `share` |
+| non-linear share injection | 0.1 LSB | 0.037 LSB | 0.019 LSB | 0.114 LSB, unmet | `share` |
 | ramp node capacitance change | 0.5 fF | 2.92 fF, unmet | 2.87 fF, unmet | 3.05 fF, unmet | `ramp_cv` |
-| toggle gain spread, 7 pairs, real load | 0.1 % | 17.95 %, unmet | 35.16 %, unmet | 10.33 %, unmet | `toggle` |
+| toggle gain spread, 7 pairs, real load | 0.1 % | 17.64 %, unmet | 32.13 %, unmet | 9.98 %, unmet | `toggle` |
 | random jitter, estimate from .noise (stretch) | 0.5 ps | 3.9 ps | 4.4 ps | 3.6 ps | `jitter` |
 
 The INL row is not judged in CI. Its figures come from three `make long` runs of the `inl`
-deck (eleven cycles a code) on the same circuit, and none of them passes the deck's settling
+deck (eleven cycles a code) on an earlier circuit, and none of them passes the deck's settling
 rule: 3, 2 and 22 codes moved by more than 0.05 LSB between their last two cycles, by at most
-0.056, 0.075 and 0.123 LSB (top-level notes). The wake-up row is judged in CI from this
-circuit on. The jitter figure is an estimate from three .noise runs, because ngspice has no
+0.056, 0.075 and 0.123 LSB (top-level notes); they predate the share delay on the timing rail
+and the comparator's early reset. The row at ss and 105 C is an own row of the supply ripple
+at that crossing. The `share` bench runs at reltol 5e-6, where its injection figure is resolved
+(ramp core notes). The jitter figure is an estimate from three .noise runs, because ngspice has no
 periodic noise analysis. The power-down figure counts VDD, VREF and IBIAS with 24 kit reset
 flops standing in for the sequencer. The block notes in `doc/notes/` hold the history of each
 row.
@@ -121,22 +124,22 @@ row.
 Time of each bench at tt in the same CI run, one ngspice thread a run and eight runs sharing
 the 8 cores: ngspice's own analysis time, without the 6 to 8 s of set-up, or the wall time of
 the run where the deck does not report it. With the one-hot selection a whole-circuit time
-point costs 26 to 38 ms with the machine loaded, and a clock cycle of `transfer` about 478
-points, 18 CPU-seconds (the binary tree took 71 to 78 ms a point and 37 s a cycle).
+point costs 18 to 23 ms with the machine loaded, and a clock cycle of `transfer` about 506
+points, 12 CPU-seconds (the binary tree took 71 to 78 ms a point and 37 s a cycle).
 
 | Bench | Simulated | Analysis time at tt | Time points | ms per point |
 |---|---|---|---|---|
-| `transfer` | 75 cycles | 1361 s | 35882 | 38 |
-| `ripple` | 62 cycles | 994 s | 28346 | 35 |
-| `numerics` | 3 x 18 cycles | 901 s | 29085 | 31 |
-| `wakeup` | 2 x 140 cycles | 2982 s | 115727 | 26 |
-| `toggle` | 252 cycles of the DAC path, ramp core and phase generator | 1959 s wall | | |
-| `inl` (outside CI, `make long`) | 366 cycles | 4991 s | 169912 | 29 |
-| `powerdown` (at ff) | 60 ns | 116 s wall | | |
-| `share` | 3 x 6 cycles of the ramp core | 64 s wall | | |
+| `transfer` | 75 cycles | 877 s | 37981 | 23 |
+| `ripple` | 62 cycles | 611 s | 30255 | 20 |
+| `numerics` | 3 x 18 cycles | 634 s | 30591 | 21 |
+| `wakeup` | 2 x 140 cycles | 2236 s | 121550 | 18 |
+| `toggle` | 252 cycles of the DAC path, ramp core and phase generator | 1497 s wall | | |
+| `inl` (outside CI, `make long`, an earlier run) | 366 cycles | 4991 s | 169912 | 29 |
+| `powerdown` (at ff) | 60 ns | 69 s wall | | |
+| `share` | 3 x 6 cycles of the ramp core at reltol 5e-6 | 104 s wall | | |
 | `rail_loop`, `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | 8 s wall at most | | |
 
-The whole `signoff run` took 3626 s in its spec check and 38 s in its fault check.
+The whole `signoff run` took 2654 s in its spec check and 101 s in its fault check.
 `inl` at three corners and five mismatch samples (eight runs of 366 cycles, about 11
 CPU-hours with the machine loaded) does not fit the CI time limit, so it runs outside CI and
 its rows stay in `signoff/pending`.
@@ -155,7 +158,7 @@ The tools (ngspice, xschem, signoff), the SKY130 kit under `$PDK_ROOT` and Pytho
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the pinned packages of `requirements.txt` into a virtual environment in `build/venv` (once, and again after the file changes), netlists the cells and runs the typical transfer bench (`signoff sim`; 1361 s of analysis in the CI run, with the machine loaded) |
+| `make sim` | installs the pinned packages of `requirements.txt` into a virtual environment in `build/venv` (once, and again after the file changes), netlists the cells and runs the typical transfer bench (`signoff sim`; 877 s of analysis in the CI run, with the machine loaded) |
 | `make test` | installs the same environment if needed and runs the unit tests of the measurement code (`python3 -m pytest -q tests`) |
 
 `make sim` prints the transfer figures at tt on one line (`transfer tt: errors=0, span_ns=...`),

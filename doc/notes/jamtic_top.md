@@ -82,6 +82,14 @@ identical runs.
 The first four cycles of each run are left out of the comparison. They settle from the
 operating point, which no figure uses, and there the runs differ most.
 
+With the share delay on the timing rail and the comparator's early reset the row no longer
+holds at tt: 0.124 LSB (0.060 before), 0.073 at ss and 0.106 at ff (CI run). At tt it is all
+KLU at half the reltol. In the first CI run of that change (0.137 LSB) the halved reltol read
+code 255 0.1 to 0.35 ps early once settled and 0.63 ps early in the second cycle after the step
+from code 0, while KLU against Sparse stayed within 0.2 ps. The part that moved has not been
+split; the shorter share window at tt (about 0.78 ns against 0.85 ns) is one candidate, since
+the ramp is still far from the reservoir at the end of the window right after the step.
+
 ## Benches
 
 Every whole-circuit bench is sized in clock cycles. The run starts from the operating point
@@ -305,8 +313,8 @@ select lines carry VDD's ripple about 10 dB down onto NMOS gates that touch a st
 stiffer than before. The ramp core's VDD is now the largest part.
 
 Slow transistors at 1.62 V and 105 C give the largest figure of all. The split below is at
-that crossing, code 128, on the circuit with the share delay on the timing rail and the
-comparator's early reset (scratch runs of the `ripple` deck through `signoff sim`,
+that crossing, code 128, on the circuit with the share delay on the timing rail and the first
+cut of the comparator's early reset (4 um `MO3S`, 2.4 um `cmp` pull-down; scratch runs of the `ripple` deck through `signoff sim`,
 schematic; the code register's and the buffer's parts were not run). The phase is that of the
 fitted sine. Inside the ramp core some nodes cross from the rippled group to the clean one (the
 `ib_cmp` mirror gate, `en`), so those three parts are less clean than the others, and they add
@@ -329,7 +337,8 @@ So the rest of the figure is the ramp core's own sensitivity to VDD. At DC (scra
 it were tried in scratch copies (`ripple`, ss, 105 C): cascodes on the ramp's and the
 comparator's bias sinks with their gates on VREF read 8.50 ps, the comparator's bias mirror
 (`MCBD`, `MCBC`) at L = 3 um 8.36 ps, and its preamp loads and second stage at L = 0.5 um
-9.11 ps. None was kept.
+9.11 ps. None was kept. With the final reset devices the whole reads 8.28 ps (3.73 ps of
+amplitude, CI run).
 - **The regulated rail took `numerics` over its limit.** With trtol = 3, the circuit with the
   regulated rail read 0.102 LSB at tt (the CI run of the 2 um MXNA) and at ff (scratch run),
   nearly all of it KLU at half the reltol reading code 255 about 0.35 ps early once the code had

@@ -58,8 +58,8 @@ latest stop, which comes 0.14 ns later at 105 C than at -40 C at ss (code 255, 1
 it has to leave the comparator's reset time inside the window at the hot end. At 1.45 V
 standard-Vt gates are slower in the cold and the long low-Vt gates slower in the heat, and
 this mix makes d grow by about 0.16 ns from -40 to 105 C at ss. At the crossings of 1.62 and
-1.98 V with -40 and 105 C the share start comes at least 0.16 ns after the code-255 stop at
-ss and `cmp` falls at least 71 ps before the CLK rise (scratch whole-circuit runs, design
+1.98 V with -40 and 105 C the share start comes at least 0.18 ns after the code-255 stop at
+ss and `cmp` falls at least 46 ps before the CLK rise (scratch whole-circuit runs, design
 failures below).
 
 ## Leaf cells
@@ -323,10 +323,10 @@ the `out2` reset and the extra output inverters, and nothing was taken out elsew
   No bench ran slow transistors hot at the low supply. d now runs on the timing rail with the
   mix of stages described above, and the comparator's output is reset from `share` itself
   (ramp core notes). At the crossings of 1.62 and 1.98 V with -40 and 105 C the share start
-  now comes 0.16 to 0.29 ns after the code-255 stop at ss, 0.27 to 0.40 ns at tt and 0.43 to
-  0.55 ns at ff, and `cmp` falls at least 71 ps before the CLK rise (ss, 1.62 V, 105 C, code
-  0); there CLK rise to `ramp_on` differs by 1.3 ps between codes 0 and 255 (scratch
-  whole-circuit runs, codes 0 and 255, 14 cycles each). `ripple` at ss, 105 C reads 8.52 ps,
+  now comes 0.18 to 0.31 ns after the code-255 stop at ss, 0.28 to 0.42 ns at tt and 0.44 to
+  0.56 ns at ff, and `cmp` falls at least 46 ps before the CLK rise (ss, 1.62 V, 105 C, code
+  0); there CLK rise to `ramp_on` differs by 1.4 ps between codes 0 and 255 (scratch
+  whole-circuit runs, codes 0 and 255, 14 cycles each). `ripple` at ss, 105 C reads 8.28 ps,
   the rest being the ramp core's own supply sensitivity (top-level notes). Putting `clk_delayed` on the PMOS next to the NOR3's output, or a two-input NOR
   without the enable, brought `share` up 17 to 60 ps sooner but raised `bootstrap_stress` at
   ss from 68 to 75 and 84 mV (`share` at reltol 1e-4), so neither was kept.

@@ -99,9 +99,9 @@ The fixture's reltol of 1e-4 does not resolve the injection, which is a differen
 10 to 100 uV between three runs. On the circuit before the share delay moved onto the timing
 rail the bench read 0.081 and 0.087 LSB at tt and ff at reltol 1e-4, and 0.039 and 0.112 LSB
 at 5e-6 (0.114 at 2e-5, ff), while settling and stress moved by under 0.01 LSB and 3 mV. The
-bench now runs at reltol 5e-6. The current circuit reads 0.058, 0.046 and 0.152 LSB of
-settling, 40.9, 69.8 and 30.6 mV of stress and 0.035, 0.020 and 0.116 LSB of injection at tt,
-ss and ff (`signoff sim`, schematic), so `share_injection` misses at ff as well.
+bench now runs at reltol 5e-6. The current circuit reads 0.061, 0.048 and 0.154 LSB of
+settling, 39.6, 68.3 and 30.0 mV of stress and 0.037, 0.019 and 0.114 LSB of injection at tt,
+ss and ff (CI run, schematic), so `share_injection` misses at ff as well.
 
 A run takes under 2 CPU-minutes at tt.
 
