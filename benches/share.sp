@@ -7,8 +7,9 @@
 .include core_fixture.inc
 
 * The injection and settling figures are differences of some 10 to 100 uV, which the fixture's
-* reltol of 1e-4 does not resolve: there the injection read 0.081 LSB at tt and 0.087 at ff,
-* against 0.039 and 0.112 at reltol 5e-6 and 0.114 at 2e-5 (ff), on the same circuit.
+* reltol of 1e-4 does not resolve. On the circuit before the share delay moved onto the timing
+* rail the injection read 0.081 LSB at tt and 0.087 at ff at 1e-4, against 0.039 and 0.112 at
+* 5e-6 and 0.114 at 2e-5 (ff).
 .options reltol=5e-6
 
 * code taps at the buffer input, codes 0, 128 and 255
