@@ -2,7 +2,8 @@
 * The deck supplies the parameter tap0, the code tap into vdac, the reservoir on vres, and
 * ib_buf's sink where it has a buffer.
 
-* the whole-circuit fixture's tolerances, so the two benches see the same numerical error
+* reltol 1e-4 and trtol 3, where the core benches' rows were set; the whole-circuit fixture is
+* tighter, because numerics judges the whole circuit (top-level notes, Accuracy)
 .options klu reltol=1e-4 trtol=3
 
 * supplies, the drivers on their own

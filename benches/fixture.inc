@@ -3,12 +3,11 @@
 * code_sched (the code as a number, for the post script), the VREF source into vref_src
 * and the IBIAS source into IBIAS.
 
-* Tolerances aimed at 0.1 LSB of numerical error on a delay (the numerics bench measures it).
-* With the default trtol of 7, reltol 1e-4 and 5e-5 differed by up to 1.2 ps at tt. With the
-* regulated rail a trtol of 3 left 0.102 LSB at tt and ff; a trtol of 2 gives 0.047, 0.066 and
-* 0.081 LSB at tt, ss and ff for 1.17 times the time points (reltol 7e-5 at trtol 3 gave up to
-* 0.096 LSB at the same cost, trap at reltol 7e-5 0.147 LSB at ss).
-.options klu reltol=1e-4 trtol=2
+* Tolerances aimed at 0.1 LSB of numerical error on a delay, which the numerics bench
+* measures: at reltol 5e-5 and trtol 2, KLU, Sparse and KLU at half the reltol agree within
+* 0.048 LSB at tt and 0.062 LSB at ff (scratch signoff sim runs, schematic). Looser settings
+* and their figures are in the top-level notes.
+.options klu reltol=5e-5 trtol=2
 
 * driver supply, never counted
 Vdrv vdrv 0 {vdd}

@@ -56,9 +56,9 @@ wrdata numerics_klu_register.txt g0 g1 g2 g3 g4 g5 g6 g7
 setplot $run
 
 * An option set before reset is lost when the deck is loaded again, so each run sets its
-* own after reset. Half of the fixture's reltol of 1e-4.
+* own after reset. Half of the fixture's reltol of 5e-5.
 reset
-option reltol=5e-5
+option reltol=2.5e-5
 run
 rusage time totiter accept
 wrdata numerics_half.txt v(CLK) v(OUT) v(OUT_DIV2) v(code_sched) v(EN)

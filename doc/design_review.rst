@@ -498,5 +498,5 @@ start at half of the timing rail, on the named bench, unless the entry says othe
      - high
      - At ss, 1.62 V, 105 C ``cmp`` reset after CLK rise, so the ramp start followed d on VDD:
        33.6 ps of ripple.
-     - d on VDDT; ``share`` resets the comparator's output.
-     - Own row ``ripple_slow_hot``, listed: 8.28 ps.
+     - d on VDDT; ``share`` resets the comparator's output; a 2 um ``vcas`` follower sink.
+     - Own row ``ripple_slow_hot``: 7.38 ps (scratch run).

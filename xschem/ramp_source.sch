@@ -139,7 +139,7 @@ C {lab_pin.sym} 1580 490 0 0 {name=l101 lab=vcas_gate}
 C {lab_pin.sym} 1620 490 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 1620 460 0 0 {name=l103 lab=vcas_gate}
 C {lab_pin.sym} 1620 520 0 0 {name=l104 lab=vcas_ref}
-T {flipped follower holds vcas and sinks the gate drivers' charge; standard-Vt sink, W/L = 0.5, keeps its gate above vcas at ff} 1920 -260 0 0 0.2 0.2 {}
+T {flipped follower holds vcas and sinks the gate drivers' charge. Standard-Vt sink, W/L = 1: at ss, 1.62 V, 105 C it takes the follower's bias and that charge with its gate 0.33 V under vdda, at ff, 1.98 V, -40 C its gate sits 0.22 V above vcas so MFVFN stays saturated, and a wider sink (more gate capacitance on vcas_loop) lets the loop ring} 1920 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -150 0 0 {name=MFVFP L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 -150 0 0 {name=l105 lab=ib_cmp}
 C {lab_pin.sym} 2020 -150 0 0 {name=l106 lab=vdda}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1980 10 0 0 {name=l109 lab=vcas_gate}
 C {lab_pin.sym} 2020 10 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 2020 -20 0 0 {name=l111 lab=vcas_loop}
 C {lab_pin.sym} 2020 40 0 0 {name=l112 lab=vcas}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 170 0 0 {name=MFVFS L=2 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 170 0 0 {name=MFVFS L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 170 0 0 {name=l113 lab=vcas_loop}
 C {lab_pin.sym} 2020 170 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 2020 140 0 0 {name=l115 lab=vcas}

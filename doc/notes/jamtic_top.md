@@ -23,8 +23,8 @@ the operating point are left out while the logic states resolve.
 
 One LSB is about 5 ps, and ngspice's default tolerances leave several picoseconds of
 numerical error on a whole-circuit delay. The fixture therefore sets `.options klu
-reltol=1e-4 trtol=2` for every bench that includes it; the ramp core's fixture keeps trtol = 3
-(see below).
+reltol=5e-5 trtol=2` for every bench that includes it; the ramp core's fixture keeps reltol =
+1e-4 and trtol = 3 (see below).
 KLU costs about half of what Sparse does for the same points. It is not used for `.noise`,
 and `jitter` does not include the fixture. The configuration's `method=gear` stays.
 
@@ -72,6 +72,15 @@ where KLU at half the reltol read code 255 up to 0.61 ps early. Trapezoidal inte
 fixture takes trtol = 2 for about 1.17 times the points of trtol = 3. The ramp core's fixture
 keeps trtol = 3: `numerics` measures the whole circuit only, and the core benches' rows were
 set at trtol = 3 (ramp core notes).
+
+The share delay on the timing rail took the row over its limit again: the CI run of that
+circuit read 0.124 LSB at tt, 0.073 at ss and 0.106 at ff. At tt KLU at half the reltol read
+every cycle 0.09 to 0.56 ps early, most in the cycle after the step from code 0 to 255 (scratch
+`signoff sim` run of the same circuit, 0.1236 LSB). The fixture now runs at reltol 5e-5 and
+`numerics` halves it to 2.5e-5. With the 2 um follower sink in the ramp source (ramp core
+notes) that reads 0.048 and 0.062 LSB at tt and ff, and with a 4 um sink it read 0.050, 0.033
+and 0.072 LSB at tt, ss and ff (scratch `signoff sim` runs, schematic). The KLU run at reltol 5e-5 took 12023 points at tt against 9291 at 1e-4,
+about 1.3 times.
 
 Note that ngspice reloads the deck's options on `reset`, and an `option` given before it is
 lost. Each run of `numerics` therefore sets its option after `reset`. Sparse cannot be
@@ -337,8 +346,26 @@ So the rest of the figure is the ramp core's own sensitivity to VDD. At DC (scra
 it were tried in scratch copies (`ripple`, ss, 105 C): cascodes on the ramp's and the
 comparator's bias sinks with their gates on VREF read 8.50 ps, the comparator's bias mirror
 (`MCBD`, `MCBC`) at L = 3 um 8.36 ps, and its preamp loads and second stage at L = 0.5 um
-9.11 ps. None was kept. With the final reset devices the whole reads 8.28 ps (3.73 ps of
+9.11 ps. None was kept. With the final reset devices the whole read 8.28 ps (3.73 ps of
 amplitude, CI run).
+
+A core-level deck then split the core's part by segment (scratch: the ramp core with its phase
+generator and regulator, kit NMOS bias sinks, a stiff reservoir at the code-128 tap, 10 mV at
+10 MHz on the core's VDD alone, ss, 1.62 V, 105 C, schematic). It reads 3.25 ps of amplitude
+against the 3.71 ps of the core's path in the whole circuit: 1.66 ps from `ramp_on` to the
+crossing, 1.51 ps from the crossing to `cmp`, under 0.1 ps elsewhere. The ramp's part is its
+current: the time over the middle 250 mV of the ramp moved with an amplitude of 0.27 %, while
+the start voltage moved only 0.3 mV, against it. The current moved because `vcas` did not follow `vdda`. The
+follower's sink had run out of gate drive (`vcas_loop` 70 mV under `vdda`), so `vcas` sat
+60 mV over `vcas_ref` and moved 6.4 mV at a 32 degree lead, and the output mirror's
+source-drain voltage moved 4.6 mV. With the sink at W = 2 um the loop regulates, the core deck
+reads 3.11 ps (and a drift of -4.5 against -35 ps/us), and `ripple` at that crossing reads
+7.38 ps (scratch `signoff sim` run, schematic, fixture at reltol 5e-5). In the same deck, the
+comparator's preamp loads and second-stage PMOS on a clean copy of `vdda` took its part from
+1.51 to 0.80 ps: the output conductance of those mirrors is most of the rest, and cascodes on
+them slowed the comparator (ramp core notes). The source is most sensitive over the last
+150 mV before the crossing (0.43 to 0.65 % against 0.22 to 0.32 % lower down), where the
+steering device comes near the edge of saturation.
 - **The regulated rail took `numerics` over its limit.** With trtol = 3, the circuit with the
   regulated rail read 0.102 LSB at tt (the CI run of the 2 um MXNA) and at ff (scratch run),
   nearly all of it KLU at half the reltol reading code 255 about 0.35 ps early once the code had

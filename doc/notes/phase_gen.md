@@ -115,7 +115,7 @@ registers it in eight kit reset flops on the rising edge of `clk_code`. A kit in
 | CLK, ENABLE (the top's EN) | in | VDD | |
 | `cmp` | in | VDDT | about 25 fF presented (AOI211, `fired` latch and OUT driver inputs) |
 | `ramp_on` | out | VDDT | 5 fF |
-| `share`, `share_b` | out | VDDT | 40 fF, 20 fF (24 um switch, 12 um dummy) |
+| `share`, `share_b` | out | VDDT | about 20 fF each by estimate: `share` 8.8 um of gate (the share switch's MXNA and MXP, the comparator's `hold_b` inverter), `share_b` 7.3 um (the bootstrap pull-downs, the comparator's `rst` inverter) |
 | `eq` | out | VDDT | comparator equaliser gate |
 | `en`, `enb` | out | VDD | 100 fF each |
 | `clk_code` | out | VDD | `code_reg` |
@@ -324,10 +324,12 @@ the `out2` reset and the extra output inverters, and nothing was taken out elsew
   mix of stages described above, and the comparator's output is reset from `share` itself
   (ramp core notes). At the crossings of 1.62 and 1.98 V with -40 and 105 C the share start
   now comes 0.18 to 0.31 ns after the code-255 stop at ss, 0.28 to 0.42 ns at tt and 0.44 to
-  0.56 ns at ff, and `cmp` falls at least 46 ps before the CLK rise (ss, 1.62 V, 105 C, code
-  0); there CLK rise to `ramp_on` differs by 1.4 ps between codes 0 and 255 (scratch
-  whole-circuit runs, codes 0 and 255, 14 cycles each). `ripple` at ss, 105 C reads 8.28 ps,
-  the rest being the ramp core's own supply sensitivity (top-level notes). Putting `clk_delayed` on the PMOS next to the NOR3's output, or a two-input NOR
+  0.56 ns at ff, and `cmp` falls at least 45 ps before the CLK rise (ss, 1.62 V, 105 C, code
+  0); there CLK rise to `ramp_on` differs by 1.5 ps between codes 0 and 255 (scratch
+  whole-circuit runs with the 2 um `vcas` follower sink, codes 0 and 255, 14 cycles each).
+  `ripple` at ss, 105 C read 8.28 ps with the reset fixed; the rest was the ramp core's own
+  supply sensitivity, most of it a starved `vcas` follower, and with its sink widened it reads
+  7.38 ps (top-level and ramp core notes). Putting `clk_delayed` on the PMOS next to the NOR3's output, or a two-input NOR
   without the enable, brought `share` up 17 to 60 ps sooner but raised `bootstrap_stress` at
   ss from 68 to 75 and 84 mV (`share` at reltol 1e-4), so neither was kept.
 
