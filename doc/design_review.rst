@@ -188,12 +188,13 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
      - With ngspice's default tolerances a whole-circuit delay was off by up to 6 ps, and KLU
        against Sparse differed by up to 3 ps from cycle to cycle. The first INL figure of
        2.61 LSB had jumps at single codes that were numerical.
-     - Every transient bench runs KLU at reltol = 1e-4 and trtol = 3 (set once in
-       ``benches/fixture.inc`` and ``benches/core_fixture.inc``). The ``numerics`` bench runs
+     - The whole-circuit benches run KLU at reltol = 5e-5 and trtol = 2
+       (``benches/fixture.inc``), the core benches at 1e-4 and 3
+       (``benches/core_fixture.inc``). The ``numerics`` bench runs
        the whole circuit at codes 0 and 255 with KLU, with Sparse and with KLU at half the
        reltol. At the default trtol it read 0.255, 0.204 and 0.185 LSB.
-     - Own row ``numerics``: 0.056, 0.087 and 0.076 LSB at tt, ss and ff, most of it between
-       reltol 1e-4 and 5e-5 (KLU against Sparse 0.040, under 0.001 and 0.049 LSB).
+     - Own row ``numerics``: 0.048, 0.028 and 0.062 LSB at tt, ss and ff (CI run), most of it
+       between reltol 5e-5 and 2.5e-5 (KLU against Sparse 0.025, 0.028 and 0.025 LSB).
    * - F14
      - high
      - At ss the rail-driven share NMOS is below threshold at code 0, the ramp stays above
@@ -203,8 +204,8 @@ design answers, so their fixes are not built yet. Figures are schematic figures 
        tap. The comparator's output is held reset for the whole share window (F41 for the
        hot end).
      - Row ``function``: no errors at tt, ss and ff (``transfer``). Own rows ``share_settle``
-       (0.061, 0.048 and 0.154 LSB, unmet at ff), ``bootstrap_stress`` (39.6, 68.3 and
-       30.0 mV, unmet at ss) and ``share_injection`` (0.037, 0.019 and 0.114 LSB, unmet at
+       (0.060, 0.048 and 0.153 LSB, unmet at ff), ``bootstrap_stress`` (39.5, 68.2 and
+       30.0 mV, unmet at ss) and ``share_injection`` (0.038, 0.021 and 0.117 LSB, unmet at
        ff), bench ``share`` at reltol 5e-6. The planted fault ``bootstrap_cap_tenth`` reads 792 LSB of ``share_settle``
        at ss, but the fault check cannot judge it while the row already fails at ff, so it is
        listed.
@@ -499,4 +500,4 @@ start at half of the timing rail, on the named bench, unless the entry says othe
      - At ss, 1.62 V, 105 C ``cmp`` reset after CLK rise, so the ramp start followed d on VDD:
        33.6 ps of ripple.
      - d on VDDT; ``share`` resets the comparator's output; a 2 um ``vcas`` follower sink.
-     - Own row ``ripple_slow_hot``: 7.38 ps (scratch run).
+     - Own row ``ripple_slow_hot``: 7.38 ps (CI run).

@@ -75,8 +75,8 @@ Every figure below is a schematic figure: the blocks are transistors with juncti
 estimated wire loads, except the kit cells of the code register, whose kit netlists carry no
 junction areas, and nothing is drawn yet. Unless the row says otherwise, each comes from
 one whole `signoff run` of a clean clone on this machine (`bash .ci/run` on the commit that
-takes comparator delay back at ff, 0a54260, 46 minutes of wall time with two scratch
-whole-circuit runs sharing the machine), on the named
+widens the `vcas` follower's sink, 49 minutes of wall time with the machine otherwise idle),
+on the named
 bench at the named corner (tt is 1.8 V and 27 C, ss 1.62 V and -40 C with high resistors and
 capacitors, ff 1.98 V and 105 C with low ones). Rows that are not met, or not built yet, are
 listed in `signoff/pending` with their reasons.
@@ -88,25 +88,25 @@ listed in `signoff/pending` with their reasons.
 | LSB | about 5 ps | 4.56 ps | 5.20 ps | 3.93 ps | `transfer` |
 | active power at 250 MHz | 1.5 mW at tt | 1.495 mW | 1.236 mW | 1.843 mW | `transfer` |
 | INL, endpoint fit, 33 codes | 1 LSB | 0.171 LSB (outside CI) | 0.154 LSB (outside CI) | 1.091 LSB, unmet (outside CI) | `inl` |
-| supply ripple, code 128 | 8 ps | 3.21 ps | 4.99 ps | 2.42 ps | `ripple` |
-| supply ripple, code 128, ss at 105 C | 8 ps | | 8.28 ps, unmet | | `ripple` |
-| power-down current | 5 uA at ff | | | 0.068 uA | `powerdown` |
-| wake-up, codes 0 and 255 | 500 ns | 351.6 ns | 323.6 ns | 387.6 ns | `wakeup` |
+| supply ripple, code 128 | 8 ps | 3.17 ps | 4.47 ps | 2.52 ps | `ripple` |
+| supply ripple, code 128, ss at 105 C | 8 ps | | 7.38 ps | | `ripple` |
+| power-down current | 5 uA at ff | | | 0.067 uA | `powerdown` |
+| wake-up, codes 0 and 255 | 500 ns | 351.6 ns | 323.6 ns | 383.6 ns | `wakeup` |
 | buffer phase margin | 60 deg | 75.7 deg | 78.6 deg | 64.0 deg | `buffer_loop` |
 | buffer unity-gain frequency | 50 MHz | 77.7 MHz | 101.6 MHz | 62.1 MHz | `buffer_loop` |
 | buffer loop gain, codes 0 and 255 | 70 dB | 81.8 dB | 83.8 dB | 75.1 dB | `headroom` |
 | timing rail phase margin, 20 and 250 uA | 60 deg | 63.2 deg | 63.7 deg | 67.4 deg | `rail_loop` |
 | timing rail against VDD at 10 MHz | -20 dB | -38.6 dB | -35.5 dB | -37.5 dB | `rail_loop` |
 | timing rail shift over the codes | 0.25 mV | 0.059 mV | 0.190 mV | 0.108 mV | `transfer` |
-| numerical agreement of three solver runs | 0.1 LSB | 0.124 LSB, unmet | 0.073 LSB | 0.106 LSB, unmet | `numerics` |
+| numerical agreement of three solver runs | 0.1 LSB | 0.048 LSB | 0.028 LSB | 0.062 LSB | `numerics` |
 | stop margin before the share window | 0.1 ns | 0.355 ns | 0.179 ns | 0.562 ns | `transfer` |
 | hold level above `vth` | 0.25 V | 0.234 V | 0.229 V | 0.246 V | `transfer` |
-| ramp settling in the share window | 0.1 LSB | 0.061 LSB | 0.048 LSB | 0.154 LSB, unmet | `share` |
-| bootstrap stress above VDD | 50 mV | 39.6 mV | 68.3 mV, unmet | 30.0 mV | `share` |
-| non-linear share injection | 0.1 LSB | 0.037 LSB | 0.019 LSB | 0.114 LSB, unmet | `share` |
-| ramp node capacitance change | 0.5 fF | 2.92 fF, unmet | 2.87 fF, unmet | 3.05 fF, unmet | `ramp_cv` |
-| toggle gain spread, 7 pairs, real load | 0.1 % | 17.64 %, unmet | 32.13 %, unmet | 9.98 %, unmet | `toggle` |
-| random jitter, estimate from .noise (stretch) | 0.5 ps | 3.9 ps | 4.4 ps | 3.6 ps | `jitter` |
+| ramp settling in the share window | 0.1 LSB | 0.060 LSB | 0.048 LSB | 0.153 LSB, unmet | `share` |
+| bootstrap stress above VDD | 50 mV | 39.5 mV | 68.2 mV, unmet | 30.0 mV | `share` |
+| non-linear share injection | 0.1 LSB | 0.038 LSB | 0.021 LSB | 0.117 LSB, unmet | `share` |
+| ramp node capacitance change | 0.5 fF | 3.02 fF, unmet | 2.99 fF, unmet | 3.03 fF, unmet | `ramp_cv` |
+| toggle gain spread, 7 pairs, real load | 0.1 % | 17.93 %, unmet | 32.22 %, unmet | 10.49 %, unmet | `toggle` |
+| random jitter, estimate from .noise (stretch) | 0.5 ps | 4.1 ps, unmet | 4.7 ps, unmet | 3.5 ps, unmet | `jitter` |
 
 The INL row is not judged in CI. Its figures come from three `make long` runs of the `inl`
 deck (eleven cycles a code) on an earlier circuit, and none of them passes the deck's settling
@@ -124,22 +124,23 @@ row.
 Time of each bench at tt in the same CI run, one ngspice thread a run and eight runs sharing
 the 8 cores: ngspice's own analysis time, without the 6 to 8 s of set-up, or the wall time of
 the run where the deck does not report it. With the one-hot selection a whole-circuit time
-point costs 18 to 23 ms with the machine loaded, and a clock cycle of `transfer` about 506
-points, 12 CPU-seconds (the binary tree took 71 to 78 ms a point and 37 s a cycle).
+point costs 15 to 18 ms with the machine loaded, and at the fixture's reltol of 5e-5 a clock
+cycle of `transfer` takes about 655 points, 12 CPU-seconds (the binary tree took 71 to 78 ms a
+point and 37 s a cycle).
 
 | Bench | Simulated | Analysis time at tt | Time points | ms per point |
 |---|---|---|---|---|
-| `transfer` | 75 cycles | 877 s | 37981 | 23 |
-| `ripple` | 62 cycles | 611 s | 30255 | 20 |
-| `numerics` | 3 x 18 cycles | 634 s | 30591 | 21 |
-| `wakeup` | 2 x 140 cycles | 2236 s | 121550 | 18 |
-| `toggle` | 252 cycles of the DAC path, ramp core and phase generator | 1497 s wall | | |
+| `transfer` | 75 cycles | 879 s | 49155 | 18 |
+| `ripple` | 62 cycles | 662 s | 39314 | 17 |
+| `numerics` | 3 x 18 cycles | 635 s | 39598 | 16 |
+| `wakeup` | 2 x 140 cycles | 2335 s | 156209 | 15 |
+| `toggle` | 252 cycles of the DAC path, ramp core and phase generator | 1307 s wall | | |
 | `inl` (outside CI, `make long`, an earlier run) | 366 cycles | 4991 s | 169912 | 29 |
-| `powerdown` (at ff) | 60 ns | 69 s wall | | |
-| `share` | 3 x 6 cycles of the ramp core at reltol 5e-6 | 104 s wall | | |
+| `powerdown` (at ff) | 60 ns | 61 s wall | | |
+| `share` | 3 x 6 cycles of the ramp core at reltol 5e-6 | 99 s wall | | |
 | `rail_loop`, `buffer_loop`, `headroom`, `ramp_cv`, `jitter` | AC, DC and noise | 8 s wall at most | | |
 
-The whole `signoff run` took 2654 s in its spec check and 101 s in its fault check.
+The whole `signoff run` took 2858 s in its spec check and 98 s in its fault check.
 `inl` at three corners and five mismatch samples (eight runs of 366 cycles, about 11
 CPU-hours with the machine loaded) does not fit the CI time limit, so it runs outside CI and
 its rows stay in `signoff/pending`.

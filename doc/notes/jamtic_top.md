@@ -73,15 +73,6 @@ fixture takes trtol = 2 for about 1.17 times the points of trtol = 3. The ramp c
 keeps trtol = 3: `numerics` measures the whole circuit only, and the core benches' rows were
 set at trtol = 3 (ramp core notes).
 
-The share delay on the timing rail took the row over its limit again: the CI run of that
-circuit read 0.124 LSB at tt, 0.073 at ss and 0.106 at ff. At tt KLU at half the reltol read
-every cycle 0.09 to 0.56 ps early, most in the cycle after the step from code 0 to 255 (scratch
-`signoff sim` run of the same circuit, 0.1236 LSB). The fixture now runs at reltol 5e-5 and
-`numerics` halves it to 2.5e-5. With the 2 um follower sink in the ramp source (ramp core
-notes) that reads 0.048 and 0.062 LSB at tt and ff, and with a 4 um sink it read 0.050, 0.033
-and 0.072 LSB at tt, ss and ff (scratch `signoff sim` runs, schematic). The KLU run at reltol 5e-5 took 12023 points at tt against 9291 at 1e-4,
-about 1.3 times.
-
 Note that ngspice reloads the deck's options on `reset`, and an `option` given before it is
 lost. Each run of `numerics` therefore sets its option after `reset`. Sparse cannot be
 switched back to KLU in the same deck, so the Sparse run comes last. The post script checks
@@ -92,12 +83,18 @@ The first four cycles of each run are left out of the comparison. They settle fr
 operating point, which no figure uses, and there the runs differ most.
 
 With the share delay on the timing rail and the comparator's early reset the row no longer
-holds at tt: 0.124 LSB (0.060 before), 0.073 at ss and 0.106 at ff (CI run). At tt it is all
+held at tt: 0.124 LSB (0.060 before), 0.073 at ss and 0.106 at ff (CI run). At tt it is all
 KLU at half the reltol. In the first CI run of that change (0.137 LSB) the halved reltol read
 code 255 0.1 to 0.35 ps early once settled and 0.63 ps early in the second cycle after the step
 from code 0, while KLU against Sparse stayed within 0.2 ps. The part that moved has not been
 split; the shorter share window at tt (about 0.78 ns against 0.85 ns) is one candidate, since
-the ramp is still far from the reservoir at the end of the window right after the step.
+the ramp is still far from the reservoir at the end of the window right after the step. In a
+scratch `signoff sim` run of the same circuit (0.1236 LSB) KLU at half the reltol read every
+cycle 0.09 to 0.56 ps early, most in the cycle after the step. The fixture now runs at reltol
+5e-5 and `numerics` halves it to 2.5e-5, for about 1.3 times the points (12032 against 9291
+for the KLU run at tt). The CI run of the widened `vcas` follower sink reads 0.048, 0.028 and
+0.062 LSB at tt, ss and ff; with a 4 um sink scratch runs had read 0.050, 0.033 and
+0.072 LSB.
 
 ## Benches
 
@@ -360,7 +357,8 @@ follower's sink had run out of gate drive (`vcas_loop` 70 mV under `vdda`), so `
 60 mV over `vcas_ref` and moved 6.4 mV at a 32 degree lead, and the output mirror's
 source-drain voltage moved 4.6 mV. With the sink at W = 2 um the loop regulates, the core deck
 reads 3.11 ps (and a drift of -4.5 against -35 ps/us), and `ripple` at that crossing reads
-7.38 ps (scratch `signoff sim` run, schematic, fixture at reltol 5e-5). In the same deck, the
+7.38 ps (scratch `signoff sim` run and the CI run of that change, schematic, fixture at
+reltol 5e-5). In the same deck, the
 comparator's preamp loads and second-stage PMOS on a clean copy of `vdda` took its part from
 1.51 to 0.80 ps: the output conductance of those mirrors is most of the rest, and cascodes on
 them slowed the comparator (ramp core notes). The source is most sensitive over the last

@@ -238,5 +238,5 @@ width halved the bend. With it the `share` bench reads `share_injection` of 0.02
 - At ss, 1.62 V and 105 C the reset still waited for the share switch to pull the ramp below `vth`, and `cmp` fell up to 181 ps after the share window closed (phase generator notes). Cutting `out3`'s pull-down with a low-Vt NMOS on `share_b` did not open it, because `out2` falling kicked that device's source under VSS, and `share_b` itself came too late on the slow edge of `share`. The cut is now standard-Vt on `hold_b`, and `out3`'s reset PMOS went from 0.84 to 5 um. A first cut of it with a 4 um `MO3S` and a 2.4 um `cmp` pull-down slowed the comparator by 22 ps at ff, 105 C, and `transfer` read a hold level of 0.251 V there against 0.25 V. An 8 um `MO3S` and a 1.8 um pull-down took 12 ps of it back; moving the `out2` reset onto `share` itself instead was slower still.
 - An NMOS pull-down to `vcas` (0.7 V at ff) with a 1.45 V gate conducts only near the top of `ramp_on`, so the hand-over was slow, `com` rose and the ramp ran up to 20 % fast at ff. A PMOS helper from `vcas`, a wider NMOS pull-down and a faster ramp gate fixed it, with MDUMPP at L = 0.4 um. A NOR-gated pull-down, a self-timed dump release and a second local buffer each made it worse.
 - With `vcas` pulled to VDD in power-down and the drivers on VDDT, which the regulator pulls to VSS, the drivers' PMOS junctions to `vcas` were forward-biased into their well, and `powerdown` read 95 uA at ff. `vcas` is now pulled to VSS (0.068 uA at ff).
-- At ss, 1.62 V and 105 C the follower's sink (then W = 1 um, L = 2 um) could not take the follower's bias and the drivers' charge: its gate `vcas_loop` sat 70 mV under `vdda`, `vcas` rose 60 mV over `vcas_ref`, and the delay still drifted by -35 ps/us after 12 cycles. Under 10 mV of 10 MHz ripple `vcas` moved 6.4 mV with a 32 degree lead, the output mirror's source-drain voltage 4.6 mV, and the ramp current 0.27 % (scratch core-level ripple deck: the ramp core, its phase generator and regulator with ideal bias sinks and a stiff reservoir, ripple on the core's VDD alone, schematic). At W = 2 um the loop regulates there (`vcas` on `vcas_ref`, drift -4.5 ps/us) and the whole circuit's `ripple` at that crossing read 7.32 ps with W = 4 um. At W = 4 um the loop rang: code 0 of `transfer` at ss, 1.98 V, -40 C still moved 0.2 LSB between its last two cycles, and the core deck showed a ring of 0.9 ps decaying over some ten cycles. L = 1 um at W = 2 um and L = 0.5 um at W = 1 um rang longer still, alternating cycle by cycle.
+- At ss, 1.62 V and 105 C the follower's sink (then W = 1 um, L = 2 um) could not take the follower's bias and the drivers' charge: its gate `vcas_loop` sat 70 mV under `vdda`, `vcas` rose 60 mV over `vcas_ref`, and the delay still drifted by -35 ps/us after 12 cycles. Under 10 mV of 10 MHz ripple `vcas` moved 6.4 mV with a 32 degree lead, the output mirror's source-drain voltage 4.6 mV, and the ramp current 0.27 % (scratch core-level ripple deck: the ramp core, its phase generator and regulator with ideal bias sinks and a stiff reservoir, ripple on the core's VDD alone, schematic). At W = 2 um the loop regulates there (`vcas` on `vcas_ref`, drift -4.5 ps/us) and the whole circuit's `ripple` at that crossing reads 7.38 ps (CI run; 7.32 ps with W = 4 um, scratch run). At W = 4 um the loop rang: code 0 of `transfer` at ss, 1.98 V, -40 C still moved 0.2 LSB between its last two cycles, and the core deck showed a ring of 0.9 ps decaying over some ten cycles. L = 1 um at W = 2 um and L = 0.5 um at W = 1 um rang longer still, alternating cycle by cycle.
 - Two other cuts at the ramp core's supply sensitivity at ss, 1.62 V, 105 C were tried in the core-level deck and not kept. A lower `vcas` diode drop (`MCASD` at W = 1.25 um) gave the steering device more room at the top of the ramp, and the whole circuit read 6.49 ps of ripple, with the W = 4 um sink, but `transfer` at ff read a hold level of 0.2513 V and a span of 0.998 ns. Cascodes on the comparator's second-stage PMOS (their gate on `vcas`, or on an ideal source 0.75 V under `vdda`) slowed the crossing-to-`cmp` time from 0.51 ns to between 0.63 and 0.96 ns and raised the ripple, because those mirrors' own output conductance sets part of `out2`'s drive.
